@@ -1,16 +1,86 @@
-# fleckmap: build from source, run the benches, and check.
+# fleckmap: build from source, run the benches, and check (fleckmap specification, sections 2 and 10).
 SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 ROOT := $(abspath .)
 CELLS := fm_bitcell fm_header fm_column fm_dac
 NETDIR := build/netlist
 XSCHEM_HOME := $(ROOT)/build/xschem_home
+CONFIG := signoff/fleckmap.toml
+SEED ?= 3
+PYTHON ?= python3
 
-.PHONY: netlist
+.PHONY: all build netlist models rtl levels-check typical corners array-mc margin-scan check pytest signoff \
+        layout model-check datasheet clean
+
+all: build
+
+build: netlist models rtl levels-check
+
+# The kit's p-well junction without its series resistance (spice/gen_junctions.py says why); not committed.
+models: build/models/fm_junctions.spice
+
+build/models/fm_junctions.spice: spice/gen_junctions.py
+	$(PYTHON) spice/gen_junctions.py $@
+
 netlist: $(CELLS:%=$(NETDIR)/%.spice)
 
-# Leaf netlists come from the schematics; they are never committed.
+# Leaf netlists come from the schematics; they are never committed. fm_bitcell's p-well diodes use
+# fm_pw2dn from build/models/fm_junctions.spice, listed beside its netlist in signoff/fleckmap.toml.
 $(NETDIR)/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(NETDIR) $(XSCHEM_HOME)/.xschem
 	cd xschem && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(ROOT)/$(NETDIR) -N $*.spice $*.sch >/dev/null
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# The controller for d_cosim: the production strobe and the late strobe of the read-time bench (R6).
+rtl: build/rtl/fm_ctrl_cosim.vvp build/rtl/fm_ctrl_cosim_late.vvp
+
+build/rtl/fm_ctrl_cosim.vvp: rtl/fm_ctrl.sv rtl/fm_ctrl_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/fm_ctrl.sv rtl/fm_ctrl_cosim.sv
+
+build/rtl/fm_ctrl_cosim_late.vvp: rtl/fm_ctrl.sv rtl/fm_ctrl_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Pfm_ctrl_cosim.STB_AT=56 -o $@ rtl/fm_ctrl.sv rtl/fm_ctrl_cosim.sv
+
+# The SPICE levels are generated; the committed files must equal what the generator writes.
+levels-check:
+	$(PYTHON) spice/gen_levels.py --check
+
+# --- the specification's targets (section 2) ----------------------------------------------------
+
+# All 16 rows at tt, one fixed mismatch instance (seed 1): the map and its ones fraction.
+typical: build
+	$(PYTHON) benches/run_read.py typical --corner tt --seed 1
+
+# Enrollment and the four extremes at every corner (the flips bench), as a table of flips.
+corners: build
+	$(PYTHON) benches/run_read.py corners
+
+# One mismatch instance of the whole array at tt: make array-mc SEED=N.
+array-mc: build
+	$(PYTHON) benches/run_read.py array-mc --corner tt --seed $(SEED)
+
+# The margin scan at tt (seed 1): its mask and weak fraction.
+margin-scan: build
+	$(PYTHON) benches/run_read.py margin-scan --corner tt --seed 1
+
+layout model-check datasheet:
+	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
+
+# --- the check that CI runs ------------------------------------------------------------------------
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@rc=0; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || rc=1; \
+	done; exit $$rc
+
+check: build pytest signoff
+	@echo "== signoff/pending (open items, printed by make check)"; cat signoff/pending
+
+clean:
+	rm -rf build spec

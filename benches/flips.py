@@ -32,12 +32,13 @@ def read_tstop():
     return mb.START_NS * 1e-9 + mb.N * mb.ROW_CLKS * mb.CLK_NS * 1e-9 + 1e-6
 
 
-def main():
+def enroll_scan():
+    """The margin scan at enrollment (1.8 V, 27 C): DOUT, MASK (None if unresolved), the valid bits of
+    each pass and SK's worst distance from its tap."""
     vdd, temp = ENROLL
     cols = mb.run(mb.deck(mb.header(vdd=vdd, temp=temp), True, scan_tstop(), "@OUT@"), "enroll_scan")
     scan = mb.Read(cols, vdd)
-    if len(scan.stb) != 3 * mb.N:
-        mb.fail(f"the scan strobed {len(scan.stb)} rows, expected {3 * mb.N}")
+    scan.check_timing(passes=3)
     stray = scan.sk_strays(SCAN_TAPS_MV)
     valid = [scan.valid_bits(scan.q_rows[p * mb.N:(p + 1) * mb.N]) for p in range(3)]
     enroll = mb.as_map(scan.dout, "enrollment (DOUT of the scan)")
@@ -47,14 +48,18 @@ def main():
         mb.print_map("enrollment", enroll)
     if mask is not None:
         mb.print_map("mask", mask)
+    return enroll, mask, valid, stray
+
+
+def main():
+    enroll, mask, valid, stray = enroll_scan()
 
     reads = []
     for vdd_x, temp_x in EXTREMES:
         name = f"read_{vdd_x}V_{temp_x}C".replace(".", "p")
         cols = mb.run(mb.deck(mb.header(vdd=vdd_x, temp=temp_x), False, read_tstop(), "@OUT@"), name)
         rd = mb.Read(cols, vdd_x)
-        if len(rd.stb) != mb.N:
-            mb.fail(f"{name}: {len(rd.stb)} strobes, expected {mb.N}")
+        rd.check_timing()
         valid.append(rd.valid_bits(rd.q_rows))
         bits = mb.as_map(rd.dout, name)
         print(f"{name}: valid bits {valid[-1]}")

@@ -1,12 +1,11 @@
 * fm_tester.inc: the SoC or production tester around fm_macro in the reading benches (top-level lines).
 * Needs .param tsettle (the settling wait after a TAP or DEN change) and .param vdd.
-* - Clock: a NAND ring in the digital domain, 25 ns a half period (20 MHz). It runs while RUN is high
-*   and stops high otherwise; a stopped digital clock forces no analog timepoints.
+* - Clock: made in the controller's wrapper (20 MHz); RUN, made here, lets it run and stops it (high).
 * - Settling timer (issue case: SETTLED must be a four-phase level): SETTLED rises tsettle after WAIT
 *   rises and falls 1 ns after WAIT falls.
 * - The clock is stopped from 10 clocks after WAIT rises (the controller sees SETTLED low first) until
 *   SETTLED rises: the dividers settle with the clock stopped (architecture "Benches").
-* - ENA (analog, from the deck) starts the clock.
+* - ENA (analog, from the deck) starts the clock; RUN is a digital node for fm_ctrl_cosim's first port.
 aena_a2d [ENA WAIT] [dena dwait] fm_tester_a2d
 .model fm_tester_a2d adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-10 fall_delay=1e-10)
 await_late dwait dwait_late fm_tester_late
@@ -18,8 +17,6 @@ anset dsettled dnsettled fm_tester_inv
 astop [dwait_late dnsettled] dstop fm_tester_and
 .model fm_tester_and d_and(rise_delay=1e-10 fall_delay=1e-10)
 anstop dstop dnstop fm_tester_inv
-arun [dena dnstop] drun fm_tester_and
-aclk [drun CLKD] CLKD fm_tester_ring
-.model fm_tester_ring d_nand(rise_delay=25n fall_delay=25n)
+arun [dena dnstop] RUN fm_tester_and
 asettled_d2a [dsettled] [SETTLED] fm_tester_d2a
 .model fm_tester_d2a dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1e-9 t_fall=1e-9)

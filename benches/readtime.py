@@ -22,8 +22,7 @@ def main():
         name = "late_strobe" if late else "production_strobe"
         cols = mb.run(mb.deck(head, False, tstop, "@OUT@", late=late), name)
         rd = mb.Read(cols, vdd)
-        if len(rd.stb) != mb.N:
-            mb.fail(f"{name}: {len(rd.stb)} strobes, expected {mb.N}")
+        rd.check_timing(stb_at=mb.STB_LATE if late else mb.STB_PRODUCTION)
         runs[late] = (cols, rd)
     cols, prod = runs[False]
     late = runs[True][1]

@@ -22,6 +22,7 @@ def main():
     for seed in range(4 * (sample - 1) + 1, 4 * sample + 1):
         cols = mb.run(mb.deck(mb.header(seed=seed), False, tstop, "@OUT@"), f"instance_seed{seed}")
         rd = mb.Read(cols, vdd)
+        rd.check_timing()
         bits = mb.as_map(rd.dout, f"seed {seed}")
         if bits is None:
             mb.fail(f"seed {seed}: an unresolved bit in DOUT")

@@ -1,13 +1,13 @@
 * fm_ctrl_cosim: fm_ctrl in Icarus through ngspice's d_cosim (architecture "Co-simulation"), with its
-* bridges. Analog pins at VDD levels on both sides. The digital clock CLKD comes from the caller as a
-* digital node (a clock made in the digital domain does not force analog timepoints when it stops).
+* bridges. Analog pins at VDD levels on both sides. RUN, a digital node from the caller, lets the 20 MHz
+* clock run; the clock itself is made inside the wrapper, in Icarus (rtl/fm_ctrl_cosim.sv says why).
 * Input bridges use thresholds of 0.3 and 0.7 vdd, so a Q left near mid-rail reaches the controller as X
 * (an invalid bit); output bridges drive 0 and vdd, and vdd/2 for an unknown output.
 * Every output carries a 10 MOhm bleeder to VBLEED (the bench ties it to vdd/2): an output that feeds only
 * gates carries femtoamps, which fails ngspice's convergence test of the bridge's branch at abstol near
 * 1e-19 ('Timestep too small ... ad2a#branch'). The bleeders draw from the bridges, not from the macro.
 * Parameter vvp: the compiled wrapper (build/rtl/fm_ctrl_cosim.vvp, or _late.vvp with the late strobe).
-.subckt fm_ctrl_cosim CLKD RST_N START SCAN SETTLED
+.subckt fm_ctrl_cosim RUN RST_N START SCAN SETTLED
 + Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
 + SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
 + RD PRE_N STB DEN
@@ -18,7 +18,7 @@
 aa2d [RST_N START SCAN SETTLED Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0]
 + [drst_n dstart dscan dsettled dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
 + fm_ctrl_a2d
-actl [CLKD drst_n dstart dscan dsettled dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
+actl [RUN drst_n dstart dscan dsettled dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
 + [dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0
 + drd dpre_n dstb dden
 + dtap16 dtap15 dtap14 dtap13 dtap12 dtap11 dtap10 dtap9 dtap8 dtap7 dtap6 dtap5 dtap4 dtap3 dtap2 dtap1 dtap0

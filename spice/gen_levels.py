@@ -7,6 +7,7 @@ Every cell and every device is its own instance (copies made with m share one mi
 written bit by bit, most significant bit first where the architecture gives a range: SEL15 ... SEL0,
 TAP16 ... TAP0, Q15 ... Q0.
 """
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -73,10 +74,22 @@ def macro():
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(argv):
+    """Write the three files, or with --check only compare them with what would be written."""
+    check = argv[1:] == ["--check"]
+    stale = []
     for name, text in (("fm_row", row()), ("fm_array", array()), ("fm_macro", macro())):
-        (HERE / f"{name}.spice").write_text(text)
+        path = HERE / f"{name}.spice"
+        if check:
+            if not path.is_file() or path.read_text() != text:
+                stale.append(path.name)
+        else:
+            path.write_text(text)
+    if stale:
+        print("spice levels differ from spice/gen_levels.py: " + " ".join(stale))
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main(sys.argv))

@@ -1,0 +1,61 @@
+"""Co-simulation smoke test (design review R5): fm_ctrl in Icarus through d_cosim steps the 16 rows and
+the scan's taps at the right analog pins, and a Q held at vdd/2 reaches the controller as X, so that the
+reading benches count it as an invalid bit (valid bits below 256)."""
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import macro_bench as mb  # noqa: E402
+
+VDD = 1.8
+
+
+@pytest.fixture(scope="module")
+def waves(tmp_path_factory):
+    for tool in ("ngspice", "iverilog"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is missing: the co-simulation smoke test cannot run")
+    tmp = tmp_path_factory.mktemp("cosim")
+    vvp = tmp / "fm_ctrl_cosim.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl" / "fm_ctrl.sv"),
+                    str(ROOT / "rtl" / "fm_ctrl_cosim.sv")], check=True)
+    deck = (ROOT / "tests" / "cases" / "cosim_smoke.sp").read_text()
+    deck = deck.replace("@VVP@", str(vvp)).replace("@OUT@", str(tmp / "out.dat"))
+    deck = deck.replace(".include ../../", f".include {ROOT}/")
+    (tmp / "smoke.sp").write_text(deck)
+    res = subprocess.run(["ngspice", "-b", str(tmp / "smoke.sp")], cwd=tmp, capture_output=True,
+                         text=True, timeout=600)
+    log = res.stdout + res.stderr
+    assert res.returncode == 0, log
+    assert (tmp / "out.dat").is_file(), log
+    return mb.read_wrdata(tmp / "out.dat")
+
+
+def test_rows_and_taps(waves):
+    rd = mb.Read(waves, VDD)
+    rd.check_timing(passes=3)          # exits the test on a misplaced edge
+    rises = sorted((t, r) for r in range(16) for t in mb.edges(waves, f"v(sel{r})", 0.5 * VDD))
+    assert [r for _, r in rises] == list(range(16)) * 3
+    for k, (t, _) in enumerate(rises):
+        want = (3, 8, 13)[k // 16]
+        taps = [mb.logic(mb.value_at(waves, f"v(tap{i})", t), VDD) for i in range(17)]
+        assert taps == [int(i == want) for i in range(17)], f"strobe {k}: taps {taps}"
+        assert mb.logic(mb.value_at(waves, "v(den)", t), VDD) == 1
+
+
+def test_mid_rail_q_is_unknown(waves):
+    rd = mb.Read(waves, VDD)
+    assert len(rd.q_rows) == 48
+    assert rd.valid_bits(rd.q_rows[:16]) == 240      # Q15 is invalid in every row
+    # DOUT of the last pass: odd columns 1, even 0, and column 15 unknown (the bridge's vdd/2)
+    assert len(rd.dout) == 16
+    for row in rd.dout:
+        assert row[:15] == [c % 2 for c in range(15)]
+        assert row[15] is None
+    assert mb.as_map(rd.dout, "smoke") is None

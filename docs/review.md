@@ -1,0 +1,32 @@
+# Design review: the project's answers
+
+The design review of the plan found fourteen faults, R1 to R14 (the review record in the shared project
+documents). Each has a test or run here, named with its status today. "tt" means the run was made at the
+typical corner only; the status names the run whose figure it quotes (figures: README's table and
+signoff/pending). R10 belongs to the model, a later issue.
+
+| finding | answered by | status |
+|---|---|---|
+| R1 a power-gated divider cannot resolve in 3 us | dividers on VDDC while EN is high; benches/bitcell_wake.sp prints t_wake_ms, wake_ok, cell_current_fa, vx_cap_ff from EN rising, at every corner (rows wake_*) | @R1@ |
+| R2 the skew reaches M4's gate | all skew in mV at SK; benches/bitcell.sp prints sk_gain (SK to an ideal M1/M2 gate-tie offset) | @R2@ |
+| R3 the decision point moves with supply and temperature | benches/bitcell.sp, no mismatch: point_shift_mv, the flipping SK bisected at enrollment and the four extremes, well diodes included (row bitcell_point_shift, every corner) | @R3@ |
+| R4 mean and drift budgets | benches/bitcell.sp Monte Carlo (at least 200 cells a sample, 2 samples): offset_sigma_mv, offset_mean_over_sigma, drift_sigma3_mv, drift_mean_mv | @R4@ |
+| R5 d_cosim passes 32 bits a port | rtl/fm_ctrl_cosim.sv has no port wider than 16 bits; tests/test_cosim_smoke.py steps 16 rows and the scan's taps through d_cosim and holds Q15 at vdd/2: DOUT shows X and the valid bits are 240 | done (pytest) |
+| R6 read time could not see an unresolved cell | benches/readtime.py: production strobe against the late strobe (clock 56); no figure if any bit differs | bench done; its planted fault (half-width access device) not built: pending |
+| R7 state could carry from one read to the next | read header discharges VDDR (benches/header.sp, header.vddr_off_mv); repeated reads of a row and the +8/-8 mV pass are not built yet | pending |
+| R8 the DAC could move while cells decide | TAP/DEN change only with no row selected (rtl/fm_ctrl.sv); benches/flips.py measures SK at every SEL and STB of the scan and fails beyond 0.1 mV; benches/dac.sp: settle_us, and an open reference fails dac_step_min | done; the planted open reference as a [[fault]] is pending |
+| R9 the simulation budget had no count | per-read CPU time printed by every reading bench; README records a read at tt and ss_cold and CI's total | @R9@ |
+| R10 the model row's sampling noise | model bench: a later issue | pending |
+| R11 header droop against leakage | benches/header.sp: droop_mv at every corner (ss_cold the worst), off_na at ff_hot | @R11@ |
+| R12 the idle bench had no power-down state | benches/idle.py: one read, EN low, two windows within 5%, fails on a mid-rail Q or bitline or a transient operating point | bench done; the fault that skips the first read is pending |
+| R13 ngspice defaults exceed the cell current | gmin = abstol = 1e-19 in signoff/fleckmap.toml; benches/bitcell.sp prints gmin_shift_pct (both 10x lower) | @R13@ |
+| R14 powering a row kicks VX | benches/bitcell_wake.sp prints kick_mv, referred to SK | @R14@ |
+
+## Cases of the second review (issue 4)
+
+| case | held for the plan? | answer |
+|---|---|---|
+| 1 SETTLED left high skips the settling waits | yes | fm_ctrl runs a four-phase handshake: after each TAP or DEN change it raises WAIT and needs SETTLED seen low, then high, through a two-flop synchroniser that resets high. tests/test_ctrl_handshake.py holds SETTLED high and checks that no row is ever selected. The tester (benches/fm_tester.inc) drops SETTLED 1 ns after WAIT falls. |
+| 2 wake-up takes far longer than budgeted, no read bench includes it | @C2@ | @C2A@ |
+| 3 no configuration checks the drawn array | yes, for the plan; the array is not drawn yet | not built yet: the array layout, its configuration of kind analog and the reading benches on its extracted netlist are on signoff/pending (key fm_array-analog). Rule kept for that part: flips, uniq and readtime will load the netlist extracted in the same CI run and fail if it is missing. |
+| 4 well-junction leakage missing from the cell | yes | @C4@ |
