@@ -23,9 +23,11 @@ SCAN_TAPS_MV = [-5] * mb.N + [0] * mb.N + [5] * mb.N
 
 
 def scan_tstop():
-    # reset and start, three settles, three passes of 16 rows; stop after the last pass's last VALID
-    return (mb.START_NS * 1e-9 + 3 * (mb.TSETTLE + 1e-6) + 3 * mb.N * mb.ROW_CLKS * mb.CLK_NS * 1e-9
-            + 2e-6)
+    # reset and start, three settles, three passes of 16 rows; stop after the last pass's last VALID.
+    # The tester's timer is an event of ngspice's digital domain, which reaches the analog side (SETTLED)
+    # at the next analog time point: up to the deck's largest step (TMAX) after tsettle.
+    return (mb.START_NS * 1e-9 + 3 * (mb.TSETTLE + mb.TMAX + 1e-6)
+            + 3 * mb.N * mb.ROW_CLKS * mb.CLK_NS * 1e-9 + 2e-6)
 
 
 def read_tstop():

@@ -31,6 +31,7 @@ SK_TOL_MV = 0.1          # SK within 0.1 mV of its tap at every SEL and STB of a
 # The settling wait after each TAP or DEN change (the tester's timer, SETTLED). The dividers settle with
 # the clock stopped. 20 ms is the architecture's aim for t_settle; benches/bitcell_wake.sp measures it.
 TSETTLE = 20e-3
+TMAX = 1e-3              # the largest analog step of a deck (the settles run with the clock stopped)
 
 LEVELS = ["spice/fm_row.spice", "spice/fm_array.spice", "spice/fm_macro.spice",
           "spice/fm_ctrl_cosim.spice"]
@@ -131,7 +132,7 @@ def deck(head, scan, tstop, out, late=False, tsettle=TSETTLE, extra=(), save=Non
     lines += [".option klu bypass=1 reltol=1e-3",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(vectors),
-              f"tran 1n {tstop} 0 {min(tstop / 20, 1e-3)}",
+              f"tran 1n {tstop} 0 {min(tstop / 20, TMAX)}",
               f"wrdata {out} " + " ".join(vectors),
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -11,6 +11,7 @@ T {SK (the skew DAC's output, at VSS in normal reads) drives M4's gate; M3's gat
 T {Inverter MP/MN on VDDR (0 V unless the row is read; MP's n-well at VDDC), input VX, output Y; MA passes Y to the precharged BL while RWL is high: BL falls when VX is high.} -400 -900 0 0 0.2 0.2 {}
 T {Well diodes, estimated from a plausible drawn cell of about 6 x 8 um: each pfet n-well about 2.2 x 2.4 um (5.3 um2, 9.2 um); the deep n-well about 5.0 x 6.0 um (30 um2, 22 um), at VDDC.} -400 -880 0 0 0.2 0.2 {}
 T {The p-well/deep n-well junctions of M3 and M4 (DW3, DW4): fm_pw2dn, the kit's pw2dn with its anode series resistance set to zero (build/models/fm_junctions.spice, made by `make models`): the kit's 900e-12 ohm um2 on a femtoamp node gave a false DC point. Each isolated p-well is drawn around one nfet_01v8_lvt W 0.6 L 0.15 with its body tap: about 2.2 x 2.4 um (5.3 um2, 9.2 um).} -400 -860 0 0 0.2 0.2 {}
+T {Open (R14): the row's power-up still kicks VX by about 13 mV at SK at tt (budget 1 mV). A per-cell complement of VDDR on VDDC with a dummy of MP cancelled it in the cell bench (0.5 mV at tt, 1.07 at ss_cold) but drew crowbar current through the row's core header and stalled the macro's transient; the complement belongs once per row in fm_header (signoff/pending).} -400 -840 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -800 0 0 {name=p1 lab=VDDC}
 C {devices/iopin.sym} -300 -760 0 0 {name=p2 lab=VDDR}
 C {devices/iopin.sym} -300 -720 0 0 {name=p3 lab=VSS}
@@ -101,7 +102,7 @@ C {devices/lab_pin.sym} 120 -480 2 0 {name=l17 sig_type=std_logic lab=VDDR}
 C {devices/lab_pin.sym} 80 -450 0 0 {name=l18 sig_type=std_logic lab=VX}
 C {devices/lab_pin.sym} 120 -420 2 0 {name=l19 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 120 -450 2 0 {name=l20 sig_type=std_logic lab=VDDC}
-T {MP: pfet_01v8_lvt W 1 L 2 against MN: trip near VDDR/2 (pfet_01v8 cannot reach it, its trip stays below 0.78 V at tt); L 2 keeps the crowbar near 3 uA; n-well at VDDC, not VDDR: a well that rises with VDDR kicks VX through the whole gate area (46 mV at SK at tt, 14 mV with the well at VDDC)} 40 -400 0 0 0.15 0.15 {}
+T {MP: pfet_01v8_lvt W 1 L 2 against MN: trip near VDDR/2 (pfet_01v8 cannot reach it, its trip stays below 0.78 V at tt); L 2 keeps the crowbar near 3 uA; n-well at VDDC, not VDDR: a well that rises with VDDR kicks VX through the whole gate area (46 mV at SK at tt, 13-14 mV with the well at VDDC)} 40 -400 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -450 0 0 {name=MN
 L=2
 W=0.42

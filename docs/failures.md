@@ -61,3 +61,47 @@ p-well, which is a femtoamp divider node; eliminating a 1/170 S branch next to 1
 cancels about 13 digits. Fix: build/models/fm_junctions.spice, made at build time by
 spice/gen_junctions.py, holds the kit's pw2dn with rs = 0 as fm_pw2dn (the resistor carries femtoamps and
 drops about 1e-13 V); the cell's p-well diodes use it (34 s for the same 4 us of the macro).
+
+## The scan ran out of time after two passes
+Seen: the first flips run at tt strobed 32 rows, not 48, and failed its edge check. Cause: the tester's
+settling timer is an event of ngspice's digital domain; it reaches the analog side (SETTLED, and so the
+controller) only at the next analog time point, up to the deck's largest step later (100 us there), so
+each settle lasted 20.1 ms and the run ended before the third pass. Fix: the largest step of the reading
+decks is fixed at 1 ms and the scan's stop time allows 1 ms more for each settle (benches/flips.py); the
+tester waits at least t_settle, never less.
+
+## fm_bitcell: the divider latched with its n-wells at VDDC and VX
+Seen: with M1's n-well at VDDC and M2's at VX (the first plan), each half's current fell as its voltage
+rose (d ln I / dV about -0.9/V at tt, -1.7 to -4.5/V at ss 0 C and sf, for M1 widths of 0.42 to 10 um):
+the middle operating point was unstable and the cell latched, the "three operating points" of the thesis.
+Cause: the reverse body bias of M1/M2 grows with each half's voltage and outweighs M3/M4's DIBL. Fix: each
+pfet's n-well at its own source (A, B): slope +0.3 to +1.3/V at every corner tried, one operating point,
+dVX/dSK about 10 at tt.
+
+## fm_bitcell: the inverter on pfet_01v8 tripped too low
+Seen: the output inverter's trip point stayed below 0.78 V at tt for any width ratio up to 10 (VDD/2 is
+0.9 V). Cause: pfet_01v8's threshold against nfet_01v8's at long channel. Fix: MP on pfet_01v8_lvt (W 1,
+L 2): trip near 0.9 V, crowbar 2.66 uA at tt.
+
+## fm_bitcell: DC sweeps of many cells converged to wrong points
+Seen: ten identical cells gave a flipping point of 130 mV instead of about 0 at tt. Cause: the operating
+point of many femtoamp dividers failed, ngspice fell back to a short transient operating point, and each
+later sweep point passed the convergence test near that wrong start. Fix: the Monte Carlo benches find each
+cell's flipping SK by slow SK ramps up and down in a transient (mean of the two crossings), which relax to
+the true state.
+
+## fm_bitcell: the row's power-up kicks VX
+Seen: when VDDR rises at a read, VX moved by the equivalent of 46 mV at SK, left at the strobe (budget
+1 mV). Cause: MP's gate couples to its rising source and n-well. Fix in part: MP's n-well on VDDC instead
+of VDDR, 14.4 mV at tt; the rest is open (signoff/pending).
+
+## fm_bitcell: a per-cell kick canceller stalled the macro
+Seen: a complement of VDDR made in each cell from VDDC (MIP/MIN) drove a dummy twin of MP (MPD) whose
+channel charge cancels MP's when the row powers up: in the cell bench the kick fell to 0.50 mV at SK at
+tt, 0.06 at ff_hot, 0.05 at fs, 0.90 at sf and 1.07 at ss_cold (three recorded sizings: MPD W 1, the
+complement switching later, MPD W 0.9). In the macro, every read then stopped with "Timestep too small" at
+a row header's ENB node (current bench at row 5, scan at 20.1 ms). Cause: the sixteen complement inverters
+of a row switch on VDDC, whose core header is sized for the dividers' femtoamps; their crowbar current
+pulls VDDC and the header's gate node, and a VDDC droop would move every divider of the row. Fix: reverted
+(the cell kept in build/ for the record); the kick stays open at about 13 mV at SK. The complement belongs
+once per row in fm_header, with its own port to the cells (signoff/pending).
