@@ -41,7 +41,8 @@ def enroll_scan():
     cols = mb.run(mb.deck(mb.header(vdd=vdd, temp=temp), True, scan_tstop(), "@OUT@"), "enroll_scan")
     scan = mb.Read(cols, vdd)
     scan.check_timing(passes=3)
-    stray = scan.sk_strays(SCAN_TAPS_MV)
+    stray, glitch = scan.sk_strays(SCAN_TAPS_MV)
+    print(f"info: SK during the scan: worst {glitch:.4f} mV from its tap between a SEL and its STB")
     valid = [scan.valid_bits(scan.q_rows[p * mb.N:(p + 1) * mb.N]) for p in range(3)]
     enroll = mb.as_map(scan.dout, "enrollment (DOUT of the scan)")
     mask = mb.as_map(scan.mask, "mask (MASK of the scan)")

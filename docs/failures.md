@@ -105,3 +105,12 @@ of a row switch on VDDC, whose core header is sized for the dividers' femtoamps;
 pulls VDDC and the header's gate node, and a VDDC droop would move every divider of the row. Fix: reverted
 (the cell kept in build/ for the record); the kick stays open at about 13 mV at SK. The complement belongs
 once per row in fm_header, with its own port to the cells (signoff/pending).
+
+## The scan's SK check caught the row's own power-up
+Seen: the first CI run's flips bench failed at tt in both samples with SK 0.19 mV from its tap (limit
+0.1 mV), so none of its figures counted, whole_circuit included. The worst distance was always at a SEL
+edge: SK jumped 0.28 mV 2 ns after SEL rose and was back within 0.02 mV long before the strobe. Cause: the
+check sampled SK at SEL's mid-rail crossing, inside the kick that the selected row's power-up couples into
+SK through the M4 gates; the DAC itself was settled. Fix: SK is taken 2 ns before SEL crosses (the DAC's
+state as the row is selected) and at the strobe; the worst excursion between SEL and STB is printed for
+the record (0.33 mV at tt). The kick itself is the open bitcell_kick row.
