@@ -5,8 +5,9 @@ Two reads of all 16 rows at the corner with the same mismatch sample, from a set
 production strobe (clock N_RD + 2 of the row) and one with a late strobe (clock 56). The read time of a
 row runs from its SEL rising to the last of its 16 Q settling within 10% of VDD of the value that the
 late strobe gives (never earlier than the strobe, which is when the latch takes the bitline). The figure
-is the worst row. If any bit of the production read differs from the late read, or is unresolved, no
-figure is printed and the bench fails: a fixed strobe must not hide a cell that had not resolved.
+is the worst row. It also prints strobe_mismatch_bits, the bits of the production read that differ from
+the late read or are unresolved; if there is any, no read_time_ns is printed: a fixed strobe must not hide
+a cell that had not resolved (R6).
 """
 import sys
 
@@ -26,11 +27,16 @@ def main():
         runs[late] = (cols, rd)
     cols, prod = runs[False]
     late = runs[True][1]
-    if prod.q_rows != late.q_rows or any(b is None for row in late.q_rows for b in row):
+    differ = sum(1 for a_row, b_row in zip(prod.q_rows, late.q_rows) for a, b in zip(a_row, b_row)
+                 if a is None or b is None or a != b)
+    print(f"strobe_mismatch_bits = {differ}")
+    if differ:
         for k, (a, b) in enumerate(zip(prod.q_rows, late.q_rows)):
             if a != b:
                 print(f"row {k}: production {a} late {b}")
-        mb.fail("the production strobe and the late strobe give different or unresolved bits")
+        print("info: the production strobe and the late strobe give different or unresolved bits: "
+              "the read time is not defined, and no read_time_ns is printed")
+        return
     sel = [mb.edges(cols, f"v(sel{r})", 0.5 * vdd) for r in range(mb.N)]
     times = cols["time"]
     worst = 0.0

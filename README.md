@@ -44,7 +44,39 @@ not built yet is listed in signoff/pending, which `make check` prints.
 
 ## Results
 
-@RESULTS@
+Figures of the schematic (no layout is drawn yet; every row marked "extracted" in the specification is
+judged on the schematic with the architecture's estimated wire loads). Runs: **CI 1** is the first run of
+.ci/run on a clean clone (2026-12-22, 15:36 UTC); **CI 2** the second (16:12 UTC); `make` targets name
+themselves. Mismatch rows are judged on signoff's samples 1 and 2 at tt (signoff runs samples at the
+typical corner).
+
+| row (limit) | figure | run | status |
+|---|---|---|---|
+| whole_circuit: all 256 bits latched through the controller in every read (256) | @WC@ | CI 2, flips | @WCS@ |
+| weak_fraction at +-5 mV, tt (<= 30%) | @WEAK@ | CI 2, flips | @WEAKS@ |
+| flip_rate of unmasked bits, worst extreme (<= 1%) | @FLIP@ | CI 2, flips | unmet (pending) |
+| ones_fraction, 4 instances a sample, tt (40-60%) | 22.3 to 27.3% | CI 1, uniq | unmet (pending): the row power-up kick biases every cell one way |
+| hamming_distance, tt (42-58%) | 35.4%, 37.7% | CI 1, uniq | unmet (pending) |
+| read_time, ss_cold (<= 3 us) | no figure: 14 and 10 bits differ between the production and the late strobe (read_strobe_agreement) | CI 1, readtime | unmet (pending): the read path is too weak at 1.62 V, 0 C |
+| power_down, ff_hot (<= 200 nA) | 71.0, 80.9 nA | CI 1, idle | met |
+| read_current, tt (<= 150 uA) | 3.08, 3.03 uA | CI 1, current | met |
+| wake_read, ss_cold: bits wrong 100 ms after EN (0) | 18, 21 | CI 1, wakeread | unmet (pending) |
+| cell offset sigma at SK, tt (>= 20 mV) | 23.7, 24.9 mV | CI 1, bitcell_mc | met |
+| cell offset mean / sigma, tt (+-0.03) | +0.062, -0.137 | CI 1, bitcell_mc | unmet (pending; 200 cells cannot resolve it) |
+| gain from SK to the M1/M2 gate-tie offset | 369, 395 | CI 1, bitcell_mc | recorded (R2 expected 0.25-0.4: the bit is set by M3/M4) |
+| mismatch-free point shift, worst extreme (<= 2 mV) | 15.5 mV tt, 4.9 ff_hot, 8.6 sf | CI 1, bitcell_point | unmet (pending) |
+| row power-up kick at SK (<= 1 mV) | 13.0 tt, 9.4 ss_cold, 20.7 ff_hot, 14.0 fs | CI 1, bitcell_wake | unmet (pending) |
+| t_wake, ss_cold (aim <= 100 ms) / t_settle, tt (aim <= 20 ms) | 3042 ms / 105.7 ms | CI 1, bitcell_wake | unmet (pending) |
+| inverter crowbar, tt (about 3 uA) | 2.66 uA | CI 1, bitcell_wake | met |
+| header droop, ss_cold (<= 100 mV) / header off, ff_hot | 23.3 mV / 0.035 nA | CI 1, header | met |
+| column latch / threshold | 0.98 ns / 43.7-54.3% VDD | CI 1, column | met |
+| DAC step / INL / settle | 0.989-1.019 mV / 0.027 mV / 0.57 us | CI 1, dac | met |
+| one 16-row read at tt through fm_ctrl | 256 valid bits, 22.3% ones (seed 1) | make typical | see ones_fraction |
+
+The controller passes its Icarus benches (tests/test_ctrl_handshake.py: read, scan, SETTLED stuck high)
+and the co-simulation smoke test (tests/test_cosim_smoke.py). Not built yet (signoff/pending): the model,
+the controller's bench around the model, its reset test and flow, the layout, the four planted faults and
+the datasheet.
 
 ## Two commands
 
@@ -70,4 +102,11 @@ signoff/pending; that is the state of this first cut.
 
 ## Simulation cost
 
-@COST@
+Measured in CI 1 (one thread an ngspice run, 8 cores shared by the whole check):
+
+- One 16-row read of fm_macro through fm_ctrl at tt: 216 to 324 s of ngspice CPU (the uniq bench's eight
+  reads); 202 s in `make typical` on a quieter machine. The architecture's budget is 1 minute: missed.
+- At ss_cold: 226 and 238 s (wakeread's settled reads), 299 and 300 s (readtime's production strobe).
+- The scan at tt (three settles with the clock stopped and 48 rows): 862 s.
+- CI's total: @CITIME@ for .ci/run (CI 1: 33 min 1 s, of which `signoff run` 32 min); the issue's bound
+  is 100 minutes, the specification's aim 30.

@@ -12,7 +12,7 @@ signoff/pending). R10 belongs to the model, a later issue.
 | R3 the decision point moves with supply and temperature | benches/bitcell_point.sp, no mismatch: point_shift_mv, the flipping SK bisected at enrollment and the four extremes, well diodes included (row bitcell_point_shift, every corner) | bench done; unmet: 15.5 mV at tt, worst at 70 C (pending); prints nothing at ss_cold (its servo saturates at 70 C) |
 | R4 mean and drift budgets | benches/bitcell_mc.sp (200 cells a sample, 2 samples): offset_sigma_mv, offset_mean_over_sigma; benches/bitcell_drift.sp (64 cells): drift_sigma3_mv, drift_mean_mv | offset sigma 26.0 / 27.3 mV and mean/sigma -0.003 / 0.031 at tt, 200 cells a sample (cell helper runs); drift prints nothing (0 C operating point fails), at 70 C its info lines give 3 sigma 36.5 mV: unmet, pending; 1,000 cells not built (pending) |
 | R5 d_cosim passes 32 bits a port | rtl/fm_ctrl_cosim.sv has no port wider than 16 bits; tests/test_cosim_smoke.py steps 16 rows and the scan's taps through d_cosim and holds Q15 at vdd/2: DOUT shows X and the valid bits are 240 | done (pytest) |
-| R6 read time could not see an unresolved cell | benches/readtime.py: production strobe against the late strobe (clock 56); no figure if any bit differs | bench done; its planted fault (half-width access device) not built: pending |
+| R6 read time could not see an unresolved cell | benches/readtime.py: production strobe against the late strobe (clock 56); prints strobe_mismatch_bits and no read time if any bit differs | bench done; it found the first cut unresolved at ss_cold (14 and 10 bits, first CI run: pending); its planted fault (half-width access device) not built: pending |
 | R7 state could carry from one read to the next | read header discharges VDDR (benches/header.sp, header.vddr_off_mv); repeated reads of a row and the +8/-8 mV pass are not built yet | pending |
 | R8 the DAC could move while cells decide | TAP/DEN change only with no row selected (rtl/fm_ctrl.sv); benches/flips.py measures SK as each row is selected (2 ns before SEL) and at each STB of the scan and fails beyond 0.1 mV (the excursion caused by the row's own power-up, 0.33 mV between SEL and STB at tt, is printed apart); benches/dac.sp: settle_us, and an open reference fails dac_step_min | done; the planted open reference as a [[fault]] is pending |
 | R9 the simulation budget had no count | per-read CPU time printed by every reading bench; README records a read at tt and ss_cold and CI's total | one 16-row read at tt: 202 s of CPU (make typical); at ss_cold 224 s (wake read bench); over the 1 minute budget |
