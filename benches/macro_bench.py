@@ -126,9 +126,9 @@ def deck(head, scan, tstop, out, late=False, tsettle=TSETTLE, extra=(), save=Non
     lines += list(extra)
     vectors = save or default_vectors()
     # KLU: about 15x faster than Sparse on the macro's transient. bypass and reltol 1e-3 halve a read's
-    # time again (one row: 57 s -> 28 s, same bits). The dividers do not move during a read, and a VX
-    # tolerance of 1 mV is a small fraction of a mV at SK (the bitcell bench keeps reltol 1e-4 for the
-    # offsets themselves). gmin and abstol stay as signoff sets them.
+    # time again (9 us of reads with a stand-in cell: 57 s -> 28 s, the same edges). The dividers do not
+    # move during a read, and a VX tolerance of 1 mV is a small fraction of a mV at SK (the bitcell
+    # benches keep reltol 1e-4 for the offsets themselves). gmin and abstol stay as signoff sets them.
     lines += [".option klu bypass=1 reltol=1e-3",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(vectors),

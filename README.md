@@ -46,15 +46,15 @@ not built yet is listed in signoff/pending, which `make check` prints.
 
 Figures of the schematic (no layout is drawn yet; every row marked "extracted" in the specification is
 judged on the schematic with the architecture's estimated wire loads). Runs: **CI 1** is the first run of
-.ci/run on a clean clone (2026-12-22, 15:36 UTC); **CI 2** the second (16:12 UTC); `make` targets name
+.ci/run on a clean clone (2026-12-22, 15:36 UTC); **CI 3** the last (16:14 UTC; a second run was stopped after a change, and CI 3 ran beside `make corners`); `make` targets name
 themselves. Mismatch rows are judged on signoff's samples 1 and 2 at tt (signoff runs samples at the
 typical corner).
 
 | row (limit) | figure | run | status |
 |---|---|---|---|
-| whole_circuit: all 256 bits latched through the controller in every read (256) | @WC@ | CI 2, flips | @WCS@ |
-| weak_fraction at +-5 mV, tt (<= 30%) | @WEAK@ | CI 2, flips | @WEAKS@ |
-| flip_rate of unmasked bits, worst extreme (<= 1%) | @FLIP@ | CI 2, flips | unmet (pending) |
+| whole_circuit: all 256 bits latched through the controller in every read (256) | 256, 256 | CI 3, flips | met |
+| weak_fraction at +-5 mV, tt (<= 30%) | 7.42%, 8.20% | CI 3, flips | met (the scan waits 20 ms, short of the cells' t_settle) |
+| flip_rate of unmasked bits, worst extreme (<= 1%) | 25.7%, 26.4% (1.62 V, 70 C) | CI 3, flips | unmet (pending) |
 | ones_fraction, 4 instances a sample, tt (40-60%) | 22.3 to 27.3% | CI 1, uniq | unmet (pending): the row power-up kick biases every cell one way |
 | hamming_distance, tt (42-58%) | 35.4%, 37.7% | CI 1, uniq | unmet (pending) |
 | read_time, ss_cold (<= 3 us) | no figure: 14 and 10 bits differ between the production and the late strobe (read_strobe_agreement) | CI 1, readtime | unmet (pending): the read path is too weak at 1.62 V, 0 C |
@@ -72,6 +72,17 @@ typical corner).
 | column latch / threshold | 0.98 ns / 43.7-54.3% VDD | CI 1, column | met |
 | DAC step / INL / settle | 0.989-1.019 mV / 0.027 mV / 0.57 us | CI 1, dac | met |
 | one 16-row read at tt through fm_ctrl | 256 valid bits, 22.3% ones (seed 1) | make typical | see ones_fraction |
+
+At every corner, `make corners` (a clean clone, 2026-12-22 16:14 UTC, mismatch seed 1; the flips bench
+at each corner's own enrollment):
+
+| corner | weak_pct | flip_pct | unmasked flips | valid bits (min) |
+|---|---|---|---|---|
+| tt | 7.42 | 25.74 | 61 | 256 |
+| ss_cold | 1.95 | 69.72 | 175 | 256 |
+| ff_hot | 8.98 | 5.58 | 13 | 256 |
+| sf | 2.73 | 8.43 | 21 | 256 |
+| fs | 0.78 | 57.87 | 147 | 256 |
 
 The controller passes its Icarus benches (tests/test_ctrl_handshake.py: read, scan, SETTLED stuck high)
 and the co-simulation smoke test (tests/test_cosim_smoke.py). Not built yet (signoff/pending): the model,
@@ -108,5 +119,5 @@ Measured in CI 1 (one thread an ngspice run, 8 cores shared by the whole check):
   reads); 202 s in `make typical` on a quieter machine. The architecture's budget is 1 minute: missed.
 - At ss_cold: 226 and 238 s (wakeread's settled reads), 299 and 300 s (readtime's production strobe).
 - The scan at tt (three settles with the clock stopped and 48 rows): 862 s.
-- CI's total: @CITIME@ for .ci/run (CI 1: 33 min 1 s, of which `signoff run` 32 min); the issue's bound
+- CI's total: 33 min 1 s in CI 1; 48 min 58 s in CI 3, which shared the 8 cores with `make corners` for .ci/run (CI 1: 33 min 1 s, of which `signoff run` 32 min); the issue's bound
   is 100 minutes, the specification's aim 30.

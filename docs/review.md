@@ -15,7 +15,7 @@ signoff/pending). R10 belongs to the model, a later issue.
 | R6 read time could not see an unresolved cell | benches/readtime.py: production strobe against the late strobe (clock 56); prints strobe_mismatch_bits and no read time if any bit differs | bench done; it found the first cut unresolved at ss_cold (14 and 10 bits, first CI run: pending); its planted fault (half-width access device) not built: pending |
 | R7 state could carry from one read to the next | read header discharges VDDR (benches/header.sp, header.vddr_off_mv); repeated reads of a row and the +8/-8 mV pass are not built yet | pending |
 | R8 the DAC could move while cells decide | TAP/DEN change only with no row selected (rtl/fm_ctrl.sv); benches/flips.py measures SK as each row is selected (2 ns before SEL) and at each STB of the scan and fails beyond 0.1 mV (the excursion caused by the row's own power-up, 0.33 mV between SEL and STB at tt, is printed apart); benches/dac.sp: settle_us, and an open reference fails dac_step_min | done; the planted open reference as a [[fault]] is pending |
-| R9 the simulation budget had no count | per-read CPU time printed by every reading bench; README records a read at tt and ss_cold and CI's total | one 16-row read at tt: 202 s of CPU (make typical); at ss_cold 224 s (wake read bench); over the 1 minute budget |
+| R9 the simulation budget had no count | per-read CPU time printed by every reading bench; README records a read at tt and ss_cold and CI's total | one 16-row read at tt: 202 s of CPU (make typical), 216-324 s inside the first CI run; at ss_cold 226-300 s (first CI run); over the 1 minute budget; .ci/run took 33 min 1 s (first CI run) and 48 min 58 s beside make corners (last CI run), against the issue's 100 minutes |
 | R10 the model row's sampling noise | model bench: a later issue | pending |
 | R11 header droop against leakage | benches/header.sp: droop_mv at every corner (ss_cold the worst), off_na at ff_hot | bench done; met in the header helper runs (droop 23.6 mV at ss_cold, off 0.030 nA at ff_hot) |
 | R12 the idle bench had no power-down state | benches/idle.py: one read, EN low, two windows within 5%, fails on a mid-rail Q or bitline or a transient operating point | bench done; the fault that skips the first read is pending |
