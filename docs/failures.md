@@ -116,24 +116,23 @@ state as the row is selected) and at the strobe; the worst excursion between SEL
 the record (0.33 mV at tt). The kick itself is the open bitcell_kick row.
 
 ## fm_dac: the gate of the VRN switch was pulled up too weakly
-Seen: with DEN high the switch MSWN did not turn fully on and the low end of the string sat above VRN.
-Cause: the first pull-up of MSWN's gate (a long, narrow device against its 2 MOhm pull-down to VRN) was
-too weak at the slow corner. Fix: resized the pull-up and its cascode (xschem/fm_dac.sch).
+Seen (the DAC helper's bench): with DEN high the gate node GN of the VRN switch MSWN did not rise far
+enough. Cause: its pull-up was too weak against the 2 MOhm resistor that pulls GN to VRN. Fix: the pull-up
+devices (MPU, MPC) resized (xschem/fm_dac.sch).
 
 ## fm_dac: every step 0.12% low
-Seen: the 1 mV steps came out 0.9988 mV. Cause: the end resistors' value from the drawn length did not
-account for the kit's end resistance of res_high_po. Fix: the end resistors' length retuned so that the
-string's current gives 1.000 mV a segment at tt (dac.step_mv_min/max).
+Seen: the steps came out 0.12% under 1 mV. Cause: the first length of the end resistors RP/RN set a string
+current 0.12% low. Fix: their length retuned (dac.step_mv_min/max at 0.989-1.019 mV in the last CI run).
 
 ## fm_column: the master stage tripped too low
-Seen: the latch's bitline threshold was well under 40% of VDD. Cause: the master's input inverter had a
-pull-down as strong as its pull-up. Fix: a long, weak nfet (0.42/4) against a 3/0.35 pfet: 44-54% of VDD.
+Seen: the latch's bitline threshold was below its band. Cause: the master's input nfet was too strong
+against its pfet. Fix: a long, weak nfet (0.42/4) against a 3/0.35 pfet: 44-54% of VDD.
 
 ## fm_column: a false Q flip with a 1 ns time step
-Seen: Q glitched to the wrong level for a few ns in the column bench. Cause: the bench's 1 ns largest
-step under-resolved the C2MOS master-slave handover. Fix: 0.2/0.5 ns largest steps in the latch windows.
+Seen: Q glitched to the wrong level in the column bench. Cause: a largest step of 1 ns under-resolved the
+latch's decision. Fix: largest steps of 0.2 and 0.5 ns in the latch windows.
 
 ## fm_header, fm_column: power-down not settled in the bench window
 Seen: the two averaging windows of the power-down current differed by more than 5%. Cause: the windows
-began before the junctions had discharged. Fix: longer windows later after power-down; the benches print
-no figure unless the two agree.
+began before the current had settled. Fix: longer windows; the benches print no figure unless the two
+agree.
