@@ -72,6 +72,7 @@ typical corner).
 | column latch / threshold | 0.98 ns / 43.7-54.3% VDD | CI 1, column | met |
 | DAC step / INL / settle | 0.989-1.019 mV / 0.027 mV / 0.57 us | CI 1, dac | met |
 | one 16-row read at tt through fm_ctrl | 256 valid bits, 22.3% ones (seed 1) | make typical | see ones_fraction |
+| the margin scan at tt (seed 1) | weak 7.42%, 256 valid bits, SK within 0.022 mV of its tap | make margin-scan (clean clone) | met |
 
 At every corner, `make corners` (a clean clone, 2026-12-22 16:14 UTC, mismatch seed 1; the flips bench
 at each corner's own enrollment):
