@@ -5,7 +5,6 @@ ROOT := $(abspath .)
 CELLS := fm_bitcell fm_header fm_column fm_dac
 NETDIR := build/netlist
 XSCHEM_HOME := $(ROOT)/build/xschem_home
-CONFIG := signoff/fleckmap.toml
 SEED ?= 3
 PYTHON ?= python3
 

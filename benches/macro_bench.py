@@ -7,6 +7,7 @@ levels of spice/, the controller (spice/fm_ctrl_cosim.spice) and the tester (ben
 A read starts from the operating point with EN high: the settled dividers (architecture "Benches").
 A bench calls fail() on any simulation or measurement that did not work: it prints no figure then.
 """
+import bisect
 import os
 import re
 import resource
@@ -225,9 +226,7 @@ def value_at(cols, name, t):
             lo = mid
         else:
             hi = mid
-    span = times[hi] - times[lo]
-    w = 0.0 if span == 0 else (t - times[lo]) / span
-    return vals[lo] + w * (vals[hi] - vals[lo])
+    return value_at_index(times, vals, hi, t)
 
 
 def value_at_index(times, vals, i, t):
@@ -275,7 +274,7 @@ class Read:
             self.dout.append([logic(value_at(cols, f"v(dout{c})", ts), vdd) for c in range(N)])
             self.mask.append([logic(value_at(cols, f"v(mask{c})", ts), vdd) for c in range(N)])
 
-    def check_timing(self, stb_at=6, passes=1):
+    def check_timing(self, stb_at=STB_PRODUCTION, passes=1):
         """Fail unless every row's controller edges lie on its clock edges: SEL rises once a row every
         ROW_CLKS clocks within a pass, STB rises stb_at clocks after SEL and falls with SEL one clock
         later. This is what a co-simulation time reversal could have displaced (see run())."""
@@ -315,9 +314,8 @@ class Read:
         for k, (ts, tb) in enumerate(zip(sel_rises, self.stb)):
             for t in (ts - 2e-9, tb):
                 worst = max(worst, abs(1e3 * value_at(self.cols, "v(xm.sk)", t) - taps_mv[k]))
-            for t, v in zip(times, sk):
-                if ts <= t <= tb:
-                    glitch = max(glitch, abs(1e3 * v - taps_mv[k]))
+            for v in sk[bisect.bisect_left(times, ts):bisect.bisect_right(times, tb)]:
+                glitch = max(glitch, abs(1e3 * v - taps_mv[k]))
         return worst, glitch
 
 
