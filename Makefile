@@ -1,4 +1,3 @@
-# fleckmap: build from source, run the benches, and check (fleckmap specification, sections 2 and 10).
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 ROOT := $(abspath .)
@@ -9,11 +8,11 @@ SEED ?= 3
 PYTHON ?= python3
 
 .PHONY: all build netlist models rtl levels-check typical corners array-mc margin-scan check pytest signoff \
-        layout model-check datasheet clean
+        layout gds model-check datasheet clean
 
 all: build
 
-build: netlist models rtl levels-check
+build: netlist models rtl levels-check layout
 
 # The kit's p-well junction without its series resistance (spice/gen_junctions.py says why); not committed.
 models: build/models/fm_junctions.spice
@@ -64,7 +63,20 @@ array-mc: build
 margin-scan: build
 	$(PYTHON) benches/run_read.py margin-scan --corner tt --seed 1
 
-layout model-check datasheet:
+# The array drawn in Magic: DRC, LVS, wells, pictures (layout/run.sh), then signoff's extraction, which the
+# make targets' reads simulate (signoff run makes its own).
+layout: netlist
+	bash layout/run.sh
+	signoff extract signoff/fleckmap.toml fm_array
+
+# Drawing only, for a planted layout fault (tests/faults/), whose catch is signoff's own DRC and LVS.
+gds:
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(ROOT)/layout/fm_array.tcl </dev/null >draw.log 2>&1
+	@test -s build/layout/fm_array.gds || { echo "make gds: no GDS (build/layout/draw.log)"; exit 1; }
+
+model-check datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
 
 # --- the check that CI runs ------------------------------------------------------------------------

@@ -1,15 +1,4 @@
-* fm_column bench: latch time for a high and a pulled-low BL, BL threshold, hold, power-down leakage, no mid-rail Q.
-* 20 MHz clock (50 ns), N = 2. Two reads of each column: read 1 at clock 0 = 100 ns, read 2 at 600 ns.
-*   PRE_N low until clock N; RD (the selected RWL) and PRE_N high at clock N; STB high at N+2 for one clock;
-*   RD falls at N+3 (with STB); PRE_N stays high until the next clock 0; power-down (PRE_N, STB, RWL low) from 900 ns.
-* Column H reads 0 then 1 (BL near VDD in read 2); column L reads 1 then 0 (BL pulled low by 3 uA in read 2),
-* so each latch_ns is a real transition and each column shows a hold through precharge and power-down.
-* Column T has BL held at a fixed level through 100 kOhm (about a cell's output impedance) and finds the BL
-* threshold by bisection, from its decision at the second STB.
-* Time step at most 0.2 ns in the threshold search and 0.5 ns in the main run: with 1 ns, an ff_hot run near
-* the threshold gave a non-physical solution (a stack node of the slave at -1.95 V) and a false flip of Q.
-* Logic inputs are Norton sources (current into 1 kOhm): a voltage source that drives only gates carries
-* femtoamps, and at abstol 1e-19 its branch current does not converge.
+* fm_column bench: latch time, BL threshold, hold, power-down leakage, no mid-rail Q
 
 .csparam vsupply = {vdd}
 
@@ -41,6 +30,7 @@ Vddh vddh 0 {vdd}
 Vddl vddl 0 {vdd}
 Vddt vddt 0 {vdd}
 
+* logic inputs as Norton sources: a source feeding only gates does not converge at abstol 1e-19
 Ipre 0 pre_n PWL(0 0 200n 0 201n {vdd/1k} 600n {vdd/1k} 601n 0 700n 0 701n {vdd/1k} 900n {vdd/1k} 901n 0)
 Rpre pre_n vss 1k
 Irwl 0 rwl PWL(0 0 200n 0 201n {vdd/1k} 350n {vdd/1k} 351n 0 700n 0 701n {vdd/1k} 850n {vdd/1k} 851n 0)
@@ -85,6 +75,7 @@ let v10 = 0.1 * vsup
 let v90 = 0.9 * vsup
 
 * ---- main run: two reads, then power-down
+* 0.5 ns steps: with 1 ns an ff_hot run near the threshold gave a false flip of Q
 tran 0.02n 20u 0 0.5n
 * latch time, read 2: STB at mid-rail to Q at 90% (H, rising) or 10% (L, falling) of VDD
 meas tran t_stb WHEN v(stb)=$&vhalf RISE=2

@@ -1,6 +1,4 @@
-* fm_dac bench: 16 steps and INL with DEN high, SK at rest with DEN low, worst settling into 2 pF,
-* power-down and reference currents, and the noise at SK (fleckmap architecture, "Budgets", DAC rows).
-* Reference pair from ideal sources, symmetric about VSS as the production tester drives it.
+* fm_dac bench: steps, INL, SK at rest, settling into 2 pF, power-down and reference currents, noise at SK
 .param vrefp=0.5 vrefn=-0.5 tr=10n
 VDD vdd 0 {vdd}
 VRP vrp 0 dc {vrefp} ac 1

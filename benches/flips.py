@@ -1,17 +1,4 @@
 #!/usr/bin/env python3
-"""flips: reproduction of the whole macro against enrollment (fleckmap specification, sections 1 and 7).
-
-At the corner's process: a settled start at 1.8 V, 27 C, the margin scan through fm_ctrl (three passes at
--5, 0, +5 mV: enrollment is the 0 mV pass, the mask is the controller's MASK), then one read from a
-settled start at each of 1.62/1.98 V x 0/70 C. Prints:
-  flip_pct        unmasked bits that differ from enrollment, worst extreme, over the unmasked bits
-  flips_unmasked  their count
-  weak_pct        masked bits of all 256
-  valid_bits_min  the fewest bits latched at a logic level in any read of the run (all three scan passes
-                  and the four reads; Q sampled where the controller samples it)
-  sk_stray_mv     worst distance of SK from its tap at every SEL and STB of the scan (must be <= 0.1 mV:
-                  the bench fails otherwise, R8)
-"""
 import sys
 
 import macro_bench as mb
@@ -22,23 +9,28 @@ EXTREMES = [(1.62, 0), (1.62, 70), (1.98, 0), (1.98, 70)]
 SCAN_TAPS_MV = [-5] * mb.N + [0] * mb.N + [5] * mb.N
 
 
-def scan_tstop():
-    # reset and start, three settles, three passes of 16 rows; stop after the last pass's last VALID.
-    # The tester's timer is an event of ngspice's digital domain, which reaches the analog side (SETTLED)
-    # at the next analog time point: up to the deck's largest step (TMAX) after tsettle.
-    return (mb.START_NS * 1e-9 + 3 * (mb.TSETTLE + mb.TMAX + 1e-6)
-            + 3 * mb.N * mb.ROW_CLKS * mb.CLK_NS * 1e-9 + 2e-6)
-
-
-def read_tstop():
-    return mb.START_NS * 1e-9 + mb.N * mb.ROW_CLKS * mb.CLK_NS * 1e-9 + 1e-6
+def scan_tstop(wait, tmax):
+    # the tester's timer reaches the analog side at the next time point: up to tmax after the wait
+    return mb.START_NS * 1e-9 + 3 * (wait + tmax + 1e-6) + 3 * mb.N * mb.ROW_CLKS * mb.CLK_NS * 1e-9 + 2e-6
 
 
 def enroll_scan():
-    """The margin scan at enrollment (1.8 V, 27 C): DOUT, MASK (None if unresolved), the valid bits of
-    each pass and SK's worst distance from its tap."""
+    """The margin scan at enrollment (1.8 V, 27 C) from a settled start, its waits from a one-cell settle at
+    the same condition: DOUT, MASK (None if unresolved), the valid bits of each pass and SK's worst distance
+    from its tap."""
     vdd, temp = ENROLL
-    cols = mb.run(mb.deck(mb.header(vdd=vdd, temp=temp), True, scan_tstop(), "@OUT@"), "enroll_scan")
+    tau, tset, gain = mb.cell_settle(vdd, temp, "settle_enroll")
+    wait = mb.WAIT_FACTOR * tset
+    tmax = wait / 50
+    print(f"info: scan wait {1e3 * wait:.2f} ms ({mb.WAIT_FACTOR} x the one-cell t_settle)")
+    print(f"scan_wait_ms = {1e3 * wait:.3f}")
+    settle, check = mb.settle_args(tau)
+    span = min(2 * tau, wait / 4)
+    cols = mb.run(mb.deck(mb.header(vdd=vdd, temp=temp), True, scan_tstop(wait, tmax), "@OUT@",
+                          tsettle=wait, settle=settle, check=check, tmax=tmax,
+                          control=mb.wait_checks(3, span, vdd)), "enroll_scan")
+    mb.check_start(cols, check, gain, "enrollment scan")
+    mb.check_waits(cols, 3, gain, vdd)
     scan = mb.Read(cols, vdd)
     scan.check_timing(passes=3)
     stray, glitch = scan.sk_strays(SCAN_TAPS_MV)
@@ -56,13 +48,10 @@ def enroll_scan():
 
 def main():
     enroll, mask, valid, stray = enroll_scan()
-
     reads = []
     for vdd_x, temp_x in EXTREMES:
         name = f"read_{vdd_x}V_{temp_x}C".replace(".", "p")
-        cols = mb.run(mb.deck(mb.header(vdd=vdd_x, temp=temp_x), False, read_tstop(), "@OUT@"), name)
-        rd = mb.Read(cols, vdd_x)
-        rd.check_timing()
+        rd = mb.read_settled(name, vdd_x, temp_x)
         valid.append(rd.valid_bits(rd.q_rows))
         bits = mb.as_map(rd.dout, name)
         print(f"{name}: valid bits {valid[-1]}")
@@ -83,6 +72,7 @@ def main():
     pct, count = flips(enroll, mask, reads)
     print(f"flip_pct = {pct:.4f}")
     print(f"flips_unmasked = {count}")
+    mb.print_cpu()
 
 
 if __name__ == "__main__":

@@ -1,11 +1,4 @@
-* fm_tester.inc: the SoC or production tester around fm_macro in the reading benches (top-level lines).
-* Needs .param tsettle (the settling wait after a TAP or DEN change) and .param vdd.
-* - Clock: made in the controller's wrapper (20 MHz); RUN, made here, lets it run and stops it (high).
-* - Settling timer (issue case: SETTLED must be a four-phase level): SETTLED rises tsettle after WAIT
-*   rises and falls 1 ns after WAIT falls.
-* - The clock is stopped from 10 clocks after WAIT rises (the controller sees SETTLED low first) until
-*   SETTLED rises: the dividers settle with the clock stopped (architecture "Benches").
-* - ENA (analog, from the deck) starts the clock; RUN is a digital node for fm_ctrl_cosim's first port.
+* fm_tester.inc: the SoC or production tester around fm_macro (needs .param tsettle and vdd)
 aena_a2d [ENA WAIT] [dena dwait] fm_tester_a2d
 .model fm_tester_a2d adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-10 fall_delay=1e-10)
 await_late dwait dwait_late fm_tester_late

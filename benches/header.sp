@@ -1,6 +1,4 @@
-* fm_header bench: read-header droop and rise, VDDR discharge, power-down leakage, core header drop, RWL rise.
-* One row: EN high (settled state), SEL at 100 ns (clock 0), RD at 300 ns (clock N = 4), SEL and RD fall
-* at 450 ns (clock N+3), power-down (EN low) at 1.5 us, leakage averaged in two windows that must agree.
+* fm_header bench: read-header droop and rise, VDDR discharge, power-down leakage, core header drop, RWL rise
 
 * Logic inputs are Norton sources (current into 1 kOhm): a voltage source that drives only gates carries
 * femtoamps, and at abstol 1e-19 its branch current never converges (initial timepoint fails).

@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""idle: power-down current of fm_macro's analog blocks, controller excluded (fleckmap specification,
-section 7: fast, 1.98 V, 70 C; R12).
-
-From the operating point with EN high, one normal read of the 16 rows through fm_ctrl, then power-down as
-the SoC does it: EN low after the read, the controller idle (SEL, RD, DEN, STB low, PRE_N low: bitlines held
-at VDD; the latches hold). The current from VDD and both reference inputs (the deck's 1 GOhm bleeders
-subtracted) is averaged over two windows, 0.5-1.0 ms and 1.0-1.5 ms after EN falls; they must agree within
-5%. No figure is printed if they do not, if the operating point fails, or if any latch output Q or bitline
-rests between 0.2 and 0.8 VDD at the end. Prints iddq_na.
-"""
 import sys
 
 import macro_bench as mb
@@ -20,13 +10,12 @@ SAVE += [f"v(Q{c})" for c in range(mb.N)] + [f"v(xm.bl{c})" for c in range(mb.N)
 
 
 def main():
+    # one read, then EN low with the controller idle; two windows 0.5-1.0 and 1.0-1.5 ms after EN falls
     vdd = float(mb.env("SIGNOFF_VDD"))
-    period = mb.ROW_CLKS * mb.CLK_NS * 1e-9
-    t_off = mb.START_NS * 1e-9 + mb.N * period + 1e-6
-    tstop = t_off + 1.5e-3
-    cols = mb.run(mb.deck(mb.header(), False, tstop, "@OUT@", save=SAVE, en_off=t_off), "power_down")
-    rd = mb.Read(cols, vdd)
-    rd.check_timing()
+    t_off = mb.read_tstop()
+    rd = mb.read_settled("power_down", save=SAVE, en_off=t_off, tstop=t_off + 1.5e-3)
+    cols = rd.cols
+    t_off += rd.t0
     mid = []
     for node in [f"v(q{c})" for c in range(mb.N)] + [f"v(xm.bl{c})" for c in range(mb.N)]:
         v_end = cols[node][-1]
@@ -44,6 +33,7 @@ def main():
     if abs(w1 - w2) > 0.05 * max(abs(w1), abs(w2)):
         mb.fail("the two power-down windows differ by more than 5%: not settled")
     print(f"iddq_na = {1e9 * w2:.4f}")
+    mb.print_cpu()
 
 
 if __name__ == "__main__":

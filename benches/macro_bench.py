@@ -1,13 +1,6 @@
-"""Shared part of the reading benches of fm_macro (flips, uniq, readtime): writes plain ngspice decks of the
-whole macro with its controller in Icarus, runs them, and reads the bits back from the waveforms.
-
-Each deck includes signoff's header (models, corner, temperature, {vdd}, mismatch and seed of the sample;
-a bench may replace the supply, temperature or seed), signoff's netlist of the four leaf cells, the SPICE
-levels of spice/, the controller (spice/fm_ctrl_cosim.spice) and the tester (benches/fm_tester.inc).
-A read starts from the operating point with EN high: the settled dividers (architecture "Benches").
-A bench calls fail() on any simulation or measurement that did not work: it prints no figure then.
-"""
 import bisect
+import json
+import math
 import os
 import re
 import resource
@@ -29,13 +22,23 @@ START_NS = 300.0         # START is raised here, after reset
 VREF = 0.5               # production-test reference pair: VRP = +0.5 V, VRN = -0.5 V (architecture "Skew")
 EDGE_TOL_NS = 2.0       # controller edges on their clock edges within 2 ns (check_timing)
 SK_TOL_MV = 0.1          # SK within 0.1 mV of its tap at every SEL and STB of a scan (R8)
-# The settling wait after each TAP or DEN change (the tester's timer, SETTLED). The dividers settle with
-# the clock stopped. 20 ms is the architecture's aim for t_settle; benches/bitcell_wake.sp measures it.
-TSETTLE = 20e-3
-TMAX = 1e-3              # the largest analog step of a deck (the settles run with the clock stopped)
+SETTLE_TAUS = 30         # pseudo-transient settle: 30 one-cell time constants (slow cells are 3x slower)
+WAIT_FACTOR = 3          # scan wait: 3 x the one-cell t_settle (mismatch makes some cells 2-3x slower)
+SETTLED_SK_MV = 1.0      # a cell near its point must be within 1 mV at SK of its final state (D5, E4)
+NEAR_MV = 10.0           # "near its point": VX within 10 mV x gain of VDDC/2
 
-LEVELS = ["spice/fm_row.spice", "spice/fm_array.spice", "spice/fm_macro.spice",
-          "spice/fm_ctrl_cosim.spice"]
+LEVELS = ["spice/fm_macro.spice", "spice/fm_ctrl_cosim.spice"]
+WELLS = ROOT / "build" / "layout" / "fm_wells.json"
+JUNCTIONS = ROOT / "build" / "models" / "fm_junctions.spice"
+
+
+CPU = {}
+
+
+def print_cpu():
+    """The bench's ngspice CPU time: each deck and the total (D8, E5)."""
+    print("info: ngspice CPU by deck: " + ", ".join(f"{k} {v:.1f} s" for k, v in CPU.items()))
+    print(f"cpu_s = {sum(CPU.values()):.1f}")
 
 
 def fail(message):
@@ -68,6 +71,11 @@ def header(vdd=None, temp=None, seed=None):
     return text
 
 
+def no_mismatch(text):
+    """The same header without mismatch (the one-cell settle is a mismatch-free cell)."""
+    return re.sub(r"^\.param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0", text, flags=re.M)
+
+
 def has_mismatch():
     return re.search(r"^\.param MC_MM_SWITCH=1", Path(env("SIGNOFF_HEADER")).read_text(), re.M) is not None
 
@@ -92,17 +100,22 @@ def macro_lines():
     ]
 
 
-def deck(head, scan, tstop, out, late=False, tsettle=TSETTLE, extra=(), save=None, en_off=None,
-         en_on=None):
-    """A whole-macro deck: reset, START at START_NS (a scan if scan), run to tstop, write `out`.
-    With en_off (seconds), EN falls then: the SoC's power-down. With en_on (seconds), EN starts low (the
-    operating point is the powered-down macro), rises at 1 us, and the controller's clock, reset and START
-    all come en_on later: the SoC waits en_on after EN before it reads."""
-    netlist = env("SIGNOFF_NETLIST")
+def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, en_off=None,
+         en_on=None, settle=None, check=0.0, tmax=1e-3, control=()):
+    """A whole-macro deck: reset, START at START_NS after `check` (a scan if scan), run to tstop after
+    `check`, write `out`. settle: (step, final) of the pseudo-transient operating point that settles the
+    dividers first (ngspice's plain operating point converges to false states here, docs/failures.md);
+    check: a window with the clock stopped before reset, over which every cell's VX is measured
+    (vx_moves). tsettle: the tester's wait after each TAP or DEN change. With en_off (seconds after
+    `check`), EN falls then: the SoC's power-down. With en_on (seconds), EN starts low, rises at 1 us, and
+    the controller's clock, reset and START come en_on later: the SoC waits en_on after EN before it reads.
+    tmax: the largest analog step (the tester's timer reaches the analog side only at a time point)."""
+    netlist = array_netlist()
     vdd_src = "{vdd}"
-    d = 0.0 if en_on is None else 1e-6 + en_on
+    d = check if en_on is None else 1e-6 + en_on
+    tstop += d
     lines = [f"* fm_macro read, written by benches/macro_bench.py", head.rstrip(),
-             f".param tsettle={tsettle}",
+             f".param tsettle={tsettle or 1e-3}",
              f".include {netlist}"]
     lines += [f".include {ROOT / p}" for p in LEVELS]
     lines += [f".include {ROOT / 'benches' / 'fm_tester.inc'}",
@@ -112,7 +125,7 @@ def deck(head, scan, tstop, out, late=False, tsettle=TSETTLE, extra=(), save=Non
               f"VRN VRN 0 {-VREF}",
               f"VEN EN 0 {vdd_src}" if en_off is None and en_on is None else
               f"VEN EN 0 pwl(0 0 1e-6 0 {1e-6 + 10e-9} {{vdd}})" if en_on is not None else
-              f"VEN EN 0 pwl(0 {{vdd}} {en_off} {{vdd}} {en_off + 10e-9} 0)",
+              f"VEN EN 0 pwl(0 {{vdd}} {d + en_off} {{vdd}} {d + en_off + 10e-9} 0)",
               # Bleeders of 1 GOhm: a source that feeds only gates or an open switch carries a branch
               # current of femtoamps, which fails ngspice's convergence test at abstol near 1e-19;
               # benches that measure these sources subtract the bleeder's V/1G.
@@ -126,17 +139,138 @@ def deck(head, scan, tstop, out, late=False, tsettle=TSETTLE, extra=(), save=Non
     lines += macro_lines()
     lines += list(extra)
     vectors = save or default_vectors()
-    # KLU: about 15x faster than Sparse on the macro's transient. bypass and reltol 1e-3 halve a read's
-    # time again (9 us of reads with a stand-in cell: 57 s -> 28 s, the same edges). The dividers do not
-    # move during a read, and a VX tolerance of 1 mV is a small fraction of a mV at SK (the bitcell
-    # benches keep reltol 1e-4 for the offsets themselves). gmin and abstol stay as signoff sets them.
-    lines += [".option klu bypass=1 reltol=1e-3",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(vectors),
-              f"tran 1n {tstop} 0 {min(tstop / 20, TMAX)}",
-              f"wrdata {out} " + " ".join(vectors),
-              "quit", ".endc", ".end"]
+    # KLU: about 15x faster than Sparse on the macro's transient. reltol 1e-3: a VX tolerance of 1 mV is
+    # 0.04 mV at SK. bypass=0: with bypass, settled dividers ended up to 20 mV off (docs/failures.md);
+    # it costs 13% of a read. gmin and abstol stay as signoff sets them.
+    lines += [".option klu bypass=0 reltol=1e-3", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames"]
+    if settle:
+        lines.append(f"optran 0 0 0 {settle[0]:.4g} {settle[1]:.4g} 0")
+    if check or any(line.startswith("meas tran w") for line in control):
+        vectors_saved = vectors + [f"v({node})" for _, _, node in cells()]
+    else:
+        vectors_saved = vectors
+    lines += ["save " + " ".join(vectors_saved),
+              f"tran 1n {tstop} 0 {min(tstop / 20, tmax)}",
+              f"wrdata {out} " + " ".join(vectors)]
+    if check:
+        for r, c, node in cells():
+            lines += [f"meas tran vxa_{r}_{c} find v({node}) at=0",
+                      f"meas tran vxb_{r}_{c} find v({node}) at={check / 2}",
+                      f"meas tran vxc_{r}_{c} find v({node}) at={check}"]
+    lines += list(control) + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def wait_checks(passes, span, vdd):
+    """Control lines that measure every cell's VX at the end of each settling wait of a scan (2 ns before
+    the pass's first SEL) and `span` earlier: the lines of check_waits()."""
+    lines = []
+    for p in range(1, passes + 1):
+        lines += [f"meas tran tsel{p} when v(sel0)={vdd / 2} rise={p}", f"let tce{p} = tsel{p} - 2e-9",
+                  f"let tcm{p} = tce{p} - {span / 2}", f"let tcb{p} = tce{p} - {span}"]
+        for r, c, node in cells():
+            lines += [f"meas tran wb{p}_{r}_{c} find v({node}) at=$&tcb{p}",
+                      f"meas tran wm{p}_{r}_{c} find v({node}) at=$&tcm{p}",
+                      f"meas tran we{p}_{r}_{c} find v({node}) at=$&tce{p}"]
+    return lines
+
+
+def check_waits(cols, passes, gain, vdd):
+    """E4: at the end of each wait, every cell near its point (VX within NEAR_MV x gain of VDDC/2) is within
+    SETTLED_SK_MV at SK of its final state, from its VX at three times before the pass (remaining()).
+    Prints the worst and fails beyond the limit."""
+    meas = cols["_meas"]
+    worst, where, near = 0.0, None, 0
+    for p in range(1, passes + 1):
+        for r, c, _ in cells():
+            vals = [meas.get(f"w{k}{p}_{r}_{c}") for k in "bme"]
+            if None in vals:
+                fail(f"no VX measure at the end of wait {p} for cell {r},{c}")
+            if abs(vals[2] - vdd / 2) > NEAR_MV * abs(gain) * 1e-3:
+                continue
+            near += 1
+            dist = remaining(*vals) / abs(gain) * 1e3
+            if dist > worst:
+                worst, where = dist, (p, r, c)
+    print(f"info: scan waits: {near} cells near their points at the ends of {passes} waits, the worst "
+          f"{worst:.3f} mV at SK from its final state (wait, row, column {where})")
+    if worst > SETTLED_SK_MV:
+        fail(f"a cell near its point was {worst:.3f} mV at SK from its final state at the end of a wait "
+             f"(limit {SETTLED_SK_MV})")
+    return worst
+
+
+def read_tstop():
+    return START_NS * 1e-9 + N * ROW_CLKS * CLK_NS * 1e-9 + 1e-6
+
+
+def read_settled(name, vdd=None, temp=None, seed=None, late=False, save=None, en_off=None, tstop=None):
+    """One normal read of the 16 rows through fm_ctrl from a settled start at the corner (or at vdd, temp,
+    seed): the one-cell settle at the same condition sets the pseudo-transient settle and the check window,
+    and the start is checked (check_start). Returns the Read, after check_timing."""
+    vdd = float(env("SIGNOFF_VDD")) if vdd is None else vdd
+    temp = float(env("SIGNOFF_TEMP")) if temp is None else temp
+    tau, _, gain = cell_settle(vdd, temp, f"settle_{name}")
+    settle, check = settle_args(tau)
+    cols = run(deck(header(vdd=vdd, temp=temp, seed=seed), False, tstop or read_tstop(), "@OUT@", late=late,
+                    settle=settle, check=check, save=save, en_off=en_off, tmax=max(1e-3, check / 50)), name)
+    check_start(cols, check, gain, name)
+    rd = Read(cols, vdd)
+    rd.check_timing(stb_at=STB_LATE if late else STB_PRODUCTION)
+    rd.t0 = check
+    return rd
+
+
+def cells():
+    """(row, column, VX node) of every cell of the extracted array (signoff's names: x1/n becomes x1_n)."""
+    return [(r, c, f"xm.xa.xr{r}_xc{c}_vx") for r in range(N) for c in range(N)]
+
+
+def array_netlist():
+    """signoff's netlist with the array extracted from its layout and the drawn cells' well junctions added
+    inside fm_array (Magic extracts none): per cell the n-wells at A and B against the substrate and the
+    isolated p-wells against the row's deep n-well, per row the deep n-well and the VDDC n-well against the
+    substrate, with areas and perimeters measured on the layout (build/layout/fm_wells.json, `make
+    layout`). The dummies' own wells are left out: they hang on VDDC<r> and VSS, not on a divider node.
+    Fails when the array is not the extracted one."""
+    text = Path(env("SIGNOFF_NETLIST")).read_text()
+    match = re.search(r"^\.subckt fm_array\b.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not match or "extracted by Magic" not in text[max(0, match.start() - 200):match.start()]:
+        fail("signoff's netlist holds no fm_array extracted from the layout (list fm_array, with its layout, "
+             "in the bench's cells)")
+    if not WELLS.is_file():
+        fail(f"{WELLS} is missing: run 'make layout'")
+    w = json.loads(WELLS.read_text())
+    rows_dnw, rows_nw = w["DWD_dnwell_per_row"], w["VDDC_nwell_per_row"]
+    if len(rows_dnw) != N + 2 or len(rows_nw) != N + 2:
+        fail(f"{WELLS}: expected {N + 2} well strips (16 rows and the two dummy rows)")
+    body = text[match.start():match.end()]
+    for name in ("xr0_xc0_a", "xr0_xc0_b", f"xr{N - 1}_xc{N - 1}_a"):
+        if not re.search(rf"\s{name}\s", body):
+            fail(f"the extracted fm_array has no node {name}: the wells cannot be attached")
+    nw = "sky130_fd_pr__model__parasitic__diode_pd2nw"
+    add = ["* well junctions of the drawn cells, added by benches/macro_bench.py from build/layout/fm_wells.json"]
+    for r in range(N):
+        for c in range(N):
+            a, b = f"xr{r}_xc{c}_a", f"xr{r}_xc{c}_b"
+            add += [f"XWN1_{r}_{c} VSS {a} {nw} area={w['DW1_nwell_A']['area']} perim={w['DW1_nwell_A']['perim']}",
+                    f"XWN2_{r}_{c} VSS {b} {nw} area={w['DW2_nwell_B']['area']} perim={w['DW2_nwell_B']['perim']}",
+                    f"XWP1_{r}_{c} {a} VDDC{r} fm_pw2dn area={w['DW3_pwell_A']['area']} "
+                    f"perim={w['DW3_pwell_A']['perim']}",
+                    f"XWP2_{r}_{c} {b} VDDC{r} fm_pw2dn area={w['DW4_pwell_B']['area']} "
+                    f"perim={w['DW4_pwell_B']['perim']}"]
+        # strip 0 and strip N + 1 are the dummy rows, at VSS
+        d, n = rows_dnw[r + 1], rows_nw[r + 1]
+        add += [f"XWD_{r} VSS VDDC{r} sky130_fd_pr__model__parasitic__diode_ps2dn area={d['area']} "
+                f"perim={d['perim']}",
+                f"XWV_{r} VSS VDDC{r} {nw} area={n['area_beyond_dnwell']} perim={n['perim']}"]
+    end = body.rindex("\n.ends")
+    out = Path(env("SIGNOFF_DIR")) / "fm_array_wells.spice"
+    extra = "" if re.search(r"^\.subckt fm_pw2dn\b", text, re.M | re.I) else f".include {JUNCTIONS}\n"
+    out.write_text(extra + text[:match.start()] + body[:end] + "\n" + "\n".join(add) + body[end:]
+                   + text[match.end():])
+    return out
 
 
 def default_vectors():
@@ -165,6 +299,7 @@ def run(deck_text, name):
                              stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    CPU[name] = cpu
     print(f"info: {name}: ngspice took {cpu:.1f} s of CPU")
     text = log.read_text(errors="replace")
     if res.returncode != 0:
@@ -177,6 +312,12 @@ def run(deck_text, name):
     reversals = len(COSIM_REVERSAL.findall(text))
     rest = COSIM_REVERSAL.sub("", text)
     rest = COSIM_BEHIND.sub("", rest)
+    # A deck that settles by optran starts from its transient operating point on purpose; elsewhere a
+    # transient operating point is ngspice's silent fallback after a failed one.
+    if "\noptran " in deck_text:
+        if "Transient op finished successfully" not in rest:
+            fail(f"the pseudo-transient settle did not finish on {deck_path} (log {log})")
+        rest = rest.replace("Note: Transient op started", "").replace("Note: Transient op finished successfully", "")
     for bad in ("Error", "error:", "singular matrix", "Timestep too small", "aborted",
                 "ransient op", "simulated event is in the past", "impossible delay",
                 "output in the past"):
@@ -187,7 +328,110 @@ def run(deck_text, name):
               "controller advanced); controller edges are checked")
     if not out.is_file():
         fail(f"ngspice wrote no data for {deck_path} (log {log})")
-    return read_wrdata(out)
+    cols = read_wrdata(out)
+    cols["_meas"] = measures(text)
+    return cols
+
+
+def measures(text):
+    """The `meas` results of a log (name = value), for names the benches write."""
+    found = {}
+    for m in re.finditer(r"^(vx[abc]_\d+_\d+|w[bme]\d_\d+_\d+)\s*=\s*([-+0-9.eE]+)", text, re.M):
+        found[m.group(1)] = float(m.group(2))
+    return found
+
+
+def remaining(a, b, c):
+    """A cell's distance from its final state, from VX at three equally spaced times: the movement still to
+    come is the geometric series of the two measured steps (one time constant per cell, whatever it is;
+    a ratio above 0.95 counts as 0.95, and movements under 0.5 mV are numerical noise)."""
+    m1, m2 = b - a, c - b
+    if abs(m1) < 0.5e-3 and abs(m2) < 0.5e-3:
+        return 0.0
+    ratio = min(max(m2 / m1, 0.0), 0.95) if m1 else 0.95
+    return abs(m1) / (1.0 - ratio) + (0.0 if m1 else abs(m2) / 0.05)
+
+
+def check_start(cols, check, gain, what):
+    """D5: the pseudo-transient start is settled when no cell would still move by more than SETTLED_SK_MV
+    at SK: each cell's VX at 0, check/2 and check (the clock stopped) gives its remaining movement
+    (remaining()), referred to SK by the mismatch-free gain. Prints the worst and fails beyond the limit."""
+    meas = cols["_meas"]
+    worst, where = 0.0, None
+    for r, c, _ in cells():
+        vals = [meas.get(f"vx{k}_{r}_{c}") for k in "abc"]
+        if None in vals:
+            fail(f"{what}: no VX measure for cell {r},{c}")
+        dist = remaining(*vals) / abs(gain) * 1e3
+        if dist > worst:
+            worst, where = dist, (r, c)
+    print(f"info: {what}: start settled to {worst:.3f} mV at SK (worst cell {where}, window "
+          f"{1e3 * check:.1f} ms)")
+    if worst > SETTLED_SK_MV:
+        fail(f"{what}: a cell would still move {worst:.3f} mV at SK after the settled start "
+             f"(limit {SETTLED_SK_MV})")
+    return worst
+
+
+def cell_settle(vdd, temp, name):
+    """One mismatch-free fm_bitcell at (vdd, temp) of this corner's process, settled, then a +5 mV step at
+    SK (a scan's DAC step): returns (tau, t_settle, gain): the time to 63% of VX's step, the time to
+    within 1% of it, and dVX/dSK. The cell's row is not read (VDDR at 0 V, VDDRB at VDD)."""
+    head = no_mismatch(header(vdd=vdd, temp=temp))
+    netlist = env("SIGNOFF_NETLIST")
+    text = "\n".join([
+        f"* one-cell settle at {vdd} V {temp} C, written by benches/macro_bench.py", head.rstrip(),
+        f".include {netlist}",
+        "VC vddc 0 {vdd}", "RBC vddc 0 1G", "VRB vddrb 0 {vdd}", "RBB vddrb 0 1G", "VBL bl 0 {vdd}",
+        "RBL bl 0 1G",
+        "ISK1 0 sk1 pwl(0 0 1u 0 1.001u 5u)", "RSK1 sk1 0 1k",
+        "ISK2 0 sk2 1u", "RSK2 sk2 0 1k",
+        "X1 vddc 0 0 0 bl sk1 vddrb fm_bitcell",
+        "X2 vddc 0 0 0 bl sk2 vddrb fm_bitcell",
+        ".control", "set num_threads=1", "optran 0 0 0 2 200 0",
+        "save v(x1.vx) v(x2.vx)", "tran 1m 40 0 20m",
+        "meas tran v0 find v(x1.vx) at=0.5u", "meas tran vg find v(x2.vx) at=0.5u",
+        "meas tran vf find v(x1.vx) at=40",
+        "let s63 = v0 + 0.632 * (vf - v0)", "let s99a = v0 + 0.99 * (vf - v0)",
+        "let s99b = v0 + 1.01 * (vf - v0)",
+        "meas tran t63 when v(x1.vx)=$&s63 cross=1",
+        "meas tran t99a when v(x1.vx)=$&s99a cross=last",
+        "let t99b = 0", "meas tran vext min v(x1.vx) from=1u to=40",
+        "if vext < s99b", "meas tran t99b when v(x1.vx)=$&s99b cross=last", "end",
+        "let tau_ms = (t63 - 1u) * 1000", "let tsettle_ms = (max(t99a, t99b) - 1u) * 1000",
+        "let gain_mv = (vg - v0) * 1000",
+        "echo one_tau_ms = $&tau_ms", "echo one_tsettle_ms = $&tsettle_ms",
+        "echo one_gain_mv = $&gain_mv",
+        "quit", ".endc", ".end"]) + "\n"
+    work = Path(env("SIGNOFF_DIR"))
+    deck_path = work / f"{name}.sp"
+    deck_path.write_text(text)
+    (work / ".spiceinit").write_text("set ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                     "set ngbehavior=hsa\nset num_threads=1\n")
+    log = work / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        res = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=work, stdout=handle,
+                             stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    out = log.read_text(errors="replace")
+    found = {m.group(1): float(m.group(2)) for m in
+             re.finditer(r"^(one_\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
+    if res.returncode != 0 or len(found) != 3 or "failed" in out or "Error" in out:
+        fail(f"one-cell settle at {vdd} V {temp} C did not run or measure (log {log})")
+    tau, tset, gain = found["one_tau_ms"] * 1e-3, found["one_tsettle_ms"] * 1e-3, found["one_gain_mv"]
+    if not (tau > 0 and tset > tau and abs(gain) > 1):
+        fail(f"one-cell settle at {vdd} V {temp} C: tau {tau} s, t_settle {tset} s, gain {gain}")
+    print(f"info: one-cell settle at {vdd} V {temp} C: tau {1e3 * tau:.2f} ms, t_settle (1% of a 5 mV "
+          f"step) {1e3 * tset:.2f} ms, gain {gain:.1f} V/V")
+    return tau, tset, gain
+
+
+def settle_args(tau):
+    """optran (step, final) and the check window for a start at a condition whose one-cell tau is tau."""
+    final = SETTLE_TAUS * tau
+    return (final / 100, final), 2 * tau
 
 
 # The shim writes to stderr and ngspice to stdout, so a message can land inside another's line: the

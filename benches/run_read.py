@@ -1,18 +1,4 @@
 #!/usr/bin/env python3
-"""Driver of the make targets that read the whole macro outside `signoff run` (fleckmap specification,
-section 2): typical, corners, array-mc and margin-scan.
-
-It writes the same kind of deck header that signoff gives a bench (the kit's continuous models at the
-corner's process, resistor and capacitor corners, mismatch with a fixed seed, the simulator options of
-signoff/fleckmap.toml, temperature and supply), joins the leaf netlists built by `make netlist`, and runs
-the reading benches of benches/ on them in build/runs/. Corners come from signoff/fleckmap.limits.toml.
-
-    python3 benches/run_read.py typical --corner tt --seed 1      one read: the map and ones_pct
-    python3 benches/run_read.py array-mc --corner tt --seed 3     the same for another mismatch instance
-    python3 benches/run_read.py margin-scan --corner tt --seed 1  the scan: mask and weak_pct
-    python3 benches/run_read.py corners                           the flips bench at every corner
-    python3 benches/run_read.py bench --script wakeread.py --corner ss_cold --seed 1   any reading bench
-"""
 import argparse
 import os
 import subprocess
@@ -24,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 CELLS = ["fm_bitcell", "fm_header", "fm_column", "fm_dac"]
+ARRAY = ROOT / "build" / "extracted" / "fm_array.spice"
 RESCAP = {"low": "low", "high": "high", None: "typical"}
 
 
@@ -69,6 +56,9 @@ def run_bench(script, corner, seed, folder):
             sys.exit(f"{path} is missing: run 'make netlist'")
         netlists.append(path.read_text())
     netlists.append((ROOT / "build" / "models" / "fm_junctions.spice").read_text())
+    if not ARRAY.is_file():
+        sys.exit(f"{ARRAY} is missing: run 'make layout'")
+    netlists.append(ARRAY.read_text())
     (folder / "cells.spice").write_text("".join(netlists))
     env = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
                SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),
@@ -91,7 +81,7 @@ def figures(text):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="reads of the whole macro outside signoff run")
     ap.add_argument("target", choices=["typical", "array-mc", "margin-scan", "corners", "bench"])
     ap.add_argument("--script", help="with 'bench': a reading bench of benches/, e.g. wakeread.py")
     ap.add_argument("--corner", default="tt")

@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""The margin scan alone (make margin-scan): at the corner's process, 1.8 V, 27 C, from a settled start,
-the three passes at -5, 0 and +5 mV through fm_ctrl. Prints the enrollment map (DOUT), the mask (MASK),
-weak_pct and sk_stray_mv; fails on an unresolved bit or an SK more than 0.1 mV from its tap."""
 import sys
 
 import macro_bench as mb
@@ -17,6 +14,7 @@ def main():
     if enroll is None or mask is None:
         mb.fail("an unresolved bit in DOUT or MASK")
     print(f"weak_pct = {100.0 * sum(map(sum, mask)) / (mb.N * mb.N):.4f}")
+    mb.print_cpu()
 
 
 if __name__ == "__main__":

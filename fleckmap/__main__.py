@@ -1,4 +1,3 @@
-"""Command line: python3 -m fleckmap ones MAP... | hd MAP MAP [MAP...] | flips ENROLL MASK READ [READ...]"""
 import sys
 
 from .bitmap import MapError, read_map

@@ -1,4 +1,3 @@
-"""Reading and writing bit maps (16 lines of 16 '0'/'1' characters, row 0 first, column 0 first)."""
 ROWS = 16
 COLS = 16
 

@@ -1,11 +1,3 @@
-"""The specification's figures on bit maps (fleckmap specification, sections 5 and 7).
-
-ones_pct    = 100 * (ones) / 256
-hd_pct      = 100 * (bits that differ between two maps) / 256
-hd_mean_pct = the mean of hd_pct over all pairs of the maps given
-flips       = for each read, the unmasked bits that differ from enrollment; flip_pct is the worst read's
-              count over the unmasked bits, 100 * flips / unmasked (a mask bit of 1 marks a weak bit)
-"""
 from itertools import combinations
 
 from .bitmap import MapError, ROWS, COLS

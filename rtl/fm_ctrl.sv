@@ -1,22 +1,4 @@
-// fm_ctrl: read and margin-scan sequencer of the fleckmap macro (fleckmap specification, section 4;
-// architecture "Read", "Scan" and "Blocks and ports").
-//
-// Normal read (start with scan low): DEN low, TAP at the middle (0 mV); the 16 rows are read one after
-// the other, one every ROW_CLKS clocks (60 at 20 MHz = 3 us). A row read:
-//   clock 0        SEL[r] high, PRE_N low (bitlines precharged; the row's read header powers VDDR)
-//   clock N_RD     RD high (RWL of the row), PRE_N high (bitlines released)
-//   clock STB_AT   STB high for one clock (the column latches take the bitlines)
-//   clock STB_AT+1 STB, SEL and RD low; PRE_N low again (the read header discharges VDDR)
-//   clock STB_AT+2 Q is sampled: DOUT = Q, ROW = r, VALID high for one clock
-// Margin scan (start with scan high): three passes over all 16 rows at -5, 0 and +5 mV of skew, DEN
-// high. TAP and DEN change only while no row is selected; after each change the controller raises WAIT
-// and reads nothing until the four-phase handshake with SETTLED is complete: SETTLED (synchronised by
-// two flip-flops) must be seen low while WAIT is high, then high. A SETTLED stuck high therefore never
-// starts a read. The rows come out during the last pass: DOUT = the 0 mV bits and
-// MASK = (bits at -5 mV != bits at 0 mV) | (bits at +5 mV != bits at 0 mV). After the scan DEN falls
-// and TAP returns to the middle, followed by one more settling wait before BUSY falls.
-// An unresolved Q (X from the co-simulation bridge) is passed on as X in DOUT and MASK.
-// Power-down and idle: SEL, RD, DEN, STB low, PRE_N low (bitlines held at VDD), TAP at the middle.
+// Read and margin-scan sequencer of the fleckmap macro.
 module fm_ctrl #(
     parameter int ROW_CLKS = 60,        // clocks a row: 3 us at 20 MHz (specification, section 6)
     parameter int N_RD     = 4,         // clocks from SEL to RD: VDDR and the row's inverters settle

@@ -1,12 +1,4 @@
-* fm_ctrl_cosim: fm_ctrl in Icarus through ngspice's d_cosim (architecture "Co-simulation"), with its
-* bridges. Analog pins at VDD levels on both sides. RUN, a digital node from the caller, lets the 20 MHz
-* clock run; the clock itself is made inside the wrapper, in Icarus (rtl/fm_ctrl_cosim.sv says why).
-* Input bridges use thresholds of 0.3 and 0.7 vdd, so a Q left near mid-rail reaches the controller as X
-* (an invalid bit); output bridges drive 0 and vdd, and vdd/2 for an unknown output.
-* Every output carries a 10 MOhm bleeder to VBLEED (the bench ties it to vdd/2): an output that feeds only
-* gates carries femtoamps, which fails ngspice's convergence test of the bridge's branch at abstol near
-* 1e-19 ('Timestep too small ... ad2a#branch'). The bleeders draw from the bridges, not from the macro.
-* Parameter vvp: the compiled wrapper (build/rtl/fm_ctrl_cosim.vvp, or _late.vvp with the late strobe).
+* fm_ctrl_cosim: fm_ctrl in Icarus through d_cosim, with its bridges
 .subckt fm_ctrl_cosim RUN RST_N START SCAN SETTLED
 + Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
 + SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
@@ -40,6 +32,7 @@ ad2a [dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 ds
 .model fm_ctrl_a2d adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1e-10 fall_delay=1e-10)
 .model fm_ctrl_d2a dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-15
 + t_rise=1e-9 t_fall=1e-9)
+* 10 MOhm bleeders: an output feeding only gates fails convergence at abstol 1e-19
 RB_SEL15 SEL15 VBLEED 10Meg
 RB_SEL14 SEL14 VBLEED 10Meg
 RB_SEL13 SEL13 VBLEED 10Meg

@@ -1,8 +1,4 @@
-// fm_ctrl_handshake_tb: self-checking Icarus bench of fm_ctrl's read, scan and SETTLED handshake.
-// A behavioural array answers each row with bits that depend on the skew (the tap on at the strobe),
-// so the scan's DOUT and MASK have known answers. The tester's timer raises SETTLED a fixed time after
-// WAIT rises and drops it with WAIT. With STUCK_HIGH defined, SETTLED is tied high: the controller must
-// never select a row (a skipped settling wait). Prints 'N passed, N failed' and ends with $finish.
+// Self-checking bench of fm_ctrl: read, scan and the SETTLED handshake (STUCK_HIGH ties SETTLED high).
 `timescale 1ns / 1ps
 module fm_ctrl_handshake_tb;
   logic clk = 0, rst_n = 0, start = 0, scan = 0, settled = 0;

@@ -1,6 +1,3 @@
-"""Co-simulation smoke test (design review R5): fm_ctrl in Icarus through d_cosim steps the 16 rows and
-the scan's taps at the right analog pins, and a Q held at vdd/2 reaches the controller as X, so that the
-reading benches count it as an invalid bit (valid bits below 256)."""
 import shutil
 import subprocess
 import sys

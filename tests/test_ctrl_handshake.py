@@ -1,4 +1,3 @@
-"""fm_ctrl in Icarus: read, scan and the four-phase SETTLED handshake (issue case: a SETTLED left high)."""
 import re
 import shutil
 import subprocess

@@ -1,4 +1,3 @@
-"""Known-answer tests of the fleckmap measurements on the maps in tests/cases/."""
 import subprocess
 import sys
 from pathlib import Path

@@ -26,5 +26,8 @@ T {BL} 55 -6 0 1 0.15 0.15 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=SK dir=in}
 L 4 -80 80 -60 80 {}
 T {SK} -55 74 0 0 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=VDDRB dir=in}
+L 4 80 20 60 20 {}
+T {VDDRB} 55 14 0 1 0.15 0.15 {}
 T {@symname} -40 -40 0 0 0.2 0.2 {}
 T {@name} -40 105 0 0 0.2 0.2 {}

@@ -5,10 +5,11 @@ V {}
 S {}
 E {}
 T {fm_header: row power headers and read-word-line driver} -400 -1000 0 0 0.3 0.3 {}
-T {Ports: VDD VSS EN SEL RD VDDC VDDR RWL. One per row; pfet_01v8 headers (fleckmap specification, section 3, block 2).} -400 -960 0 0 0.2 0.2 {}
+T {Ports: VDD VSS EN SEL RD VDDC VDDR RWL VDDRB. One per row; pfet_01v8 headers (fleckmap specification, section 3, block 2).} -400 -960 0 0 0.2 0.2 {}
 T {Core header MC: VDDC = VDD while EN high (EN active high, inverted by MENP/MENN); VDDC floats at power-down.} -400 -940 0 0 0.2 0.2 {}
 T {Read header MR1-MR4: VDDR = VDD while SEL high; MRD pulls VDDR to VSS while SEL low so no state carries to the next read (R7).} -400 -920 0 0 0.2 0.2 {}
 T {RWL = SEL and RD (MA1-MA4 NAND, MDP/MDN inverter), at VDD levels.} -400 -900 0 0 0.2 0.2 {}
+T {VDDRB = EN and not SEL (MBP1, MBP2, MBN1, MBN2, on VDD): the complement of VDDR that drives each cell's kick canceller MPD.} -400 -870 0 0 0.2 0.2 {}
 T {Power-down (EN, SEL, RD low): the pfets off are MC, MR1-MR4 and MDP, all L >= 0.35; budgets at ff_hot 2.5 nA core, 3.75 nA read header per row.} -400 -880 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -800 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -760 0 0 {name=p2 lab=VSS}
@@ -18,6 +19,7 @@ C {devices/ipin.sym} -300 -640 0 0 {name=p5 lab=RD}
 C {devices/opin.sym} -300 -600 0 0 {name=p6 lab=VDDC}
 C {devices/opin.sym} -300 -560 0 0 {name=p7 lab=VDDR}
 C {devices/opin.sym} -300 -520 0 0 {name=p8 lab=RWL}
+C {devices/opin.sym} -300 -480 0 0 {name=p9 lab=VDDRB}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -800 0 0 {name=MENP
 L=0.35
 W=0.42
@@ -290,3 +292,71 @@ C {devices/lab_pin.sym} 80 -20 0 0 {name=l62 sig_type=std_logic lab=RWLB}
 C {devices/lab_pin.sym} 120 10 2 0 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 -20 2 0 {name=l64 sig_type=std_logic lab=VSS}
 T {MDN: RWL driver pull-down: holds RWL at VSS while deselected against coupling from BL} 40 30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -20 0 0 {name=MBP1
+L=0.35
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -50 2 0 {name=l100 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 480 -20 0 0 {name=l101 sig_type=std_logic lab=SEL}
+C {devices/lab_pin.sym} 520 10 2 0 {name=l102 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 520 -20 2 0 {name=l103 sig_type=std_logic lab=VDD}
+T {MBP1: VDDRB pull-up, series with MBP2 (VDDRB = EN and not SEL, a NOR of SEL and ENB): W 2 charges the row's VDDRB (16 MPD channels and the wire, about 0.2 pF) in a few ns at ss 0 C; L 0.35 for leakage} 440 30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -20 0 0 {name=MBP2
+L=0.35
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -50 2 0 {name=l104 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 880 -20 0 0 {name=l105 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 920 10 2 0 {name=l106 sig_type=std_logic lab=VDDRB}
+C {devices/lab_pin.sym} 920 -20 2 0 {name=l107 sig_type=std_logic lab=VDD}
+T {MBP2: VDDRB pull-up, gate ENB: VDDRB stays at VSS while EN is low, so no MPD junction is forward biased when VDDC is off} 840 30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -20 0 0 {name=MBN1
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -50 2 0 {name=l108 sig_type=std_logic lab=VDDRB}
+C {devices/lab_pin.sym} 1280 -20 0 0 {name=l109 sig_type=std_logic lab=SEL}
+C {devices/lab_pin.sym} 1320 10 2 0 {name=l110 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 -20 2 0 {name=l111 sig_type=std_logic lab=VSS}
+T {MBN1: VDDRB pull-down while the row is read: empties VDDRB in a few ns, with VDDR's rise (only the final levels of both count for the charge on VX)} 1240 30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -20 0 0 {name=MBN2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -50 2 0 {name=l112 sig_type=std_logic lab=VDDRB}
+C {devices/lab_pin.sym} 1680 -20 0 0 {name=l113 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1720 10 2 0 {name=l114 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 -20 2 0 {name=l115 sig_type=std_logic lab=VSS}
+T {MBN2: VDDRB pull-down at power-down (EN low): minimum} 1640 30 0 0 0.15 0.15 {}

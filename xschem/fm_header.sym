@@ -32,5 +32,8 @@ T {VDDR} 55 14 0 1 0.15 0.15 {}
 B 5 77.5 37.5 82.5 42.5 {name=RWL dir=out}
 L 4 80 40 60 40 {}
 T {RWL} 55 34 0 1 0.15 0.15 {}
+B 5 77.5 57.5 82.5 62.5 {name=VDDRB dir=out}
+L 4 80 60 60 60 {}
+T {VDDRB} 55 54 0 1 0.15 0.15 {}
 T {@symname} -40 -40 0 0 0.2 0.2 {}
 T {@name} -40 125 0 0 0.2 0.2 {}
