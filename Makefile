@@ -8,7 +8,7 @@ SEED ?= 3
 PYTHON ?= python3
 
 .PHONY: all build netlist models rtl levels-check typical corners array-mc margin-scan check pytest signoff \
-        layout gds model-check datasheet clean
+        layout gds crossings model-check datasheet clean
 
 all: build
 
@@ -76,6 +76,10 @@ gds:
 	  $(ROOT)/layout/fm_array.tcl </dev/null >draw.log 2>&1
 	@test -s build/layout/fm_array.gds || { echo "make gds: no GDS (build/layout/draw.log)"; exit 1; }
 
+# The block benches once at the crossing corners, outside CI (docs/crossings.md).
+crossings: netlist models
+	signoff run signoff/crossings/crossings.toml --only spec -j 2
+
 model-check datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
 
@@ -84,10 +88,17 @@ model-check datasheet:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# fm_array's short configuration runs beside the macro's; its output follows.
 signoff: build
-	@rc=0; for c in signoff/*.toml; do \
-	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || rc=1; \
+	@mkdir -p build/logs; rc=0; pids=""; \
+	for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml|signoff/fleckmap.toml) continue;; esac; \
+	  n=$$(basename $$c .toml); signoff run $$c > build/logs/signoff_$$n.log 2>&1 & pids="$$pids $$!:$$n"; \
+	done; \
+	echo "== signoff run signoff/fleckmap.toml"; signoff run signoff/fleckmap.toml || rc=1; \
+	for p in $$pids; do \
+	  n=$${p#*:}; wait $${p%%:*} || rc=1; \
+	  echo "== signoff run signoff/$$n.toml"; cat build/logs/signoff_$$n.log; \
 	done; exit $$rc
 
 check: build pytest signoff

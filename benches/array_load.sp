@@ -84,28 +84,28 @@ RBLX14 BL14 vmid 1G
 VMID vmid 0 {vdd/2}
 RBM vmid 0 1G
 RL_bl0 BL0 vmid 1G
-I_bl0 0 BL0 PWL(0 0 1e-06 0 1.0001e-06 1u 1.02e-06 1u 1.0201e-06 0)
+I_bl0 0 BL0 PWL(0 0 2e-07 0 2.001e-07 1u 2.2e-07 1u 2.201e-07 0)
 RL_bl7 BL7 vmid 1G
-I_bl7 0 BL7 PWL(0 0 2e-06 0 2.0000999999999997e-06 1u 2.0199999999999997e-06 1u 2.0201e-06 0)
+I_bl7 0 BL7 PWL(0 0 4e-07 0 4.001e-07 1u 4.2e-07 1u 4.201e-07 0)
 RL_bl15 BL15 vmid 1G
-I_bl15 0 BL15 PWL(0 0 3e-06 0 3.0001e-06 1u 3.02e-06 1u 3.0201e-06 0)
+I_bl15 0 BL15 PWL(0 0 6e-07 0 6.001e-07 1u 6.2e-07 1u 6.201e-07 0)
 RL_sk SK 0 1G
-I_sk 0 SK PWL(0 0 4e-06 0 4.0001e-06 1u 4.02e-06 1u 4.0201e-06 0)
+I_sk 0 SK PWL(0 0 8e-07 0 8.001e-07 1u 8.2e-07 1u 8.201e-07 0)
 .control
 set num_threads=1
 optran 0 0 0 1m 0.1 0
-tran 0.1n 5u 0 2n
-meas tran bl0_a find v(BL0) at=9.989999999999999e-07
-meas tran bl0_b find v(BL0) at=1.021e-06
+tran 0.1n 0.85u 0 2n
+meas tran bl0_a find v(BL0) at=1.99e-07
+meas tran bl0_b find v(BL0) at=2.21e-07
 let c_bl0 = 1e-6 * 20e-9 / (bl0_b - bl0_a) * 1e15
-meas tran bl7_a find v(BL7) at=1.999e-06
-meas tran bl7_b find v(BL7) at=2.021e-06
+meas tran bl7_a find v(BL7) at=3.99e-07
+meas tran bl7_b find v(BL7) at=4.21e-07
 let c_bl7 = 1e-6 * 20e-9 / (bl7_b - bl7_a) * 1e15
-meas tran bl15_a find v(BL15) at=2.999e-06
-meas tran bl15_b find v(BL15) at=3.021e-06
+meas tran bl15_a find v(BL15) at=5.99e-07
+meas tran bl15_b find v(BL15) at=6.21e-07
 let c_bl15 = 1e-6 * 20e-9 / (bl15_b - bl15_a) * 1e15
-meas tran sk_a find v(SK) at=3.999e-06
-meas tran sk_b find v(SK) at=4.021e-06
+meas tran sk_a find v(SK) at=7.99e-07
+meas tran sk_b find v(SK) at=8.21e-07
 let c_sk = 1e-6 * 20e-9 / (sk_b - sk_a) * 1e15
 let bl_cap_ff = max(max(c_bl0, c_bl7), c_bl15)
 let sk_cap_ff = c_sk

@@ -3,11 +3,6 @@ import sys
 
 import bitcell_rows as br
 
-# Decision point of the mismatch-free cell at the corner's process (R3, R14, E1, E2), at enrollment and at
-# the four supply and temperature extremes. Each condition is one or more decks of two rows of 16 cells,
-# each row with its fm_header, columns and wire loads, each cell at its own fixed SK: the switched row is
-# read with VDDR switched on at SEL (the kick and the header's droop act), the static row has SEL high
-# from the start. The point lies between the two cells whose bits differ: 1 mV ladders, then 0.1 mV ones.
 
 
 def condition(cond):

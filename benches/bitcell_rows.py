@@ -353,7 +353,12 @@ def solve_offsets(vdd, temp, nrows, settle, level, name, init=None, before=(), a
 
 # Offsets row by row: a settle's cost grows with the square of its cells at 0 C (one row of 16 took 1.3 s
 # at ss 1.62 V 0 C, four rows 19 s, thirteen rows 5 minutes), so each row is its own deck.
-SK_TOL = 0.002
+# VX of a settled cell scatters by up to 2 mV (0.1 mV at SK) at ss 1.62 V 0 C, 0.1 mV at tt, from deck to
+# deck, whatever the settle's length or reltol: a cell stops once its Newton step is below SK_TOL (the
+# step is still taken: its error is the slope's, a few % of it), and a secant over less than SECANT_MIN
+# is noise.
+SK_TOL = 0.3
+SECANT_MIN = 0.5
 STEP_MAX = 40.0
 ROW_PASSES = 14
 DIVIDER = [("m1", "pfet_01v8_lvt"), ("m2", "pfet_01v8_lvt"), ("m3", "nfet_01v8_lvt"), ("m4", "nfet_01v8_lvt")]
@@ -403,7 +408,8 @@ def solve_rows(vdd, temp, nrows, settle, level, name, init=None, before_of=None,
     read of the mismatch-free cell flips (flip_level's vx), nrows rows, one deck per row and pass.
     before_of(r): control lines before the settle of row r. Per cell: Newton steps on VX (the secant slope
     of its last two decks, else the mismatch-free gain), kept inside the bracket found so far, until every
-    cell's next step is below SK_TOL; the offset is that last Newton point. A row whose cells are done is
+    cell's next step is below SK_TOL; the offset is that last Newton point (the last deck's VX, corrected
+    along the slope). A row whose cells are done is
     not run again. The inverter's output is not used: VDDR sags with the crowbar of every cell of the row
     near its trip, so a cell's Y moves with its neighbours' SK.
     Returns (offsets, {row: last log}, {row: draws}, passes)."""
@@ -435,7 +441,7 @@ def solve_rows(vdd, temp, nrows, settle, level, name, init=None, before_of=None,
                 else:
                     hi[i] = min(hi[i], sk[i])
                 slope = slope0
-                if prev[i] is not None and abs(sk[i] - prev[i][0]) > 1e-7:
+                if prev[i] is not None and abs(sk[i] - prev[i][0]) > SECANT_MIN:
                     s = (vx[k] - prev[i][1]) / (sk[i] - prev[i][0])
                     if 0.2 < s / slope0 < 5:
                         slope = s

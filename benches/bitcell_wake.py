@@ -5,22 +5,13 @@ from pathlib import Path
 import bitcell_rows as br
 import macro_bench as mb
 
-# Wake-up, settling and crowbar of fm_bitcell on rows with their fm_header, mismatch-free, at the corner's
-# own process, supply and temperature:
-# 1. the static and switched decision points (bitcell_rows.find_points, 0.1 mV ladders);
-# 2. the wake deck: row 0 starts from its powered-down operating point (EN low, so VDDC and the dividers
-#    sit near 0 V) and EN rises at T_EN; row 1 is the same row with EN high, settled: its cells give each
-#    wake cell's final VX and operating-point bits. Both rows are read (SEL switched, as in the macro) after
-#    WAKE_TAUS one-cell time constants. Row 1's cell at the switched point steps +5 mV at SK at T_STEP;
-# 3. the crowbar deck: a static row (SEL high) around the static point, each cell's VDDR through its own
-#    ammeter; the supply current at Y = VDDR/2 is interpolated between the two cells that straddle it.
 
 EDGE_MV = 5.0
 STEP_MV = 5.0
 BAND = 0.01
-WAKE_TAUS = 12
+WAKE_TAUS = 14
+STEP_TAUS = 4
 T_EN = 1e-6
-T_STEP = 1e-3
 # the rest of each row: cells at typical offsets (sigma about 22 mV at SK), so the header loads a real row
 SPREAD_MV = [-40, -30, -20, -15, -10, -7, -3, 3, 7, 10, 15, 20, 30]
 CROW_STEP_MV = 0.2
@@ -51,7 +42,7 @@ def pulse(name, node, vdd, t_on, t_off):
             f"{t_off + br.EDGE:.12g} 0)", f"R{name} {node} 0 1k"]
 
 
-def wake_deck(vdd, temp, sks, settle, t_sel, tmax, out):
+def wake_deck(vdd, temp, sks, settle, t_step, t_sel, tmax, out):
     tr = read_times(t_sel)
     en_i = vdd * 1e-3
     lines = [f"* fm_bitcell wake and settle at {vdd} V {temp} C, written by benches/bitcell_wake.py",
@@ -73,7 +64,7 @@ def wake_deck(vdd, temp, sks, settle, t_sel, tmax, out):
             i0 = f"{sk * 1e-6:.9g}"
             if r == 1 and k == 2:
                 i1 = f"{(sk + STEP_MV) * 1e-6:.9g}"
-                src = [f"ISK1_2 0 sk1_2 PWL(0 {i0} {T_STEP:.12g} {i0} {T_STEP + 1e-6:.12g} {i1})",
+                src = [f"ISK1_2 0 sk1_2 PWL(0 {i0} {t_step:.12g} {i0} {t_step + 1e-6:.12g} {i1})",
                        "RSK1_2 sk1_2 0 1k"]
             else:
                 src = br.norton(f"SK{r}_{k}", f"sk{r}_{k}", i0)
@@ -89,7 +80,7 @@ def wake_deck(vdd, temp, sks, settle, t_sel, tmax, out):
     lines += meas + [f"meas tran vddc0_en find v(vddc0) at={T_EN:.12g}",
                      f"meas tran vx0_en find v(xc0_0.vx) at={T_EN:.12g}",
                      f"wrdata {out} " + " ".join(vecs), "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", tr
+    return "\n".join(lines) + "\n"
 
 
 def crowbar_deck(vdd, temp, sks, settle):
@@ -176,8 +167,9 @@ def main():
     ladder_bits = br.bits_of(fig, r, br.N, vdd, "point ladder")
     if ladder_bits[0] != 0 or ladder_bits[-1] != 1:
         br.fail(f"the settled switched ladder does not give 0 below and 1 above its point: {ladder_bits}")
-    print(f"info: {vdd} V {temp} C: switched point {p:+.2f} mV, static point {p_static:+.2f} mV at SK; settled "
-          f"ladder: bit 1 above the point; one-cell tau {1e3 * tau:.1f} ms, gain {gain:.1f}")
+    print(f"info: {vdd} V {temp} C: switched point {p:+.2f} mV, static point {p_static:+.2f} mV at SK (kick "
+          f"{p - p_static:+.2f} mV); settled ladder: bit 1 above the point; one-cell tau {1e3 * tau:.1f} ms, "
+          f"gain {gain:.1f}")
 
     sks = row_cells(p)
     span = WAKE_TAUS * tau
@@ -185,7 +177,8 @@ def main():
     out = Path(mb.env("SIGNOFF_DIR")) / "wake.dat"
     if out.exists():
         out.unlink()
-    text, tr = wake_deck(vdd, temp, sks, (step, final), t_sel, span / 2000, out)
+    t_step = STEP_TAUS * tau
+    text = wake_deck(vdd, temp, sks, (step, final), t_step, t_sel, span / 2000, out)
     log = br.run(text, "wake")
     res = br.figures(log)
     cols = mb.read_wrdata(out)
@@ -196,22 +189,58 @@ def main():
     print(f"info: wake row powered down: VDDC {1e3 * res['vddc0_en']:.1f} mV, VX of the P+5 cell "
           f"{1e3 * res['vx0_en']:.1f} mV at EN's rise")
 
-    # wake: final VX from row 1 (settled, same SK)
+    # wake: final VX from row 1 (settled, same SK), which must hold still over the second half of the run
     t_end = t_sel - 10e-9
-    wakes, not_in, finals = {}, [], {}
+    drift, start = 0.0, 0.0
+    for k in range(br.N):
+        if k == 2:
+            continue
+        vk = cols[f"v(xc1_{k}.vx)"]
+        ref = res.get(f"vx1_{k}")
+        if ref is None:
+            br.fail(f"wake: no settled VX of cell 1,{k}")
+        late = [abs(vk[i] - ref) for i in range(len(t)) if t_sel / 2 <= t[i] <= t_end]
+        drift = max(drift, max(late) / (BAND * abs(ref)))
+        start = max(start, abs(vk[0] - ref))
+    print(f"info: settled row: VX within {100 * drift:.2f}% of the 1% band over the second half of the run; "
+          f"optran's end state at most {1e3 * start:.3f} mV from it")
+    if drift > 0.1:
+        br.fail("the settled row's VX moved more than a tenth of the 1% band late in the run: not a settled "
+                "reference")
+    # Each wake cell against two final values: row 1's settled VX and its own VX at the read. At ss_cold a
+    # transient's VX comes to rest up to 6 mV (0.25 mV at SK) from the settled value and stays there, and
+    # the settled value itself moves 2 mV between KLU and Sparse or gear and trap (gmin and abstol at 1e-21
+    # or reltol 1e-4 change nothing): the later of the two times counts. A rest beyond 2% of VX from the
+    # settled value is a cell not woken.
+    wakes, not_in, finals, notes = {}, [], {}, {}
     for k in range(br.N):
         fv = res.get(f"vx1_{k}")
         if k == 2:
             # row 1's twin of this cell has stepped: its VX before the step is the final value
-            fv = mb.value_at(cols, "v(xc1_2.vx)", T_STEP - 1e-9)
-        if fv is None:
-            br.fail(f"wake: no settled VX of cell 1,{k}")
+            fv = mb.value_at(cols, "v(xc1_2.vx)", t_step - 1e-9)
+        own = res.get(f"vx0_{k}")
+        if fv is None or own is None:
+            br.fail(f"wake: no settled VX of cell 1,{k} or no VX of cell 0,{k} at the read")
         finals[k] = fv
-        tw = crossing(t, cols[f"v(xc0_{k}.vx)"], fv - BAND * abs(fv), fv + BAND * abs(fv), T_EN, t_end)
-        if tw is None:
+        vk = cols[f"v(xc0_{k}.vx)"]
+        band = BAND * abs(fv)
+        rest = max(abs(vk[i] - own) for i in range(len(t)) if 0.75 * t_sel <= t[i] <= t_end)
+        if rest > 0.1 * band:
+            if k in (0, 1):
+                br.fail(f"wake cell 0,{k} still moves {1e3 * rest:.3f} mV in the last quarter of the run")
+            not_in.append(k)
+            notes[k] = f"still moves {1e3 * rest:.3f} mV in the last quarter of the run"
+            continue
+        t_ref = crossing(t, vk, fv - band, fv + band, T_EN, t_end)
+        t_own = crossing(t, vk, own - band, own + band, T_EN, t_end)
+        gap = own - fv
+        notes[k] = (f"rests {1e3 * gap:+.3f} mV from the settled VX ({1e3 * gap / abs(gain):+.3f} mV at SK); "
+                    f"to 1% of the settled VX " + (f"{1e3 * (t_ref - T_EN):.1f} ms" if t_ref else "never")
+                    + f", of its own rest {1e3 * (t_own - T_EN):.1f} ms")
+        if abs(gap) > 2 * band:
             not_in.append(k)
         else:
-            wakes[k] = tw - T_EN
+            wakes[k] = max(t_ref or t_own, t_own) - T_EN
     bits0 = []
     for k in range(br.N):
         q = res.get(f"q0_{k}")
@@ -226,30 +255,35 @@ def main():
     wake_ok = int(bits0[0] == bits1[0] and bits0[1] == bits1[1])
     for k in range(br.N):
         tw = f"{1e3 * wakes[k]:.1f} ms" if k in wakes else f"not within 1% by {1e3 * span:.0f} ms"
-        print(f"info: wake cell SK {sks[k] - p:+.0f} mV from the point: {tw}; final VX {finals[k]:.4f} V; "
-              f"bits after wake {bits0[k]}, settled {bits1[k]}")
+        print(f"info: wake cell SK {sks[k] - p:+.0f} mV from the point: {tw}; settled VX {finals[k]:.4f} V, "
+              f"{notes[k]}; bits after wake {bits0[k]}, settled {bits1[k]}")
     edge = [0, 1]
     if any(k in not_in for k in edge):
-        print(f"info: a mask-edge cell did not come within 1% of its final VX in {1e3 * span:.0f} ms: t_wake_ms "
-              "is a lower bound")
+        print(f"info: a mask-edge cell rests more than 2% of VX from its settled value {1e3 * span:.0f} ms "
+              "after EN: t_wake_ms is a lower bound")
         t_wake = span
     else:
         t_wake = max(wakes[k] for k in edge)
     print(f"info: slowest of the whole row: "
-          + (f"{1e3 * max(wakes.values()):.1f} ms" if not not_in else f"{len(not_in)} cells not within 1%"))
+          + (f"{1e3 * max(wakes.values()):.1f} ms" if not not_in else f"{len(not_in)} cells not woken"))
 
-    # settle: row 1's cell at P steps +5 mV at T_STEP; its final VX is row 1's P+5 cell
+    # settle: row 1's cell at P steps +5 mV at t_step; its final VX is its own at the read
     v = cols["v(xc1_2.vx)"]
-    v0 = mb.value_at(cols, "v(xc1_2.vx)", T_STEP - 1e-9)
-    vf = res["vx1_0"]
-    own = res["vx1_2"]
+    v0 = mb.value_at(cols, "v(xc1_2.vx)", t_step - 1e-9)
+    vf = res["vx1_2"]
     d = vf - v0
-    ts = crossing(t, v, vf - BAND * abs(d), vf + BAND * abs(d), T_STEP, t_end)
-    print(f"info: settle: VX {v0:.4f} V before the step, {own:.4f} V at the read, {vf:.4f} V at P+5 "
-          f"settled (difference {1e3 * (own - vf):+.3f} mV, band {1e3 * BAND * abs(d):.2f} mV)")
+    pre = abs(v0 - mb.value_at(cols, "v(xc1_2.vx)", t_step / 2))
+    if pre > 0.1 * BAND * abs(d):
+        br.fail(f"the settle cell moved {1e3 * pre:.3f} mV in the {1e3 * t_step / 2:.0f} ms before its step")
+    ts = crossing(t, v, vf - BAND * abs(d), vf + BAND * abs(d), t_step, t_end)
+    print(f"info: settle: VX {v0:.4f} V before the step, {vf:.4f} V at the read; the settled P+5 cell "
+          f"{res['vx1_0']:.4f} V (difference {1e3 * (vf - res['vx1_0']):+.3f} mV, band {1e3 * BAND * abs(d):.2f} mV)")
+    if abs(vf - res["vx1_0"]) > 0.25 * BAND * abs(d):
+        print("info: settle: the stepped cell rests more than a quarter of the 1% band from the settled P+5 "
+              "cell: t_settle_ms is within the simulator's resolution at femtoamps here")
     if ts is None:
         br.fail(f"the settle cell's VX was not within 1% of its step at the read ({1e3 * span:.0f} ms)")
-    t_settle = ts - T_STEP
+    t_settle = ts - t_step
 
     cb = crowbar(vdd, temp, p_static, (step, final))
     print(f"info: crowbar: Y = VDDR/2 ({cb['vddr']:.3f} V) at VX {cb['vx']:.4f} V, SK {cb['sk']:+.2f} mV; "

@@ -66,6 +66,8 @@ Cqt qt vss 5f
 
 .control
 set num_threads=1
+* pseudo-transient operating point: gmin and source stepping fail at ss, 0 C (D5)
+optran 0 0 0 10n 1u 0
 save v(pre_n) v(stb) v(rwl) v(blh) v(bll) v(blt) v(qh) v(ql) v(qt) i(vddh) i(vddl)
 let vsup = vsupply
 let vhalf = vsup / 2

@@ -12,7 +12,9 @@ Rsel sel 0 1k
 Ird 0 rd PWL(0 0 300n 0 301n {vdd/1k} 450n {vdd/1k} 451n 0)
 Rrd rd 0 1k
 
-Xdut vdd vss en sel rd vddc vddr rwl fm_header
+Xdut vdd vss en sel rd vddc vddr rwl vddrb fm_header
+* VDDRB load: 16 MPD channels and the row wire
+Cvddrb vddrb vss 100f
 
 * VDDC load: 16 dividers' worth, taken as 16 x 1 nA at 1.8 V (real dividers draw fA to pA), plus 30 fF of wire.
 Rdiv vddc vss 112.5Meg

@@ -381,7 +381,7 @@ def cell_settle(vdd, temp, name):
     netlist = env("SIGNOFF_NETLIST")
     text = "\n".join([
         f"* one-cell settle at {vdd} V {temp} C, written by benches/macro_bench.py", head.rstrip(),
-        f".include {netlist}",
+        ".option bypass=0", f".include {netlist}",
         "VC vddc 0 {vdd}", "RBC vddc 0 1G", "VRB vddrb 0 {vdd}", "RBB vddrb 0 1G", "VBL bl 0 {vdd}",
         "RBL bl 0 1G",
         "ISK1 0 sk1 pwl(0 0 1u 0 1.001u 5u)", "RSK1 sk1 0 1k",

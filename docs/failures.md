@@ -136,3 +136,40 @@ latch's decision. Fix: largest steps of 0.2 and 0.5 ns in the latch windows.
 Seen: the two averaging windows of the power-down current differed by more than 5%. Cause: the windows
 began before the current had settled. Fix: longer windows; the benches print no figure unless the two
 agree.
+
+## fm_bitcell: the n-wells of M1/M2 leaked through the deep n-well's junction model (D1)
+Seen: the mismatch-free VX fell from 0.900 to 0.795 V at 70 C (tt, 1.8 V), a point shift of 15.5 mV at
+SK. Cause: the n-wells at A and B sit in the substrate, but the cell gave them ps2dn, whose sidewall
+leakage is about 160 times that of the n-well junction. Fix: DW1/DW2 are pd2nw (the kit's n-well
+junction), with areas and perimeters taken from the drawn cell (layout/wells.py); the p-well/deep n-well
+and deep n-well diodes stay. The old model is a planted fault (tests/faults/circuit_nwell_ps2dn.patch).
+
+## fm_bitcell: the inverter's trip point drifted against VDDC/2 (D2)
+Seen: the output inverter tripped at 0.888, 0.899 and 0.918 V at 0, 27 and 70 C against a VX of 0.900 V,
+moving the decision point by -2.5 to +1.9 mV at SK. Cause: the pfet_01v8_lvt threshold moves -1.87 mV/C
+against -0.87 mV/C for the nfet, so the trip follows temperature while VX does not. Fix: the cell's gain
+from SK to VX was raised from about 10 to 24 V/V (M3/M4 lvt at L 0.25), which divides the same trip drift
+by 2.4 at SK; the point is now measured on a row read with its header (benches/bitcell_point.py).
+
+## fm_bitcell: the row's power-up kick, fixed once per row (D6, E2)
+Seen: 13 mV at SK at tt with VDDR switched on at SEL; a per-cell canceller on inverters at VDDC stalled
+the macro (above). Fix: fm_header makes VDDRB = EN and not SEL once per row (a NOR of pfet_01v8 and
+nfet_01v8); each cell carries MPD, a pfet_01v8_lvt of MP's kind (0.42/1.5) with its gate on VX and
+source and drain on VDDRB, so VDDRB falls as VDDR rises and the charges cancel over supply and
+temperature. The residual is bitcell_kick (benches/bitcell_point.py).
+
+## ngspice's operating point converged to false states of the dividers
+Seen: a plain `op` on rows of cells gave VX values that a following transient moved by tens of mV, or
+fell back silently to a short transient after gmin and source stepping failed. Cause: femtoamp dividers
+give a near-singular Newton problem; stepping ends at a nearby false root. Fix: every bench that settles
+dividers uses ngspice's pseudo-transient operating point (`optran 0 0 0 STEP FINAL 0`, FINAL 12 to 30
+one-cell time constants at the bench's own condition), and the reading benches check the start over a
+window of two time constants with the clock stopped (check_start, D5).
+
+## Device bypass with reltol 1e-3 moved the settled dividers
+Seen: with ngspice's bypass on and reltol 1e-3, settled VX were up to 15 to 20 mV off (0.6 to 0.8 mV at
+SK) and the start check saw false drift (4.19 mV at SK at 1.62 V, 0 C). Cause: bypass keeps a device's
+last currents while its terminal voltages move less than reltol; a femtoamp node integrates those stale
+currents over milliseconds. Fix: bypass=0 in every deck that settles dividers (13% more CPU a read).
+Switching bypass on for the read part with `stop`, `option bypass=1` and `resume` did not take effect
+(the same CPU as bypass=0), and gear integration made the co-simulation end the transient early.
