@@ -88,17 +88,10 @@ model-check datasheet:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# fm_array's short configuration runs beside the macro's; its output follows.
+# Every configuration in signoff/, the macro's last: one at a time, so that no run shares the cores.
 signoff: build
-	@mkdir -p build/logs; rc=0; pids=""; \
-	for c in signoff/*.toml; do \
-	  case $$c in *.limits.toml|signoff/fleckmap.toml) continue;; esac; \
-	  n=$$(basename $$c .toml); signoff run $$c > build/logs/signoff_$$n.log 2>&1 & pids="$$pids $$!:$$n"; \
-	done; \
-	echo "== signoff run signoff/fleckmap.toml"; signoff run signoff/fleckmap.toml || rc=1; \
-	for p in $$pids; do \
-	  n=$${p#*:}; wait $${p%%:*} || rc=1; \
-	  echo "== signoff run signoff/$$n.toml"; cat build/logs/signoff_$$n.log; \
+	@rc=0; for c in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '/fleckmap\.toml$$') signoff/fleckmap.toml; do \
+	  echo "== signoff run $$c"; signoff run $$c || rc=1; \
 	done; exit $$rc
 
 check: build pytest signoff

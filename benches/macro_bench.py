@@ -22,7 +22,7 @@ START_NS = 300.0         # START is raised here, after reset
 VREF = 0.5               # production-test reference pair: VRP = +0.5 V, VRN = -0.5 V (architecture "Skew")
 EDGE_TOL_NS = 2.0       # controller edges on their clock edges within 2 ns (check_timing)
 SK_TOL_MV = 0.1          # SK within 0.1 mV of its tap at every SEL and STB of a scan (R8)
-SETTLE_TAUS = 30         # pseudo-transient settle: 30 one-cell time constants (slow cells are 3x slower)
+SETTLE_TAUS = 100        # pseudo-transient settle: slow cells at 0 C still moved 2.7 mV at SK after 30
 WAIT_FACTOR = 3          # scan wait: 3 x the one-cell t_settle (mismatch makes some cells 2-3x slower)
 SETTLED_SK_MV = 1.0      # a cell near its point must be within 1 mV at SK of its final state (D5, E4)
 NEAR_MV = 10.0           # "near its point": VX within 10 mV x gain of VDDC/2
@@ -142,7 +142,10 @@ def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, 
     # KLU: about 15x faster than Sparse on the macro's transient. reltol 1e-3: a VX tolerance of 1 mV is
     # 0.04 mV at SK. bypass=0: with bypass, settled dividers ended up to 20 mV off (docs/failures.md);
     # it costs 13% of a read. gmin and abstol stay as signoff sets them.
-    lines += [".option klu bypass=0 reltol=1e-3", ".control", "set num_threads=1", "set wr_singlescale",
+    # xtrtol=7: XSPICE lowers trtol to 1 when a deck has A devices; SPICE's 7 halves a read's time and
+    # read the same map at tt (docs/failures.md); check_timing still holds every controller edge.
+    lines += [".option klu bypass=0 reltol=1e-3", ".control", "set num_threads=1", "set xtrtol=7",
+              "set wr_singlescale",
               "set wr_vecnames"]
     if settle:
         lines.append(f"optran 0 0 0 {settle[0]:.4g} {settle[1]:.4g} 0")

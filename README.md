@@ -8,9 +8,10 @@ and +5 mV in a margin scan, run once in production test, so that the controller 
 public helper data (MASK). The binding specification is the fleckmap specification (shared project
 documents); the limits are in signoff/fleckmap.limits.toml, an equal copy of the project's lock.
 
-Status: first cut. Every block is a first-cut transistor circuit, read through its SystemVerilog
-controller in ngspice; the figures below are what the runs named beside them measured. What is not met or
-not built yet is listed in signoff/pending, which `make check` prints.
+Status: second cut. The cell, its row header and the read path were corrected after the first cut's
+review (design review, findings D1 to D8 and E1 to E5; docs/review.md), and the 16 x 16 array is drawn
+(layout/fm_array.tcl), checked by DRC and LVS and extracted; the reading benches simulate that
+extraction. What is not met or not built yet is listed in signoff/pending, which `make check` prints.
 
 ## Block diagram
 
@@ -23,7 +24,7 @@ not built yet is listed in signoff/pending, which `make check` prints.
  | rtl/fm_ctrl.sv)               |   SEL[15:0] RD   +--------------------+       |
  |                               |-----------+  +-- EN (from the SoC)            |
  |                               |           v  v                                v
- |                               |   16 x fm_header --VDDC[r] VDDR[r] RWL[r]--> fm_array: 16 x 16 fm_bitcell
+ |                               |   16 x fm_header --VDDC VDDR VDDRB RWL--> fm_array: 16 x 16 fm_bitcell
  |                               |   (pfet_01v8 headers, RWL driver)             | BL[15:0]
  |                               |  PRE_N STB                                    v
  |                               |------------------------------> 16 x fm_column (precharge + latch)
@@ -34,61 +35,66 @@ not built yet is listed in signoff/pending, which `make check` prints.
 
 | block | file | what it is |
 |---|---|---|
-| fm_bitcell | xschem/fm_bitcell.sch | the 4T divider (lvt devices, bodies and wells at their sources, isolated p-wells) on VDDC, a long-channel inverter on VDDR, an NMOS access device to BL; well-junction diodes |
-| fm_header | xschem/fm_header.sch | pfet_01v8 core header (EN) and read header (SEL, VDDR discharged when off), RWL = SEL and RD |
+| fm_bitcell | xschem/fm_bitcell.sch (from fm_bitcell.sizes.json by gen_fm_bitcell.py) | the 4T divider (lvt devices, bodies and wells at their sources, isolated p-wells) on VDDC, a long-channel inverter on VDDR, an NMOS access device to BL, MPD (MP's kind) on VDDRB cancelling the row's power-up kick; well-junction diodes sized from the layout |
+| fm_header | xschem/fm_header.sch | pfet_01v8 core header (EN) and read header (SEL, VDDR discharged when off), RWL = SEL and RD, VDDRB = EN and not SEL (the kick canceller's rail, one a row) |
 | fm_column | xschem/fm_column.sch | bitline precharge and a master-slave latch clocked by STB |
 | fm_dac | xschem/fm_dac.sch | 16 res_high_po segments of 1 mV, middle tap at VSS, one-hot TAP onto SK, DEN opens both reference ends |
-| fm_row, fm_array, fm_macro | spice/ | the levels above, written by spice/gen_levels.py, with the architecture's estimated wire loads |
+| fm_row, fm_array, fm_macro | spice/ | the levels above, written by spice/gen_levels.py (fm_array with its ring of dummy cells, as drawn) |
+| fm_array layout | layout/ | layout/fm_array.tcl (Magic) draws fm_bitcell once and tiles it 16 x 16 in a dummy ring; layout/run.sh runs DRC (Magic and KLayout), LVS (netgen), C extraction and measures the wells (`make layout`); picture: docs/fm_array_layout.png, docs/fm_bitcell_layout.png |
 | fm_ctrl, fm_ctrl_cosim | rtl/ | read and margin-scan sequencer with a four-phase SETTLED handshake; the d_cosim wrapper (ports of at most 17 bits, the 20 MHz clock made in Icarus) |
 | fleckmap | fleckmap/ | bit maps and their measures: ones fraction, Hamming distance, flips |
 
 ## Results
 
-Figures of the schematic (no layout is drawn yet; every row marked "extracted" in the specification is
-judged on the schematic with the architecture's estimated wire loads). Runs: **CI 1** is the first run of
-.ci/run on a clean clone (2026-12-22, 15:36 UTC); **CI 3** the last (16:14 UTC; a second run was stopped after a change, and CI 3 ran beside `make corners`); `make` targets name
-themselves. Mismatch rows are judged on signoff's samples 1 and 2 at tt (signoff runs samples at the
-typical corner).
+Runs named below (all 2026-12-23, UTC):
 
-| row (limit) | figure | run | status |
-|---|---|---|---|
-| whole_circuit: all 256 bits latched through the controller in every read (256) | 256, 256 | CI 3, flips | met |
-| weak_fraction at +-5 mV, tt (<= 30%) | 7.42%, 8.20% | CI 3, flips | met (the scan waits 20 ms, short of the cells' t_settle) |
-| flip_rate of unmasked bits, worst extreme (<= 1%) | 25.7%, 26.4% (1.62 V, 70 C) | CI 3, flips | unmet (pending) |
-| ones_fraction, 4 instances a sample, tt (40-60%) | 22.3 to 27.3% | CI 1, uniq | unmet (pending): the row power-up kick biases every cell one way |
-| hamming_distance, tt (42-58%) | 35.4%, 37.7% | CI 1, uniq | unmet (pending) |
-| read_time, ss_cold (<= 3 us) | no figure: 14 and 10 bits differ between the production and the late strobe (read_strobe_agreement) | CI 1, readtime | unmet (pending): the read path is too weak at 1.62 V, 0 C |
-| power_down, ff_hot (<= 200 nA) | 71.0, 80.9 nA | CI 1, idle | met |
-| read_current, tt (<= 150 uA) | 3.08, 3.03 uA | CI 1, current | met |
-| wake_read, ss_cold: bits wrong 100 ms after EN (0) | 18, 21 | CI 1, wakeread | unmet (pending) |
-| cell offset sigma at SK, tt (>= 20 mV) | 23.7, 24.9 mV | CI 1, bitcell_mc | met |
-| cell offset mean / sigma, tt (+-0.03) | +0.062, -0.137 | CI 1, bitcell_mc | unmet (pending; 200 cells cannot resolve it) |
-| gain from SK to the M1/M2 gate-tie offset | 369, 395 | CI 1, bitcell_mc | recorded (R2 expected 0.25-0.4: the bit is set by M3/M4) |
-| mismatch-free point shift, worst extreme (<= 2 mV) | 15.5 mV tt, 4.9 ff_hot, 8.6 sf | CI 1, bitcell_point | unmet (pending) |
-| row power-up kick at SK (<= 1 mV) | 13.0 tt, 9.4 ss_cold, 20.7 ff_hot, 14.0 fs | CI 1, bitcell_wake | unmet (pending) |
-| t_wake, ss_cold (aim <= 100 ms) / t_settle, tt (aim <= 20 ms) | 3042 ms / 105.7 ms | CI 1, bitcell_wake | unmet (pending) |
-| inverter crowbar, tt (about 3 uA) | 2.66 uA | CI 1, bitcell_wake | met |
-| header droop, ss_cold (<= 100 mV) / header off, ff_hot | 23.3 mV / 0.035 nA | CI 1, header | met |
-| column latch / threshold | 0.98 ns / 43.7-54.3% VDD | CI 1, column | met |
-| DAC step / INL / settle | 0.989-1.019 mV / 0.027 mV / 0.57 us | CI 1, dac | met |
-| one 16-row read at tt through fm_ctrl | 256 valid bits, 22.3% ones (seed 1) | make typical | see ones_fraction |
-| the margin scan at tt (seed 1) | weak 7.42%, 256 valid bits, SK within 0.022 mV of its tap | make margin-scan (clean clone) | met |
+- **corners**: `make corners` (flips bench at every corner, mismatch seed 1, the extracted array), 02:13 to
+  04:20, on a machine shared with helper runs; the bench then stopped on an SK stray above 0.1 mV or an
+  unsettled start, so weak and flip figures were recounted from the maps it printed (build/runs/).
+- **sim**: `signoff sim signoff/fleckmap.toml BENCH --corner ... ` on the schematic cells, the run's time
+  beside each figure; **crossings**: `make crossings`, 02:46 to 03:07 (docs/crossings.md).
+- **fm_array**: `signoff run signoff/fm_array.toml`, 02:15 (DRC, LVS, extraction).
+- CI's own figures for every row, corner and sample are in its log and in build/signoff/fleckmap/report.json;
+  they are not copied here.
 
-At every corner, `make corners` (a clean clone, 2026-12-22 16:14 UTC, mismatch seed 1; the flips bench
-at each corner's own enrollment):
+The macro through its controller, extracted array (corners, seed 1):
 
-| corner | weak_pct | flip_pct | unmasked flips | valid bits (min) |
-|---|---|---|---|---|
-| tt | 7.42 | 25.74 | 61 | 256 |
-| ss_cold | 1.95 | 69.72 | 175 | 256 |
-| ff_hot | 8.98 | 5.58 | 13 | 256 |
-| sf | 2.73 | 8.43 | 21 | 256 |
-| fs | 0.78 | 57.87 | 147 | 256 |
+| corner | weak_pct | unmasked flips (flip_pct) | valid bits (min) | SK at SEL/STB in the scan | SK glitch SEL to STB |
+|---|---|---|---|---|---|
+| tt | 13.28 | 0 (0.00%), 4 extremes | 256 | 0.998 mV | 41.8 mV |
+| ss_cold | 14.84 | 0, 2 extremes read; 1.98 V 0 C stopped: start 2.73 mV from settled | 256 | 1.085 mV | 39.4 mV |
+| ff_hot | 13.67 | 0 (0.00%), 4 extremes | 256 | 0.734 mV | 42.1 mV |
+| sf | 8.98 | 16 (6.87%), 4 extremes | 256 | 1.135 mV | 58.8 mV |
+| fs | 14.06 | no read: 1.62 V 0 C start 2.25 mV from settled | 256 (scan) | 0.674 mV | 37.6 mV |
 
-The controller passes its Icarus benches (tests/test_ctrl_handshake.py: read, scan, SETTLED stuck high)
-and the co-simulation smoke test (tests/test_cosim_smoke.py). Not built yet (signoff/pending): the model,
-the controller's bench around the model, its reset test and flow, the layout, the four planted faults and
-the datasheet.
+The starts that failed were settled for 30 one-cell time constants; the benches now settle for 100.
+The cause of sf's flips is not found yet (its weak fraction is also the lowest); scan_sk_hold (R8, 0.1 mV)
+is unmet everywhere (docs/failures.md). `make typical` on the extracted array at tt, seed 1 (01:27): 256
+valid bits, 54.7% ones.
+
+Cell, header, column and DAC rows (schematic cells; limits in signoff/fleckmap.toml):
+
+| row (limit) | figure | run |
+|---|---|---|
+| bitcell_point_shift, worst extreme (<= 2 mV) | tt 1.3, ss 1.0, ff 1.4, sf 1.0, fs 0.9 | sim 03:55 (tt); crossings (the bench sets its own supply and temperature, so the process alone acts) |
+| bitcell_kick, switched minus static point (<= 1 mV) | tt 0.3, ss 0.4, ff 0.5, sf 0.5, fs 0.5 | as above |
+| mismatch-free switched point at enrollment, tt | -0.10 mV at SK | sim 03:55 |
+| bitcell_offset_sigma (>= 20 mV) | 23.33, 23.32 (tt); 23.48, 23.48 (ss_cold) | sim, helper run 03:30 |
+| bitcell_offset_mean / sigma (+-0.03) | +0.038, -0.054 (tt); +0.062, -0.028 (ss_cold) | as above: unmet, 208 cells cannot resolve it |
+| bitcell_gmin (<= 1 %) | 0.0045, 0.0022 % | as above |
+| variance shares M1/M2, M3/M4 (D7) | 0.0002 %, 110 % (tt) | as above: the bit comes from M3/M4 (pending cell-mechanism) |
+| bitcell_drift, 3 sigma (<= 3 mV) | 0.24, 0.23 (tt); 0.74, 0.78 (ss_cold) | as above |
+| bitcell_wake_ok (1) | 1 at tt, ss_cold, ff_hot, sf, fs | sim, helper run 02:40 |
+| t_wake at ss_cold (aim 100 ms) | 6691 ms | as above: unmet |
+| t_settle (aim 20 ms) | 282 (tt), 159 (sf), 2760 (fs) ms | as above: unmet |
+| bitcell_crowbar at tt (2-4 uA) | 2.58 uA | as above |
+| header droop / VDDR rise / RWL rise | 18.2, 23.4, 15.6 mV; 0.65, 0.83, 0.54 ns; 0.47, 0.73, 0.32 ns (tt, ss_cold, ff_hot) | crossings helper's copy of benches/header.sp with VDDRB (docs/crossings.md) |
+| column latch / threshold (ss_cold, tt) | 0.98, 0.60 ns / 43.7, 48.0 % VDD | sim 03:50, operating point by optran |
+| array_bl_load, drawn bitline (<= 45 fF) | 38.8 fF at tt; SK 493 fF | fm_array (benches/array_load.sp, run 2026-12-22) |
+| DRC (Magic full, KLayout) / LVS | 0 / 0 / match | fm_array |
+
+At the crossings (ss 1.98 V 0 C, ff 1.62 V 70 C, sf and fs at both) every block row with a figure holds
+(docs/crossings.md).
 
 ## Two commands
 
@@ -101,24 +107,28 @@ On a fresh machine of this kind (Debian, with the tools below), from the project
 `make check` is what CI runs (.ci/run installs pytest first and works with an empty HOME). Other targets:
 `make corners` (the flips bench at every corner, a table of flips against enrollment), `make array-mc
 SEED=N` (one mismatch instance), `make margin-scan` (the scan at tt: mask and weak fraction), `make
-netlist`, `make rtl`, `make models`, `make levels-check`. `make layout`, `make model-check` and `make
-datasheet` are not built yet and fail saying so.
+layout` (draw, DRC, LVS, extract), `make crossings` (block benches at the crossing corners), `make
+netlist`, `make rtl`, `make models`, `make levels-check`. `make model-check` and `make datasheet` are not
+built yet and fail saying so.
 
 ## Tools
 
 The project needs, on PATH: `signoff` (the project's sign-off command; `signoff help`), ngspice 45 with
-XSPICE and d_cosim, Icarus Verilog 13 (iverilog, vvp, with the ngspice shim), xschem, yosys, python3
-(3.11, with pytest), make; and the SKY130 kit at $PDK_ROOT/sky130A. The last line of `signoff run` is the
-verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-signoff/pending; that is the state of this first cut.
+XSPICE and d_cosim, Icarus Verilog 13 (iverilog, vvp, with the ngspice shim), xschem, Magic, netgen,
+KLayout (and its Python module in $PYTHON_EXE), yosys, python3 (3.11, with pytest), make; and the SKY130
+kit at $PDK_ROOT/sky130A. The last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ## Simulation cost
 
-Measured in CI 1 (one thread an ngspice run, 8 cores shared by the whole check):
+One thread an ngspice run; figures are ngspice's CPU (or its analysis time on an idle machine):
 
-- One 16-row read of fm_macro through fm_ctrl at tt: 216 to 324 s of ngspice CPU (the uniq bench's eight
-  reads); 202 s in `make typical` on a quieter machine. The architecture's budget is 1 minute: missed.
-- At ss_cold: 226 and 238 s (wakeread's settled reads), 299 and 300 s (readtime's production strobe).
-- The scan at tt (three settles with the clock stopped and 48 rows): 862 s.
-- CI's total: 33 min 1 s in CI 1; 48 min 58 s in CI 3, which shared the 8 cores with `make corners` for .ci/run (CI 1: 33 min 1 s, of which `signoff run` 32 min); the issue's bound
-  is 100 minutes, the specification's aim 30.
+- One 16-row read of the extracted macro through fm_ctrl at tt, 1.8 V, 27 C, with its settle and start
+  check: 381 s with `set xtrtol=7` (2527 time points) and 628 s with XSPICE's own trtol of 1 (5443 time
+  points; two runs of the same deck side by side on an idle machine, 2026-12-23 04:14; both read the map of
+  `make typical`). The aim is 110 s (D8): unmet (signoff/pending, read-cost).
+- In corners (trtol 1, a loaded machine): the scan 1697 to 1804 s, a read at an extreme 628 to 740 s, and
+  1256 s at fs, 1.62 V, 0 C. A scan pass has about 230 time points a row, a read at 1.8 V about 90 and at
+  0 C about 240.
+- The longest CI job is a flips run (a scan and four reads). CI's time on a clean clone after the array
+  was drawn: see the closing note of this change; the bound is 100 minutes, the aim 30.

@@ -173,3 +173,32 @@ last currents while its terminal voltages move less than reltol; a femtoamp node
 currents over milliseconds. Fix: bypass=0 in every deck that settles dividers (13% more CPU a read).
 Switching bypass on for the read part with `stop`, `option bypass=1` and `resume` did not take effect
 (the same CPU as bypass=0), and gear integration made the co-simulation end the transient early.
+
+## fm_bitcell: an attempt at a cell whose bit comes from M1/M2 (D7)
+Seen: the Monte Carlo puts the whole offset variance on M3/M4 (var_share_m34_pct 110 and 104 at tt,
+M1/M2 0.0002%; bitcell_mc through `signoff sim`, 2026-12-23): the zero-VGS pfets M1/M2 conduct more
+than the nfets M3/M4 at negative VGS, so M3/M4 set the current and M1/M2 only drop a few mV. Attempt: M1
+and M2 on pfet_01v8 (0.42/0.35), whose zero-VGS leakage is far below M3/M4's, so that M1/M2 limit the
+current and M3/M4 act as cascodes. One-cell settle (macro_bench.cell_settle, mismatch-free): tau 23.8 s and
+t_settle 39.5 s at ss, 1.62 V, 0 C (t_wake some minutes, against the 100 ms aim and 6.7 s of the lvt
+cell); at tt, 1.8 V, 27 C tau 11 ms but no settling within the 40 s window (a slow tail), and the gain
+from SK to VX changes sign (+20 V/V). No flips figure: with a t_settle beyond 40 s the scan's wait could
+not be set from its own corner (E4), so the flips bench was not run on it. Kept: the lvt cell, which meets
+more binding rows; the mechanism stays open (signoff/pending, cell-mechanism).
+
+## The scan's SK is pulled off its tap by each row's power-up (open)
+Seen: on the extracted array (make corners, 2026-12-23), SK moved 40 to 76 mV off its tap between a SEL
+and its STB during the scan, and was still 0.67 to 1.14 mV off at the strobes (R8 allows 0.1 mV); the
+schematic with estimated loads had shown 0.45 mV. Cause, as estimated and not yet split by simulation:
+about 28 fC a row reach SK when the row powers up (the drawn SK lines cross every row's RWL, VDDR and
+VDDRB), and the DAC drives SK from its string through about 50 kOhm. Tried: an SK reservoir of 18 pF (ten 30 x 30 um MIM) in fm_macro: the glitch fell
+to 2.6 mV at sf, but SK sat 0.7 to 1.8 mV off its tap at the strobes, since the same charge now recovers
+with a time constant of 0.9 us; reverted. Next: a buffered DAC output, or SK shielded from RWL in the
+layout. The flips bench now judges SK through the row scan_sk_hold instead of stopping.
+
+## XSPICE's trtol of 1 doubled every read
+Seen: trtol in `.option` changed nothing in the macro decks, and a read at tt took 5443 time points. Cause:
+ngspice lowers trtol to 1 in any deck with XSPICE A devices ("Reducing trtol to 1 for xspice 'A'
+devices"); only the control variable xtrtol overrides it. Fix: `set xtrtol=7` (SPICE's default) in the
+macro decks: 2527 time points and 381 s against 628 s, the same 256 bits (two runs of one deck at tt,
+2026-12-23); check_timing still checks every controller edge.

@@ -7,26 +7,44 @@ signoff/pending). R10 belongs to the model, a later issue.
 
 | finding | answered by | status |
 |---|---|---|
-| R1 a power-gated divider cannot resolve in 3 us | dividers on VDDC while EN is high; benches/bitcell_wake.sp prints t_wake_ms, wake_ok, cell_current_fa, vx_cap_ff from EN rising, at every corner (rows wake_*) | bench done; wake_ok 1 at tt and ss_cold, t_wake 70.6 ms at tt and 4340 ms at ss_cold (aim 100 ms: unmet, pending), cell current 8.9 fA at ss_cold (first cut, cell helper runs with signoff sim) |
-| R2 the skew reaches M4's gate | all skew in mV at SK; benches/bitcell_mc.sp prints sk_gain (SK to an ideal M1/M2 gate-tie offset) | bench done; sk_gain about 355 at tt: the bit is set by M3/M4, whose threshold mismatch reaches SK 1:1, not by M1/M2 as the plan assumed (R2 expected 0.25-0.4 at the gate ties) |
-| R3 the decision point moves with supply and temperature | benches/bitcell_point.sp, no mismatch: point_shift_mv, the flipping SK bisected at enrollment and the four extremes, well diodes included (row bitcell_point_shift, every corner) | bench done; unmet: 15.5 mV at tt, worst at 70 C (pending); prints nothing at ss_cold (its servo saturates at 70 C) |
-| R4 mean and drift budgets | benches/bitcell_mc.sp (200 cells a sample, 2 samples): offset_sigma_mv, offset_mean_over_sigma; benches/bitcell_drift.sp (64 cells): drift_sigma3_mv, drift_mean_mv | offset sigma 26.0 / 27.3 mV and mean/sigma -0.003 / 0.031 at tt, 200 cells a sample (cell helper runs); drift prints nothing (0 C operating point fails), at 70 C its info lines give 3 sigma 36.5 mV: unmet, pending; 1,000 cells not built (pending) |
+| R1 a power-gated divider cannot resolve in 3 us | dividers on VDDC while EN is high; benches/bitcell_wake.py (a row with its header, woken from EN) prints t_wake_ms, wake_ok, t_settle_ms at every corner | wake_ok 1 at every corner; t_wake 6691 ms at ss_cold (aim 100 ms: unmet, pending; signoff sim 2026-12-23) |
+| R2 the skew reaches M4's gate | all skew in mV at SK; benches/bitcell_mc.py prints sk_gain (SK to an ideal M1/M2 gate-tie offset) and the variance shares | sk_gain 1026 and 1110 at tt: the bit is set by M3/M4 (D7, pending cell-mechanism) |
+| R3 the decision point moves with supply and temperature | benches/bitcell_point.py: the mismatch-free point of a row read with VDDR switched, 1 mV then 0.1 mV ladders, at enrollment and the four extremes, every corner | met: 1.3 mV at tt, 0.9 to 1.4 mV at the other processes (README) |
+| R4 mean and drift budgets | benches/bitcell_mc.py (208 cells a sample, 2 samples), benches/bitcell_drift.py (64 cells, the four extremes) | sigma 23.3 mV; mean/sigma +0.038 and -0.054 at tt (unmet: 208 cells cannot resolve 0.03, pending); drift 3 sigma 0.24 mV at tt, 0.74 mV at ss_cold (met); 1,000 cells not built (pending) |
 | R5 d_cosim passes 32 bits a port | rtl/fm_ctrl_cosim.sv has no port wider than 16 bits; tests/test_cosim_smoke.py steps 16 rows and the scan's taps through d_cosim and holds Q15 at vdd/2: DOUT shows X and the valid bits are 240 | done (pytest) |
 | R6 read time could not see an unresolved cell | benches/readtime.py: production strobe against the late strobe (clock 56); prints strobe_mismatch_bits and no read time if any bit differs | bench done; it found the first cut unresolved at ss_cold (14 and 10 bits, first CI run: pending); its planted fault (half-width access device) not built: pending |
 | R7 state could carry from one read to the next | read header discharges VDDR (benches/header.sp, header.vddr_off_mv); repeated reads of a row and the +8/-8 mV pass are not built yet | pending |
 | R8 the DAC could move while cells decide | TAP/DEN change only with no row selected (rtl/fm_ctrl.sv); benches/flips.py measures SK as each row is selected (2 ns before SEL) and at each STB of the scan and fails beyond 0.1 mV (the excursion caused by the row's own power-up, 0.33 mV between SEL and STB at tt, is printed apart); benches/dac.sp: settle_us, and an open reference fails dac_step_min | done; the planted open reference as a [[fault]] is pending |
-| R9 the simulation budget had no count | per-read CPU time printed by every reading bench; README records a read at tt and ss_cold and CI's total | one 16-row read at tt: 202 s of CPU (make typical), 216-324 s inside the first CI run; at ss_cold 226-300 s (first CI run); over the 1 minute budget; .ci/run took 33 min 1 s (first CI run) and 48 min 58 s beside make corners (last CI run), against the issue's 100 minutes |
+| R9 the simulation budget had no count | every reading bench prints cpu_s and each deck's CPU; README, Simulation cost | unmet: a read at tt costs 221 s or more (pending read-cost) |
 | R10 the model row's sampling noise | model bench: a later issue | pending |
 | R11 header droop against leakage | benches/header.sp: droop_mv at every corner (ss_cold the worst), off_na at ff_hot | bench done; met in the header helper runs (droop 23.6 mV at ss_cold, off 0.030 nA at ff_hot) |
 | R12 the idle bench had no power-down state | benches/idle.py: one read, EN low, two windows within 5%, fails on a mid-rail Q or bitline or a transient operating point | bench done; the fault that skips the first read is pending |
-| R13 ngspice defaults exceed the cell current | gmin = abstol = 1e-19 in signoff/fleckmap.toml; benches/bitcell_mc.sp prints gmin_shift_pct (both 10x lower) | bench done; gmin_shift_pct about 2e-4 at tt (met) |
-| R14 powering a row kicks VX | benches/bitcell_wake.sp prints kick_mv, referred to SK | bench done; unmet: about 13 mV at SK at tt (pending); a per-cell canceller stalled the macro and was reverted (docs/failures.md) |
+| R13 ngspice defaults exceed the cell current | gmin = abstol = 1e-19 in signoff/fleckmap.toml; benches/bitcell_mc.py prints gmin_shift_pct (both 10x lower, 6 rows) | met: 0.0045 and 0.0022 % at tt |
+| R14 powering a row kicks VX | VDDRB once per row in fm_header, MPD of MP's kind in each cell; benches/bitcell_point.py prints kick_mv (switched minus static point) | met: 0.3 mV at tt, 0.4 to 0.5 mV elsewhere |
 
 ## Cases of the second review (issue 4)
 
 | case | held for the plan? | answer |
 |---|---|---|
 | 1 SETTLED left high skips the settling waits | yes | fm_ctrl runs a four-phase handshake: after each TAP or DEN change it raises WAIT and needs SETTLED seen low, then high, through a two-flop synchroniser that resets high. tests/test_ctrl_handshake.py holds SETTLED high and checks that no row is ever selected. The tester (benches/fm_tester.inc) drops SETTLED 1 ns after WAIT falls. |
-| 2 wake-up takes far longer than budgeted, no read bench includes it | yes | still open, listed: t_wake and t_settle are rows of the project (bitcell_wake_time at ss_cold, bitcell_settle_time at 1.8 V 27 C), timed on a mask-edge cell (its own decision point +-5 mV); benches/wakeread.py reads at ss_cold with the controller started 100 ms after EN rises and counts the bits that differ from the settled read (wake_read). Measured: t_wake 4340 ms at ss_cold, t_settle 114 ms at tt, 18 bits wrong at 100 ms. The minimum divider current is not yet set from them (pending). |
-| 3 no configuration checks the drawn array | yes, for the plan; the array is not drawn yet | not built yet: the array layout, its configuration of kind analog and the reading benches on its extracted netlist are on signoff/pending (key fm_array-analog). Rule kept for that part: flips, uniq and readtime will load the netlist extracted in the same CI run and fail if it is missing. |
-| 4 well-junction leakage missing from the cell | yes | fixed in the cell: fm_bitcell carries the p-well/deep n-well diodes of M3 and M4 (the kit's pw2dn junction, its series resistance left out: docs/failures.md), the n-well and deep n-well diodes (ps2dn), with areas of an estimated drawn cell; the drift and point benches include them. What they show is open: the mismatch-free point moves 15.5 mV at SK at tt by 70 C (pending, bitcell_point_shift). |
+| 2 wake-up takes far longer than budgeted, no read bench includes it | yes | still open, listed: t_wake and t_settle are rows (bitcell_wake_time at ss_cold, bitcell_settle_time at 1.8 V 27 C) timed on mask-edge cells of a row woken from EN; benches/wakeread.py reads at ss_cold 100 ms after EN (wake_read). Measured: t_wake 6691 ms at ss_cold, t_settle 282 ms at tt. The scan now waits 3 x the one-cell t_settle of its own corner (E4). |
+| 3 no configuration checks the drawn array | yes | signoff/fm_array.toml (kind analog): DRC, LVS, extraction and array_bl_load on the drawn array, with a planted layout fault; flips, uniq, readtime and the other reading benches list fm_array in their cells and fail unless signoff's netlist holds its extraction (macro_bench.array_netlist). |
+| 4 well-junction leakage missing from the cell | yes | fixed: the n-wells use pd2nw, the p-wells fm_pw2dn, the deep n-well ps2dn, with areas and perimeters measured on the drawn cell (layout/wells.py); the reading benches add the drawn wells to the extracted array. bitcell_point_shift is met at every corner; the old junction is a planted fault. |
+
+## Findings of the first cut's review (D1 to D8) and of the revised plan (E1 to E5)
+
+| finding | failing case | covered by | status |
+|---|---|---|---|
+| D1 n-wells on the deep n-well's junction | VX 0.900 -> 0.795 V at 70 C, point +15.5 mV | bitcell_point_shift at every corner; fault tests/faults/circuit_nwell_ps2dn.patch (signoff/fleckmap.toml [[fault]]) | fixed: pd2nw, areas from the layout; shift 0.9 to 1.4 mV |
+| D2 inverter trip drifts against VDDC/2 | -2.5 to +1.9 mV at SK over 0-70 C | bitcell_point.py reads through the inverter and column on a row | met: gain raised to 24 V/V; shift at most 1.4 mV at every corner and crossing |
+| D3 scan's weak fraction on unsettled cells | 20 ms wait against 106 ms | flips.py: wait = 3 x one-cell t_settle at its corner, printed as scan_wait_ms | done (836 ms at tt, 7.7 s at fs) |
+| D4 flip rate at tt only | ss_cold's 70% never reached CI | the lock's five corners for flip_rate, flip_zero, whole_circuit | done in configuration; at sf 6.87% (corners, seed 1): open |
+| D5 operating points fall back silently | no figures at 0 C; false VX | optran in every settling bench (column included); check_start fails a start that still moves over 1 mV at SK | done; two 0 C starts moved 2.2 and 2.7 mV after 30 tau, the settle is now 100 tau (not yet rerun) |
+| D6 row power-up kick | 13 mV at SK | VDDRB in fm_header, MPD per cell; bitcell_kick | met: at most 0.5 mV |
+| D7 bit set by M3/M4 | sk_gain about 370 | bitcell_mc prints var_share_m12_pct and var_share_m34_pct; one attempt with M1/M2 on pfet_01v8 (docs/failures.md) | open (pending cell-mechanism): the attempt settles in tens of seconds |
+| D8 simulation four times over budget | 202-324 s a read | cpu_s in every reading bench; README, Simulation cost | unmet (pending read-cost, ci-time) |
+| E1 header droop not seen by one cell | 1-3 mV at SK | bitcell_point.py and bitcell_mc.py simulate rows with their fm_header; droop printed | met: droop 9.8 to 21.5 mV, inside the point shift |
+| E2 complement through a capacitor does not track | -1.9/+2.3 mV residual | MPD of MP's kind; kick read with VDDR switched at every extreme | met: kick 0.1 to 0.5 mV |
+| E3 read-time voided by a weak cell | one cell near its point voids the figure | readtime.py enrolls its own seed and judges unmasked bits; masked differences counted apart | done; figures in CI |
+| E4 nothing checks settling | a 3x longer tau leaves -3.7 mV | check_waits: every cell near its point within 1 mV at SK at the end of each wait | met in every scan of corners (worst 0.56 mV) |
+| E5 CPU over cores hides the longest job | two waves of flips | README records the longest job and CI's total | open: see Simulation cost |
