@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,10 +82,16 @@ def has_mismatch():
 
 
 def vvp(late=False):
+    """The controller's name for d_cosim, linked into the run folder: ngspice lowercases the string
+    parameters of a .model line, so an absolute path with capitals fails to open."""
     path = ROOT / "build" / "rtl" / ("fm_ctrl_cosim_late.vvp" if late else "fm_ctrl_cosim.vvp")
     if not path.is_file():
         fail(f"{path} is missing: run 'make rtl' first")
-    return path
+    link = Path(env("SIGNOFF_DIR")) / path.name
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(path)
+    return path.name
 
 
 def macro_lines():
@@ -296,17 +303,21 @@ def run(deck_text, name):
     (work / ".spiceinit").write_text("set ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                                      "set ngbehavior=hsa\nset num_threads=1\n")
     log = work / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        res = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=work, stdout=handle,
-                             stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu, code = 0.0, None
+    for attempt in (1, 2):
+        spent, code = run_watched(deck_path, work, log)
+        cpu += spent
+        if code is not None:
+            break
+        print(f"info: {name}: ngspice and the Icarus shim stopped in a deadlock (no CPU for "
+              f"{STALL_S} s, both threads waiting; ngspice's ivlng); attempt {attempt} of 2")
     CPU[name] = cpu
     print(f"info: {name}: ngspice took {cpu:.1f} s of CPU")
+    if code is None:
+        fail(f"ngspice deadlocked twice on {deck_path} (log {log})")
     text = log.read_text(errors="replace")
-    if res.returncode != 0:
-        fail(f"ngspice exited {res.returncode} on {deck_path} (log {log})")
+    if code != 0:
+        fail(f"ngspice exited {code} on {deck_path} (log {log})")
     # d_cosim cannot roll Icarus back when ngspice rejects a time step after the controller advanced:
     # the shim then prints "Error: time reversal ... in Icarus Shim VPI!" and d_cosim "XSPICE time is
     # behind vtime", and Icarus waits until ngspice catches up. Those two diagnostics are set aside here
@@ -321,7 +332,7 @@ def run(deck_text, name):
         if "Transient op finished successfully" not in rest:
             fail(f"the pseudo-transient settle did not finish on {deck_path} (log {log})")
         rest = rest.replace("Note: Transient op started", "").replace("Note: Transient op finished successfully", "")
-    for bad in ("Error", "error:", "singular matrix", "Timestep too small", "aborted",
+    for bad in ("Error", "error:", "Unable to open", "singular matrix", "Timestep too small", "aborted",
                 "ransient op", "simulated event is in the past", "impossible delay",
                 "output in the past"):
         if bad in rest:
@@ -334,6 +345,37 @@ def run(deck_text, name):
     cols = read_wrdata(out)
     cols["_meas"] = measures(text)
     return cols
+
+
+STALL_S = 300
+
+
+def run_watched(deck_path, work, log):
+    """ngspice on deck_path: (CPU seconds, exit code), or (CPU seconds, None) after STALL_S seconds in which
+    it used no CPU at all (the co-simulation's deadlock); it is then killed."""
+    with open(log, "w") as handle:
+        proc = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=work, stdout=handle,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        last, since = None, time.monotonic()
+        while True:
+            try:
+                _, status, usage = os.wait4(proc.pid, os.WNOHANG)
+            except ChildProcessError:
+                status, usage = 0, None
+            if usage is not None and _ == proc.pid:
+                return usage.ru_utime + usage.ru_stime, os.waitstatus_to_exitcode(status)
+            try:
+                fields = Path(f"/proc/{proc.pid}/stat").read_text().rsplit(")", 1)[1].split()
+                ticks = int(fields[11]) + int(fields[12])
+            except (OSError, IndexError, ValueError):
+                ticks = last
+            if ticks != last:
+                last, since = ticks, time.monotonic()
+            if time.monotonic() - since >= STALL_S:
+                proc.kill()
+                _, status, usage = os.wait4(proc.pid, 0)
+                return usage.ru_utime + usage.ru_stime, None
+            time.sleep(2)
 
 
 def measures(text):

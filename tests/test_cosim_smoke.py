@@ -23,7 +23,8 @@ def waves(tmp_path_factory):
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl" / "fm_ctrl.sv"),
                     str(ROOT / "rtl" / "fm_ctrl_cosim.sv")], check=True)
     deck = (ROOT / "tests" / "cases" / "cosim_smoke.sp").read_text()
-    deck = deck.replace("@VVP@", str(vvp)).replace("@OUT@", str(tmp / "out.dat"))
+    # ngspice lowercases a .model string: the controller is named relative to the run folder
+    deck = deck.replace("@VVP@", vvp.name).replace("@OUT@", str(tmp / "out.dat"))
     deck = deck.replace(".include ../../", f".include {ROOT}/")
     (tmp / "smoke.sp").write_text(deck)
     res = subprocess.run(["ngspice", "-b", str(tmp / "smoke.sp")], cwd=tmp, capture_output=True,

@@ -202,3 +202,11 @@ ngspice lowers trtol to 1 in any deck with XSPICE A devices ("Reducing trtol to 
 devices"); only the control variable xtrtol overrides it. Fix: `set xtrtol=7` (SPICE's default) in the
 macro decks: 2527 time points and 381 s against 628 s, the same 256 bits (two runs of one deck at tt,
 2026-12-23); check_timing still checks every controller edge.
+
+## The controller did not start in a folder with capitals
+Seen: in a CI clone under /tmp/ci.UiBD every scan ran to its end with SEL, DEN and TAP at 0 V, and three
+others hung with ngspice and the Icarus shim both waiting on condition variables (gdb: cr_yield_to_sim
+and run_vvp). Cause: ngspice lowercases the string parameters of a .model line, so d_cosim asked Icarus
+for /tmp/ci.uibd/.../fm_ctrl_cosim.vvp ("Unable to open input file", which no check caught). Fix: the
+benches link the controller into their run folder and name it there; "Unable to open" fails a deck; a
+deck whose ngspice uses no CPU for 300 s is killed and run once more, and a second stall fails the bench.
