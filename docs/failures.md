@@ -210,3 +210,12 @@ and run_vvp). Cause: ngspice lowercases the string parameters of a .model line, 
 for /tmp/ci.uibd/.../fm_ctrl_cosim.vvp ("Unable to open input file", which no check caught). Fix: the
 benches link the controller into their run folder and name it there; "Unable to open" fails a deck; a
 deck whose ngspice uses no CPU for 300 s is killed and run once more, and a second stall fails the bench.
+
+## sf: cells whose offsets jump between conditions (open)
+Seen: at sf, 15 and 16 unmasked bits flipped at the 70 C extremes, in both directions (make corners,
+seed 1), and the drift bench gives a 3 sigma of 118 and 134 mV with offset sigmas of 94 to 99 mV at 0 C
+(24 mV at tt); the mismatch-free point moves at most 1.1 mV there. At ff_hot one cell near its point was
+still 8.85 mV at SK from its final state after a 163 ms wait (CI, sample 2). Cause: not yet analysed; the
+cell had latched at sf and ss, 0 C when its n-wells sat at VDDC (above), and some mismatch draws may still
+have two states at sf. Next: the drift bench's outlier cells at sf, their VX against SK, and a settle of
+those cells from both sides.
