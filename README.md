@@ -84,7 +84,7 @@ Cell, header, column and DAC rows (schematic cells; limits in signoff/fleckmap.t
 | bitcell_offset_mean / sigma (+-0.03) | +0.038, -0.054 (tt); +0.062, -0.028 (ss_cold) | as above: unmet, 208 cells cannot resolve it |
 | bitcell_gmin (<= 1 %) | 0.0045, 0.0022 % | as above |
 | variance shares M1/M2, M3/M4 (D7) | 0.0002 %, 110 % (tt) | as above: the bit comes from M3/M4 (pending cell-mechanism) |
-| bitcell_drift, 3 sigma (<= 3 mV) | 0.24, 0.23 (tt); 0.74, 0.78 (ss_cold) | as above |
+| bitcell_drift, 3 sigma (<= 3 mV) | 0.24, 0.23 (tt); 0.74, 0.78 (ss_cold); 118, 134 (sf) | as above; sf: sim 05:29, unmet |
 | bitcell_wake_ok (1) | 1 at tt, ss_cold, ff_hot, sf, fs | sim, helper run 02:40 |
 | t_wake at ss_cold (aim 100 ms) | 6691 ms | as above: unmet |
 | t_settle (aim 20 ms) | 282 (tt), 159 (sf), 2760 (fs) ms | as above: unmet |
