@@ -67,7 +67,9 @@ The macro through its controller, extracted array (corners, seed 1):
 | sf | 8.98 | 16 (6.87%), 4 extremes | 256 | 1.135 mV | 58.8 mV |
 | fs | 14.06 | no read: 1.62 V 0 C start 2.25 mV from settled | 256 (scan) | 0.674 mV | 37.6 mV |
 
-The starts that failed were settled for 30 one-cell time constants; the benches now settle for 100.
+The starts that failed were settled for 30 one-cell time constants; the benches now settle for 100, and
+in the CI run of 05:08 ss_cold sample 2 still stopped at its 1.62 V 0 C start (2.28 mV) and ff_hot sample 2
+at its wait check (8.85 mV): single cells that settle far slower than the one-cell figure (docs/failures.md).
 At sf the flips come at 70 C in both directions, and the drift bench there gives a 3 sigma of 118 and
 134 mV (`signoff sim ... bitcell_drift --corner sf`, 05:29): some cells change state at sf (docs/failures.md); scan_sk_hold (R8, 0.1 mV)
 is unmet everywhere (docs/failures.md). `make typical` on the extracted array at tt, seed 1 (01:27): 256
