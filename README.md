@@ -75,6 +75,16 @@ At sf the flips come at 70 C in both directions, and the drift bench there gives
 is unmet everywhere (docs/failures.md). `make typical` on the extracted array at tt, seed 1 (01:27): 256
 valid bits, 54.7% ones.
 
+The CI run of 2026-12-23 05:08 on a clean clone (xtrtol 7, 100-tau settles), flips bench, as its jobs
+finished before this was written (06:00; fs was still running):
+
+| corner, sample | weak_pct | flip_pct | valid bits (min) | SK at SEL/STB |
+|---|---|---|---|---|
+| tt, 1 / 2 | 13.28 / 16.41 | 0.45 / 0.00 | 256 / 256 | 0.959 / 1.096 mV |
+| ff_hot, 1 / 2 | 13.67 / stopped at the wait check (8.85 mV) | 0.00 / - | 256 / - | 0.740 / - |
+| sf, 1 / 2 | 8.98 / 7.81 | 6.87 / 10.59 | 256 / 256 | 1.151 / 0.338 mV |
+| ss_cold, 1 / 2 | stopped at the 1.62 V 0 C start (1.40 / 2.28 mV) | - | - | - |
+
 Cell, header, column and DAC rows (schematic cells; limits in signoff/fleckmap.toml):
 
 | row (limit) | figure | run |
