@@ -143,5 +143,7 @@ One thread an ngspice run; figures are ngspice's CPU (or its analysis time on an
 - In corners (trtol 1, a loaded machine): the scan 1697 to 1804 s, a read at an extreme 628 to 740 s, and
   1256 s at fs, 1.62 V, 0 C. A scan pass has about 230 time points a row, a read at 1.8 V about 90 and at
   0 C about 240.
-- The longest CI job is a flips run (a scan and four reads). CI's time on a clean clone after the array
-  was drawn: see the closing note of this change; the bound is 100 minutes, the aim 30.
+- The longest CI job is a flips run (a scan and four reads). The CI run of 2026-12-23 05:08 on a clean
+  clone had not finished after 63 minutes: eight flips jobs ran at once from 05:14 (scans of 1054 to
+  1104 s of CPU), and one fs read at 1.62 V, 0 C took 21 minutes of CPU. By these figures a whole run
+  needs about two hours; the bound is 100 minutes, the aim 30 (signoff/pending, ci-time).
