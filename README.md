@@ -85,6 +85,10 @@ finished before this was written (06:00; fs was still running):
 | sf, 1 / 2 | 8.98 / 7.81 | 6.87 / 10.59 | 256 / 256 | 1.151 / 0.338 mV |
 | ss_cold, 1 / 2 | stopped at the 1.62 V 0 C start (1.40 / 2.28 mV) | - | - | - |
 
+Other rows of the same CI run, finished by 06:15: ones_fraction 54.7, 51.2, 50.4, 46.1% and
+hamming_distance 49.1% (uniq, sample 1; limits 40-60 and 42-58%); power_down 64.7 and 45.7 nA at ff_hot
+(idle; limit 200 nA); read_current 2.22 and 2.19 uA at tt (current; limit 150 uA).
+
 Cell, header, column and DAC rows (schematic cells; limits in signoff/fleckmap.toml):
 
 | row (limit) | figure | run |
