@@ -88,6 +88,8 @@ finished before this was written (06:00; fs was still running):
 Other rows of the same CI run, finished by 06:15: ones_fraction 54.7, 51.2, 50.4, 46.1% and
 hamming_distance 49.1% (uniq, sample 1; limits 40-60 and 42-58%); power_down 64.7 and 45.7 nA at ff_hot
 (idle; limit 200 nA); read_current 2.22 and 2.19 uA at tt (current; limit 150 uA).
+wakeread stopped in both samples at the same ss_cold start check (1.40 and 2.28 mV); readtime reads from
+the same start and was still running at 06:27.
 
 Cell, header, column and DAC rows (schematic cells; limits in signoff/fleckmap.toml):
 
