@@ -358,11 +358,8 @@ def run_watched(deck_path, work, log):
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         last, since = None, time.monotonic()
         while True:
-            try:
-                _, status, usage = os.wait4(proc.pid, os.WNOHANG)
-            except ChildProcessError:
-                status, usage = 0, None
-            if usage is not None and _ == proc.pid:
+            pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
+            if pid == proc.pid:
                 return usage.ru_utime + usage.ru_stime, os.waitstatus_to_exitcode(status)
             try:
                 fields = Path(f"/proc/{proc.pid}/stat").read_text().rsplit(")", 1)[1].split()
@@ -373,7 +370,7 @@ def run_watched(deck_path, work, log):
                 last, since = ticks, time.monotonic()
             if time.monotonic() - since >= STALL_S:
                 proc.kill()
-                _, status, usage = os.wait4(proc.pid, 0)
+                usage = os.wait4(proc.pid, 0)[2]
                 return usage.ru_utime + usage.ru_stime, None
             time.sleep(2)
 
