@@ -8,8 +8,9 @@ import bitcell_rows as br
 def condition(cond):
     vdd, temp = cond
     name = br.cond_name(vdd, temp)
-    step, final, tau, gain = br.settle_for(vdd, temp)
-    points, done, info = br.find_points(vdd, temp, [True, False], (step, final), f"point_{name}")
+    # A broken cell still gets a figure: no gain check, and a point out of reach prints as its bound.
+    step, final, tau, gain = br.settle_for(vdd, temp, need_gain=False)
+    points, done, info = br.find_points(vdd, temp, [True, False], (step, final), f"point_{name}", bound=True)
     droop = 0.0
     for i, (fig, r, _) in done.items():
         vmin = fig.get(f"vddrmin{r}")

@@ -84,10 +84,10 @@ def cpu_total():
     return sum(CPU.values()) + sum(mb.CPU.values())
 
 
-def settle_for(vdd, temp):
+def settle_for(vdd, temp, need_gain=True):
     """(step, final, tau, gain) of the pseudo-transient settle at (vdd, temp): FINAL is SETTLE_TAUS time
     constants of a one-cell settle at the same condition (macro_bench.cell_settle), STEP a hundredth."""
-    tau, _, gain = mb.cell_settle(vdd, temp, f"tau_{cond_name(vdd, temp)}")
+    tau, _, gain = mb.cell_settle(vdd, temp, f"tau_{cond_name(vdd, temp)}", need_gain)
     final = SETTLE_TAUS * tau
     return final / 100, final, tau, gain
 
@@ -199,11 +199,12 @@ def point_of(sks, bits):
     return sks[0] + (zeros - 0.5) * step, order
 
 
-def find_points(vdd, temp, kinds, settle, name, probes_of=None, mismatch=True):
+def find_points(vdd, temp, kinds, settle, name, probes_of=None, mismatch=True, bound=False):
     """Decision points on rows read at (vdd, temp): kinds is a list of static flags, one row each. Two
     passes, 1 mV then 0.1 mV ladders of 16 cells; a ladder whose bits all agree moves by its own span (up
     to 4 times at 1 mV, twice at 0.1 mV). Returns ({kind: point mV}, {kind: (figures, row, ladder) of its
-    0.1 mV read}, info lines)."""
+    0.1 mV read}, info lines). With bound, a row with no point within its ladders gets the far end of
+    its last ladder, a bound on its point, and no 0.1 mV read."""
     state = {i: {"step": 1.0, "center": 0.0, "moves": 0} for i in range(len(kinds))}
     done, points, info = {}, {}, []
     deck = 0
@@ -226,7 +227,12 @@ def find_points(vdd, temp, kinds, settle, name, probes_of=None, mismatch=True):
             if p is None:
                 st["moves"] += 1
                 if st["moves"] > (4 if st["step"] == 1.0 else 2):
-                    fail(f"{tag}: no decision point of the {label} row within its ladders")
+                    if not bound:
+                        fail(f"{tag}: no decision point of the {label} row within its ladders")
+                    points[i] = sks[-1] if how > 0 else sks[0]
+                    info.append(f"{label} row: no decision point within its ladders; its point is beyond "
+                                f"{points[i]:+.1f} mV, printed as that bound")
+                    continue
                 st["center"] += how * N * st["step"]
                 continue
             if how == "mixed":

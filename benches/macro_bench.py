@@ -415,10 +415,11 @@ def check_start(cols, check, gain, what):
     return worst
 
 
-def cell_settle(vdd, temp, name):
+def cell_settle(vdd, temp, name, need_gain=True):
     """One mismatch-free fm_bitcell at (vdd, temp) of this corner's process, settled, then a +5 mV step at
     SK (a scan's DAC step): returns (tau, t_settle, gain): the time to 63% of VX's step, the time to
-    within 1% of it, and dVX/dSK. The cell's row is not read (VDDR at 0 V, VDDRB at VDD)."""
+    within 1% of it, and dVX/dSK. The cell's row is not read (VDDR at 0 V, VDDRB at VDD). need_gain False
+    lets a cell that no longer amplifies (|gain| at most 1) through, for a bench that prints what it does."""
     head = no_mismatch(header(vdd=vdd, temp=temp))
     netlist = env("SIGNOFF_NETLIST")
     text = "\n".join([
@@ -463,10 +464,12 @@ def cell_settle(vdd, temp, name):
     if res.returncode != 0 or len(found) != 3 or "failed" in out or "Error" in out:
         fail(f"one-cell settle at {vdd} V {temp} C did not run or measure (log {log})")
     tau, tset, gain = found["one_tau_ms"] * 1e-3, found["one_tsettle_ms"] * 1e-3, found["one_gain_mv"]
-    if not (tau > 0 and tset > tau and abs(gain) > 1):
+    if not (tau > 0 and tset > tau and (abs(gain) > 1 or not need_gain)):
         fail(f"one-cell settle at {vdd} V {temp} C: tau {tau} s, t_settle {tset} s, gain {gain}")
     print(f"info: one-cell settle at {vdd} V {temp} C: tau {1e3 * tau:.2f} ms, t_settle (1% of a 5 mV "
           f"step) {1e3 * tset:.2f} ms, gain {gain:.1f} V/V")
+    if abs(gain) <= 1:
+        print(f"info: the cell does not amplify at {vdd} V {temp} C (gain {gain:.2f} V/V)")
     return tau, tset, gain
 
 
