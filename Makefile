@@ -88,11 +88,15 @@ model-check datasheet:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/, the macro's last: one at a time, so that no run shares the cores.
+# Every configuration in signoff/. The macro's run sets CI's time, so it starts first; the small block
+# configurations run beside it, one at a time, and its log is printed when it ends.
 signoff: build
-	@rc=0; for c in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '/fleckmap\.toml$$') signoff/fleckmap.toml; do \
+	@mkdir -p build; rc=0; \
+	signoff run signoff/fleckmap.toml > build/signoff_fleckmap.out 2>&1 & macro=$$!; \
+	for c in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '/fleckmap\.toml$$'); do \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; \
-	done; exit $$rc
+	done; \
+	wait $$macro || rc=1; echo "== signoff run signoff/fleckmap.toml"; cat build/signoff_fleckmap.out; exit $$rc
 
 check: build pytest signoff
 	@echo "== signoff/pending (open items, printed by make check)"; cat signoff/pending

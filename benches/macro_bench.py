@@ -24,6 +24,9 @@ VREF = 0.5               # production-test reference pair: VRP = +0.5 V, VRN = -
 EDGE_TOL_NS = 2.0       # controller edges on their clock edges within 2 ns (check_timing)
 SK_TOL_MV = 0.1          # SK within 0.1 mV of its tap at every SEL and STB of a scan (R8)
 SETTLE_TAUS = 100        # pseudo-transient settle: slow cells at 0 C still moved 2.7 mV at SK after 30
+# optran's steps at most 0.5 s: at ss_cold 0 C its 2 s steps failed Newton and were cut again and again
+# (25157 iterations for the start against 2501 with 0.5 s steps)
+OPTRAN_STEP_MAX = 0.5
 WAIT_FACTOR = 3          # scan wait: 3 x the one-cell t_settle (mismatch makes some cells 2-3x slower)
 SETTLED_SK_MV = 1.0      # a cell near its point must be within 1 mV at SK of its final state (D5, E4)
 NEAR_MV = 10.0           # "near its point": VX within 10 mV x gain of VDDC/2
@@ -476,7 +479,7 @@ def cell_settle(vdd, temp, name, need_gain=True):
 def settle_args(tau):
     """optran (step, final) and the check window for a start at a condition whose one-cell tau is tau."""
     final = SETTLE_TAUS * tau
-    return (final / 100, final), 2 * tau
+    return (min(final / 100, OPTRAN_STEP_MAX), final), 2 * tau
 
 
 # The shim writes to stderr and ngspice to stdout, so a message can land inside another's line: the

@@ -902,3 +902,23 @@ C {devices/lab_pin.sym} 1940 0 2 0 {name=l351 sig_type=std_logic lab=VSS}
 T {MT0..MT16: NMOS switches W=1 L=0.5 (body VSS; taps within 8 mV of VSS, so VGS=VDD when on, about 1.5 kOhm):} 0 100 0 0 0.25 0.25 {}
 T {tap plus switch below 20 kOhm sets SK's 2 pF to tens of ns; L=0.5 keeps the 16 off switches' leakage into SK at pA.} 0 130 0 0 0.25 0.25 {}
 T {DEN low: the string sits at VSS through its middle tie and draws nothing, so SK = VSS at TAP8 (and any tap).} 0 160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=MHOLD
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2220 270 2 0 {name=l400 sig_type=std_logic lab=SK}
+C {devices/lab_pin.sym} 2220 330 2 0 {name=l401 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2180 300 0 0 {name=l402 sig_type=std_logic lab=DENB}
+C {devices/lab_pin.sym} 2220 300 2 0 {name=l403 sig_type=std_logic lab=VSS}
+T {MHOLD: SK to VSS while DEN is low, as MT8 (W=1 L=0.5): SK must not float while no tap is selected,} 2150 400 0 0 0.25 0.25 {}
+T {before the controller's first clock; off in a scan, where SK sits within 5 mV of VSS.} 2150 430 0 0 0.25 0.25 {}

@@ -219,3 +219,20 @@ still 8.85 mV at SK from its final state after a 163 ms wait (CI, sample 2). Cau
 cell had latched at sf and ss, 0 C when its n-wells sat at VDDC (above), and some mismatch draws may still
 have two states at sf. Next: the drift bench's outlier cells at sf, their VX against SK, and a settle of
 those cells from both sides.
+
+## The planted ps2dn fault stopped its own bench
+Seen: in CI the fault circuit_nwell_ps2dn was not caught: bitcell_point exited at ss_cold (one-cell gain
+-0.97 V/V at 1.62 V, 70 C), so two of five runs gave no value and the row was an error, not a fail.
+Cause: the one-cell settle refused a cell that no longer amplifies, and the point search refused a row with
+no point within its ladders. Fix: bitcell_point takes the settle as measured and prints a point beyond its
+ladders as the ladder's end (a bound). With the fault, `signoff sim` gave a shift of 70.6 mV at ss_cold and
+4.9 mV at sf (2026-12-23, limit 2 mV).
+
+## SK floated until the controller's first clock
+Seen: at ss_cold, 1.62 V, 0 C the read's start check saw 190 cells drift the same way over the window
+(VX down 1 to 8 mV a time constant) while SK crept from -0.064 mV to 0 with every TAP at 0 V. Cause:
+d_cosim holds the controller's outputs at 0 through the operating point and steps Icarus only after the
+first time step, and the reset acts at the first clock; with no tap selected, SK (256 gates) floated on
+femtoamp leakage. Silicon has the same hazard before its first clock. Fix: MHOLD in fm_dac ties SK to VSS
+(the middle tap) while DEN is low, so SK sat within 1e-11 V through the start. The drift that remains at
+that condition belongs to single cells (worst 1.87 mV at SK in one rerun of the CI deck), see below.
