@@ -38,7 +38,7 @@ extraction. What is not met or not built yet is listed in signoff/pending, which
 | fm_bitcell | xschem/fm_bitcell.sch (from fm_bitcell.sizes.json by gen_fm_bitcell.py) | the 4T divider (lvt devices, bodies and wells at their sources, isolated p-wells) on VDDC, a long-channel inverter on VDDR, an NMOS access device to BL, MPD (MP's kind) on VDDRB cancelling the row's power-up kick; well-junction diodes sized from the layout |
 | fm_header | xschem/fm_header.sch | pfet_01v8 core header (EN) and read header (SEL, VDDR discharged when off), RWL = SEL and RD, VDDRB = EN and not SEL (the kick canceller's rail, one a row) |
 | fm_column | xschem/fm_column.sch | bitline precharge and a master-slave latch clocked by STB |
-| fm_dac | xschem/fm_dac.sch | 16 res_high_po segments of 1 mV, middle tap at VSS, one-hot TAP onto SK, DEN opens both reference ends |
+| fm_dac | xschem/fm_dac.sch | 16 res_high_po segments of 1 mV, middle tap at VSS, one-hot TAP onto SK, DEN opens both reference ends; MHOLD ties SK to VSS while DEN is low |
 | fm_row, fm_array, fm_macro | spice/ | the levels above, written by spice/gen_levels.py (fm_array with its ring of dummy cells, as drawn) |
 | fm_array layout | layout/ | layout/fm_array.tcl (Magic) draws fm_bitcell once and tiles it 16 x 16 in a dummy ring; layout/run.sh runs DRC (Magic and KLayout), LVS (netgen), C extraction and measures the wells (`make layout`); picture: docs/fm_array_layout.png, docs/fm_bitcell_layout.png |
 | fm_ctrl, fm_ctrl_cosim | rtl/ | read and margin-scan sequencer with a four-phase SETTLED handshake; the d_cosim wrapper (ports of at most 17 bits, the 20 MHz clock made in Icarus) |
@@ -149,6 +149,9 @@ One thread an ngspice run; figures are ngspice's CPU (or its analysis time on an
 - In corners (trtol 1, a loaded machine): the scan 1697 to 1804 s, a read at an extreme 628 to 740 s, and
   1256 s at fs, 1.62 V, 0 C. A scan pass has about 230 time points a row, a read at 1.8 V about 90 and at
   0 C about 240.
+- A cold start was Newton-bound, not time-bound: optran's 2 s steps at ss_cold, 1.62 V, 0 C failed and were
+  cut (25157 iterations for the start); at most 0.5 s a step it took 2501, and the CI read deck of that
+  condition ran in 308 s against 766 s (fs: the start 91 s of CPU; side by side, 2026-12-23).
 - The longest CI job is a flips run (a scan and four reads). The CI run of 2026-12-23 05:08 on a clean
   clone had not finished after 63 minutes: eight flips jobs ran at once from 05:14 (scans of 1054 to
   1104 s of CPU), and one fs read at 1.62 V, 0 C took 21 minutes of CPU. By these figures a whole run

@@ -236,3 +236,8 @@ first time step, and the reset acts at the first clock; with no tap selected, SK
 femtoamp leakage. Silicon has the same hazard before its first clock. Fix: MHOLD in fm_dac ties SK to VSS
 (the middle tap) while DEN is low, so SK sat within 1e-11 V through the start. The drift that remains at
 that condition belongs to single cells (worst 1.87 mV at SK in one rerun of the CI deck), see below.
+With SK held and 0.5 s optran steps (CI decks of fs, 1.62 V, 0 C rerun 2026-12-23), the start check still
+saw 2.33 and 4.30 mV at SK, and some cells sped up over the window (VX +3.15 then +3.93 mV a time
+constant): they leave an unstable operating point. A pseudo-transient with steps long against a cell's
+own growth time damps an unstable mode, so optran can end on the middle state of a cell that has two;
+this points at positive feedback in some mismatch draws at 0 C, not at the settle's length.
