@@ -67,29 +67,29 @@ The macro through its controller, extracted array (corners, seed 1):
 | sf | 8.98 | 16 (6.87%), 4 extremes | 256 | 1.135 mV | 58.8 mV |
 | fs | 14.06 | no read: 1.62 V 0 C start 2.25 mV from settled | 256 (scan) | 0.674 mV | 37.6 mV |
 
-The starts that failed were settled for 30 one-cell time constants; the benches now settle for 100, and
-in the CI run of 05:08 ss_cold sample 2 still stopped at its 1.62 V 0 C start (2.28 mV) and ff_hot sample 2
-at its wait check (8.85 mV): single cells that settle far slower than the one-cell figure (docs/failures.md).
-At sf the flips come at 70 C in both directions, and the drift bench there gives a 3 sigma of 118 and
-134 mV (`signoff sim ... bitcell_drift --corner sf`, 05:29): some cells change state at sf (docs/failures.md); scan_sk_hold (R8, 0.1 mV)
-is unmet everywhere (docs/failures.md). `make typical` on the extracted array at tt, seed 1 (01:27): 256
-valid bits, 54.7% ones.
+The starts that failed were settled for 30 one-cell time constants; the benches now settle for 100 (at
+most 0.5 s a step), SK is held while the DAC is off (MHOLD), and the cold starts still fail: some cells
+speed up over the check window, leaving an unstable operating point (docs/failures.md). At sf the flips
+come at 70 C in both directions, and the drift bench there gives a 3 sigma of 118 and 134 mV
+(`signoff sim ... bitcell_drift --corner sf`, 05:29): some cells change state at sf (docs/failures.md);
+scan_sk_hold (R8, 0.1 mV) is unmet everywhere (docs/failures.md). `make typical` on the extracted array at
+tt, seed 1 (01:27): 256 valid bits, 54.7% ones.
 
-The CI run of 2026-12-23 05:08 on a clean clone (xtrtol 7, 100-tau settles), flips bench, as its jobs
-finished before this was written (06:00; fs was still running):
+The CI run of 2026-12-23 10:30 on a clean clone (`.ci/run`, exit 0 after 64 min 27 s, SIGNOFF OPEN with
+the faults caught), flips bench:
 
 | corner, sample | weak_pct | flip_pct | valid bits (min) | SK at SEL/STB |
 |---|---|---|---|---|
-| tt, 1 / 2 | 13.28 / 16.41 | 0.45 / 0.00 | 256 / 256 | 0.959 / 1.096 mV |
-| ff_hot, 1 / 2 | 13.67 / stopped at the wait check (8.85 mV) | 0.00 / - | 256 / - | 0.740 / - |
-| sf, 1 / 2 | 8.98 / 7.81 | 6.87 / 10.59 | 256 / 256 | 1.151 / 0.338 mV |
-| ss_cold, 1 / 2 | stopped at the 1.62 V 0 C start (1.40 / 2.28 mV) | - | - | - |
+| tt, 1 / 2 | 13.28 / 16.41 | 0.00 / 0.00 | 256 / 256 | 0.959 / 1.096 mV |
+| sf, 1 / 2 | stopped: a SEL edge 10 ns off its clock / 7.81 | - / 10.59 | - / 256 | - / 0.338 mV |
+| ff_hot, 1 / 2 | stopped at the wait check (10.06 / 9.44 mV) | - | - | - |
+| ss_cold, 1 / 2 | stopped at the 1.62 V 0 C start (2.18 / 1.36 mV) | - | - | - |
+| fs, 1 / 2 | stopped at the 1.62 V 0 C start (2.32 / 4.29 mV) | - | - | - |
 
-Other rows of the same CI run, finished by 06:15: ones_fraction 54.7, 51.2, 50.4, 46.1% and
-hamming_distance 49.1% (uniq, sample 1; limits 40-60 and 42-58%); power_down 64.7 and 45.7 nA at ff_hot
-(idle; limit 200 nA); read_current 2.22 and 2.19 uA at tt (current; limit 150 uA).
-wakeread stopped in both samples at the same ss_cold start check (1.40 and 2.28 mV); readtime reads from
-the same start and was still running at 06:27.
+Other rows of the same CI run: ones_fraction 54.7, 51.2, 50.4, 46.1% (sample 1) and 49.2, 47.7, 46.1,
+48.4% (sample 2), hamming_distance 49.1 and 50.7% (uniq; limits 40-60 and 42-58%); power_down 46.8 and
+18.4 nA at ff_hot (idle; limit 200 nA); read_current 2.18 and 2.28 uA at tt (current; limit 150 uA).
+wakeread and readtime stopped in both samples at the same ss_cold start check (2.18 and 1.36 mV).
 
 Cell, header, column and DAC rows (schematic cells; limits in signoff/fleckmap.toml):
 
@@ -152,7 +152,8 @@ One thread an ngspice run; figures are ngspice's CPU (or its analysis time on an
 - A cold start was Newton-bound, not time-bound: optran's 2 s steps at ss_cold, 1.62 V, 0 C failed and were
   cut (25157 iterations for the start); at most 0.5 s a step it took 2501, and the CI read deck of that
   condition ran in 308 s against 766 s (fs: the start 91 s of CPU; side by side, 2026-12-23).
-- The longest CI job is a flips run (a scan and four reads). The CI run of 2026-12-23 05:08 on a clean
-  clone had not finished after 63 minutes: eight flips jobs ran at once from 05:14 (scans of 1054 to
-  1104 s of CPU), and one fs read at 1.62 V, 0 C took 21 minutes of CPU. By these figures a whole run
-  needs about two hours; the bound is 100 minutes, the aim 30 (signoff/pending, ci-time).
+- The longest CI job is a flips run (a scan and four reads). In the CI run of 2026-12-23 10:30 the runs
+  that read at every extreme (tt, sf sample 2) took 2199 to 2229 s of CPU: scans of 1027 to 1048 s and
+  reads of 264 to 320 s. CI took 64 min 27 s; the runs that stopped at a start or wait check ended
+  sooner, and a run in which every check holds needs two waves of such jobs on 8 cores, about 75 minutes
+  by these figures. The bound is 100 minutes, the aim 30 (signoff/pending, ci-time).

@@ -241,3 +241,11 @@ saw 2.33 and 4.30 mV at SK, and some cells sped up over the window (VX +3.15 the
 constant): they leave an unstable operating point. A pseudo-transient with steps long against a cell's
 own growth time damps an unstable mode, so optran can end on the middle state of a cell that has two;
 this points at positive feedback in some mismatch draws at 0 C, not at the settle's length.
+
+## New stops in the CI run of 10:30 (open)
+Seen: sf sample 1 stopped at check_timing ("row 3: SEL fall 360.355 ns after SEL, expected 350.0 ns";
+18 co-simulation time reversals in its scan), and ff_hot sample 1, which had passed its waits at 0.56 mV
+before MHOLD and the optran step cap, stopped at its wait check (10.06 mV; sample 2 9.44 mV). Cause: not
+analysed. The late edge is the co-simulation's, not the controller's (its edges come from its clock);
+at ff_hot the start now holds SK, so the cells leave the start from other states. Next: rerun those two
+jobs alone and read the cells and the edge.
