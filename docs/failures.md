@@ -246,6 +246,5 @@ this points at positive feedback in some mismatch draws at 0 C, not at the settl
 Seen: sf sample 1 stopped at check_timing ("row 3: SEL fall 360.355 ns after SEL, expected 350.0 ns";
 18 co-simulation time reversals in its scan), and ff_hot sample 1, which had passed its waits at 0.56 mV
 before MHOLD and the optran step cap, stopped at its wait check (10.06 mV; sample 2 9.44 mV). Cause: not
-analysed. The late edge is the co-simulation's, not the controller's (its edges come from its clock);
-at ff_hot the start now holds SK, so the cells leave the start from other states. Next: rerun those two
+analysed; at ff_hot the start now holds SK, so the cells begin the scan from other states. Next: rerun those two
 jobs alone and read the cells and the edge.
