@@ -176,16 +176,17 @@ def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, 
 
 
 def wait_checks(passes, span, vdd):
-    """Control lines that measure every cell's VX at the end of each settling wait of a scan (2 ns before
-    the pass's first SEL) and `span` earlier: the lines of check_waits()."""
+    """Control lines that measure every cell's VX at the end of each settling wait of a scan (WAIT's fall,
+    one clock before the pass's first SEL) and `span` earlier: the lines of check_waits()."""
     lines = []
     for p in range(1, passes + 1):
-        lines += [f"meas tran tsel{p} when v(sel0)={vdd / 2} rise={p}", f"let tce{p} = tsel{p} - 2e-9",
-                  f"let tcm{p} = tce{p} - {span / 2}", f"let tcb{p} = tce{p} - {span}"]
+        # $& prints 6 digits: at 0.5 s a time 2 ns before SEL became one 300 ns inside the row's read
+        lines += [f"meas tran twe{p} when v(wait)={vdd / 2} fall={p}",
+                  f"let tcm{p} = twe{p} - {span / 2}", f"let tcb{p} = twe{p} - {span}"]
         for r, c, node in cells():
             lines += [f"meas tran wb{p}_{r}_{c} find v({node}) at=$&tcb{p}",
                       f"meas tran wm{p}_{r}_{c} find v({node}) at=$&tcm{p}",
-                      f"meas tran we{p}_{r}_{c} find v({node}) at=$&tce{p}"]
+                      f"meas tran we{p}_{r}_{c} find v({node}) when v(wait)={vdd / 2} fall={p}"]
     return lines
 
 

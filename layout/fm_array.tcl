@@ -10,7 +10,7 @@ if {[info exists env(FM_SIZES)]} { set sizes $env(FM_SIZES) }
 set f [open $sizes]
 set json [read $f]
 close $f
-foreach key {W34 L34 W12 L12 WP LP WD LD WN LN WA LA} {
+foreach key {W34 L34 W12 L12 HPW WP LP WD LD WN LN WA LA} {
     if {![regexp "\"$key\"\\s*:\\s*(\[0-9.eE+-\]+)" $json -> value]} { error "size $key missing" }
     set $key [expr {double($value)}]
 }
@@ -69,7 +69,7 @@ set tp 0.34
 set sb 0.30
 set holeW [expr {0.34 + $sd + $L34 + $sb + $tp + 0.13}]
 # an isolated p-well narrower than 1.27 is an n-well spacing fault (nwell.2a)
-set holeH [expr {max(1.27, 0.68 + $W34)}]
+set holeH [expr {max(1.27, 0.68 + $W34, $HPW)}]
 set nwAW [expr {0.18 + $tp + $sb + $L12 + $sd + 0.18}]
 # half cell: the A and B halves repeat at Wh, so M1/M2 and M3/M4 see the same neighbours
 set Wh [up [expr {max($nwAW + 1.27, $holeW + 0.84)}]]
