@@ -211,14 +211,36 @@ for /tmp/ci.uibd/.../fm_ctrl_cosim.vvp ("Unable to open input file", which no ch
 benches link the controller into their run folder and name it there; "Unable to open" fails a deck; a
 deck whose ngspice uses no CPU for 300 s is killed and run once more, and a second stall fails the bench.
 
-## sf: cells whose offsets jump between conditions (open)
-Seen: at sf, 15 and 16 unmasked bits flipped at the 70 C extremes, in both directions (make corners,
-seed 1), and the drift bench gives a 3 sigma of 118 and 134 mV with offset sigmas of 94 to 99 mV at 0 C
-(24 mV at tt); the mismatch-free point moves at most 1.1 mV there. At ff_hot one cell near its point was
-still 8.85 mV at SK from its final state after a 163 ms wait (CI, sample 2). Cause: not yet analysed; the
-cell had latched at sf and ss, 0 C when its n-wells sat at VDDC (above), and some mismatch draws may still
-have two states at sf. Next: the drift bench's outlier cells at sf, their VX against SK, and a settle of
-those cells from both sides.
+## fm_bitcell: at sf the lvt pfets M1/M2 set the half's current (D4)
+Seen: at sf, 15 and 16 unmasked bits flipped at the 70 C extremes (make corners, seed 1) and 25 in CI
+(sample 2, 10:30); the drift bench gave a 3 sigma of 118 and 134 mV, with an offset sigma of 82 mV at
+enrollment against 24 mV at tt. Cause: pfet_01v8_lvt leaks about 300 times less at sf than at tt at zero
+VGS (3.7e-12 against 1.05e-9 A/um, W 0.42, 27 C) while nfet_01v8_lvt is not slower there, so at W 0.42 M1
+carried 34, 45 and 20 mV at 27, 0 and 70 C and its threshold reached SK with a weight of 1.06, 1.67 and
+0.50 (one cell, mismatch-free, SK per volt of each device's delvto; 0.001 at tt): the bit moved with
+temperature. Fix: M1 and M2 W 3, one finger (W 3 leaks 4 times more a micron than W 0.42 at sf; W 4.2 and
+8.4 leak less a micron in the kit's continuous model): 2.7, 3.7 and 1.8 mV across M1, weights 0.058,
+0.090 and 0.033. bitcell_drift at sf 2.49 and 2.71 mV (3 sigma, limit 3), offset sigma 23.2 mV there
+(`signoff sim`, 2026-12-23 16:00).
+
+## fm_bitcell: M1's wider n-well leaked A into the substrate (point shift at fs)
+Seen: with M1/M2 at W 3 the n-well at A grew from 1.38 to 5.51 um2 and bitcell_point_shift at fs rose from
+0.9 to 2.2 mV (limit 2; `signoff sim`, 2026-12-23 15:30). Cause: the n-well's junction takes current out of A at
+about VDDC/2 of reverse bias and grows faster with temperature than the divider current, which at fs is
+the smallest of the corners at 27 C (one-cell tau 665 ms): +0.59 mV at SK at 1.62 V 70 C for one
+mismatch-free cell, against -0.73 mV before. Fix: the isolated p-wells 1.9 um tall instead of 1.27 (size
+HPW): the p-well at A leaks from the deep n-well into A what the n-well leaks out of it, so the cell alone
+moves +0.05 mV at fs and at most 0.03 mV elsewhere; M4's p-well is drawn alike. Point shift 1.4 (tt), 1.5
+(ss_cold), 1.4 (ff_hot), 1.1 (sf), 1.6 mV (fs); drift at sf 2.49 and 2.71 mV (`signoff sim`, 16:00).
+
+## The wait check read VX inside the next row's read
+Seen: in the CI run of 10:30 both ff_hot samples stopped at the wait check (10.06 and 9.44 mV at SK), and
+a scratch run at sf stopped at 13.9 mV; at the end of the last wait every cell of the array had moved,
+row 0 by up to 94 mV of VX. Cause: the check took VX 2 ns before SEL through ngspice's `$&`, which prints
+6 significant digits: at 0.518 s that time became 0.518409 s, 300 ns after SEL0 rose, inside row 0's
+power-up. A rerun of the CI deck that saved row 0's VX showed no movement before SEL0. Fix: VX is taken
+at WAIT's fall (`meas ... when v(wait) fall=p`), one clock before the pass's first SEL; the two earlier
+times keep `$&`, which moves them by at most 0.5 us within a wait of 100 ms or more.
 
 ## The planted ps2dn fault stopped its own bench
 Seen: in CI the fault circuit_nwell_ps2dn was not caught: bitcell_point exited at ss_cold (one-cell gain
@@ -245,6 +267,5 @@ this points at positive feedback in some mismatch draws at 0 C, not at the settl
 ## New stops in the CI run of 10:30 (open)
 Seen: sf sample 1 stopped at check_timing ("row 3: SEL fall 360.355 ns after SEL, expected 350.0 ns";
 18 co-simulation time reversals in its scan), and ff_hot sample 1, which had passed its waits at 0.56 mV
-before MHOLD and the optran step cap, stopped at its wait check (10.06 mV; sample 2 9.44 mV). Cause: not
-analysed; at ff_hot the start now holds SK, so the cells begin the scan from other states. Next: rerun those two
-jobs alone and read the cells and the edge.
+before MHOLD and the optran step cap, stopped at its wait check (10.06 mV; sample 2 9.44 mV). The ff_hot
+stops were the wait check's own fault (above). The late SEL edge is not analysed.

@@ -38,7 +38,7 @@ signoff/pending). R10 belongs to the model, a later issue.
 | D1 n-wells on the deep n-well's junction | VX 0.900 -> 0.795 V at 70 C, point +15.5 mV | bitcell_point_shift at every corner; fault tests/faults/circuit_nwell_ps2dn.patch (signoff/fleckmap.toml [[fault]]) | fixed: pd2nw, areas from the layout; shift 0.9 to 1.4 mV |
 | D2 inverter trip drifts against VDDC/2 | -2.5 to +1.9 mV at SK over 0-70 C | bitcell_point.py reads through the inverter and column on a row | met: gain raised to 24 V/V; shift at most 1.4 mV at every corner and crossing |
 | D3 scan's weak fraction on unsettled cells | 20 ms wait against 106 ms | flips.py: wait = 3 x one-cell t_settle at its corner, printed as scan_wait_ms | done (836 ms at tt, 7.7 s at fs) |
-| D4 flip rate at tt only | ss_cold's 70% never reached CI | the lock's five corners for flip_rate, flip_zero, whole_circuit | done in configuration; at sf 6.87% (corners, seed 1), from cells that change state at sf (drift 3 sigma 118-134 mV): open |
+| D4 flip rate at tt only | ss_cold's 70% never reached CI | the lock's five corners for flip_rate, flip_zero, whole_circuit; bitcell_drift at tt, ss_cold, sf | cause at sf found: the lvt pfets M1/M2 set the half's current there (weight of their mismatch at SK 0.5 to 1.7 over temperature); M1/M2 now W 3: drift 3 sigma at sf 2.49 and 2.71 mV (was 118 and 134; `signoff sim` 16:00); flips at ss_cold and fs still stop at their 0 C start check (D5) |
 | D5 operating points fall back silently | no figures at 0 C; false VX | optran in every settling bench (column included); check_start fails a start that still moves over 1 mV at SK | open: two 0 C starts moved 2.2 and 2.7 mV after 30 tau (corners); after 100 tau ss_cold sample 2 still moved 2.28 mV at 1.62 V 0 C (CI 05:08), so the cause is a slow or two-state cell, not the settle's length; SK floated until the controller's first clock (fm_dac's MHOLD now holds it), and with SK held a rerun of the CI deck at ss_cold still had cells 1.36 mV at SK from their final states, drifting at 1 to 9 mV of VX a time constant; CI 10:30: 2.18, 1.36 (ss_cold) and 2.32, 4.29 mV (fs); cells that speed up over the window leave an unstable operating point (docs/failures.md) |
 | D6 row power-up kick | 13 mV at SK | VDDRB in fm_header, MPD per cell; bitcell_kick | met: at most 0.5 mV |
 | D7 bit set by M3/M4 | sk_gain about 370 | bitcell_mc prints var_share_m12_pct and var_share_m34_pct; one attempt with M1/M2 on pfet_01v8 (docs/failures.md) | open (pending cell-mechanism): the attempt settles in tens of seconds |
@@ -46,5 +46,5 @@ signoff/pending). R10 belongs to the model, a later issue.
 | E1 header droop not seen by one cell | 1-3 mV at SK | bitcell_point.py and bitcell_mc.py simulate rows with their fm_header; droop printed | met: droop 9.8 to 21.5 mV, inside the point shift |
 | E2 complement through a capacitor does not track | -1.9/+2.3 mV residual | MPD of MP's kind; kick read with VDDR switched at every extreme | met: kick 0.1 to 0.5 mV |
 | E3 read-time voided by a weak cell | one cell near its point voids the figure | readtime.py enrolls its own seed and judges unmasked bits; masked differences counted apart | done; figures in CI |
-| E4 nothing checks settling | a 3x longer tau leaves -3.7 mV | check_waits: every cell near its point within 1 mV at SK at the end of each wait | met in every scan of corners (worst 0.56 mV); in CI (05:08) ff_hot sample 2 stopped: a cell 8.85 mV from its final state after 163 ms (open); in the CI run of 10:30 both ff_hot samples stopped there (10.06 and 9.44 mV) |
+| E4 nothing checks settling | a 3x longer tau leaves -3.7 mV | check_waits: every cell near its point within 1 mV at SK at WAIT's fall, the end of each wait | the ff_hot stops of the CI run of 10:30 (10.06, 9.44 mV) were the check's own fault: its time went through `$&` (6 digits) and fell 300 ns inside the next row's read (docs/failures.md); fixed, figures in the next CI run |
 | E5 CPU over cores hides the longest job | two waves of flips | README records the longest job and CI's total | open: CI 64 min 27 s (10:30, clean clone), longest job 2229 s of CPU; every check holding would need two waves, about 75 minutes; aim 30 (pending ci-time) |
