@@ -68,12 +68,13 @@ The macro through its controller, extracted array (corners, seed 1):
 | fs | 14.06 | no read: 1.62 V 0 C start 2.25 mV from settled | 256 (scan) | 0.674 mV | 37.6 mV |
 
 The starts that failed were settled for 30 one-cell time constants; the benches now settle for 100 (at
-most 0.5 s a step), SK is held while the DAC is off (MHOLD), and the cold starts still fail: some cells
-speed up over the check window, leaving an unstable operating point (docs/failures.md). At sf the flips
-come at 70 C in both directions, and the drift bench there gives a 3 sigma of 118 and 134 mV
-(`signoff sim ... bitcell_drift --corner sf`, 05:29): some cells change state at sf (docs/failures.md);
-scan_sk_hold (R8, 0.1 mV) is unmet everywhere (docs/failures.md). `make typical` on the extracted array at
-tt, seed 1 (01:27): 256 valid bits, 54.7% ones.
+most 0.5 s a step), SK is held while the DAC is off (MHOLD), and the cold starts still fail: some slow
+cells drift away from the operating point that optran and op give (docs/failures.md). The flips at sf
+came from M1/M2, which set the half's current there at W 0.42 (drift 3 sigma 118 and 134 mV, sim 05:29);
+M1/M2 are now W 3 and the drift at sf is 2.49 and 2.71 mV (sim 16:00); a flips run at sf, sample 1, with M1/M2 at W 3 and
+the 1.27 um p-wells gave 0 unmasked flips at the four extremes, weak_pct 14.45 (signoff sim 2026-12-23 15:30).
+scan_sk_hold (R8, 0.1 mV) is unmet everywhere (docs/failures.md). `make typical` on the extracted array
+at tt, seed 1 (01:27, W 0.42): 256 valid bits, 54.7% ones.
 
 The CI run of 2026-12-23 10:30 on a clean clone (`.ci/run`, exit 0 after 64 min 27 s, SIGNOFF OPEN with
 the faults caught), flips bench:
@@ -95,18 +96,18 @@ Cell, header, column and DAC rows (schematic cells; limits in signoff/fleckmap.t
 
 | row (limit) | figure | run |
 |---|---|---|
-| bitcell_point_shift, worst extreme (<= 2 mV) | tt 1.3, ss 1.0, ff 1.4, sf 1.0, fs 0.9 | sim 03:55 (tt); crossings (the bench sets its own supply and temperature, so the process alone acts) |
-| bitcell_kick, switched minus static point (<= 1 mV) | tt 0.3, ss 0.4, ff 0.5, sf 0.5, fs 0.5 | as above |
+| bitcell_point_shift, worst extreme (<= 2 mV) | tt 1.4, ss_cold 1.5, ff_hot 1.4, sf 1.1, fs 1.6 | sim 16:00 (the cell with M1/M2 at W 3 and 1.9 um p-wells; the bench sets its own supply and temperature, so the process alone acts) |
+| bitcell_kick, switched minus static point (<= 1 mV) | tt 0.3, ss_cold 0.3, ff_hot 0.5, sf 0.4, fs 0.4 | as above |
 | mismatch-free switched point at enrollment, tt | -0.10 mV at SK | sim 03:55 |
-| bitcell_offset_sigma (>= 20 mV) | 23.33, 23.32 (tt); 23.48, 23.48 (ss_cold) | sim, helper run 03:30 |
-| bitcell_offset_mean / sigma (+-0.03) | +0.038, -0.054 (tt); +0.062, -0.028 (ss_cold) | as above: unmet, 208 cells cannot resolve it |
-| bitcell_gmin (<= 1 %) | 0.0045, 0.0022 % | as above |
-| variance shares M1/M2, M3/M4 (D7) | 0.0002 %, 110 % (tt) | as above: the bit comes from M3/M4 (pending cell-mechanism) |
-| bitcell_drift, 3 sigma (<= 3 mV) | 0.24, 0.23 (tt); 0.74, 0.78 (ss_cold); 118, 134 (sf) | as above; sf: sim 05:29, unmet |
-| bitcell_wake_ok (1) | 1 at tt, ss_cold, ff_hot, sf, fs | sim, helper run 02:40 |
-| t_wake at ss_cold (aim 100 ms) | 6691 ms | as above: unmet |
-| t_settle (aim 20 ms) | 282 (tt), 159 (sf), 2760 (fs) ms | as above: unmet |
-| bitcell_crowbar at tt (2-4 uA) | 2.58 uA | as above |
+| bitcell_offset_sigma (>= 20 mV) | 23.34, 23.33 (tt); 23.18, 23.21 (sf) | sim 16:00 (tt), 15:30 (sf, W 3 with 1.27 um p-wells) |
+| bitcell_offset_mean / sigma (+-0.03) | +0.038, -0.054 (tt) | sim 16:00: unmet, 208 cells cannot resolve it |
+| bitcell_gmin (<= 1 %) | 0.0045, 0.0013 % (tt) | sim 16:00 |
+| variance shares M1/M2, M3/M4 (D7) | 0.00001 %, 110 % (tt); 1.4 %, 109 % (sf) | sim 16:00 (tt), 15:30 (sf): the bit comes from M3/M4 (pending cell-mechanism) |
+| bitcell_drift, 3 sigma (<= 3 mV) | 0.16, 0.14 (tt); 0.38, 0.29 (ss_cold); 2.49, 2.71 (sf) | sim 16:00; sf was 118 and 134 with M1/M2 at W 0.42 (sim 05:29, docs/failures.md) |
+| bitcell_wake_ok (1) | 1 at tt, ss_cold, ff_hot, sf, fs | sim 16:00 |
+| t_wake at ss_cold (aim 100 ms) | 7803 ms | as above: unmet |
+| t_settle (aim 20 ms) | 333 (tt), 38 (sf), 3169 (fs) ms | as above: unmet |
+| bitcell_crowbar at tt (2-4 uA) | 2.58 uA | sim 16:00 |
 | header droop / VDDR rise / RWL rise | 18.2, 23.4, 15.6 mV; 0.65, 0.83, 0.54 ns; 0.47, 0.73, 0.32 ns (tt, ss_cold, ff_hot) | crossings helper's copy of benches/header.sp with VDDRB (docs/crossings.md) |
 | column latch / threshold (ss_cold, tt) | 0.98, 0.60 ns / 43.7, 48.0 % VDD | sim 03:50, operating point by optran |
 | array_bl_load, drawn bitline (<= 45 fF) | 38.8 fF at tt; SK 493 fF | fm_array (benches/array_load.sp, run 2026-12-22) |

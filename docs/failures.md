@@ -221,7 +221,9 @@ carried 34, 45 and 20 mV at 27, 0 and 70 C and its threshold reached SK with a w
 temperature. Fix: M1 and M2 W 3, one finger (W 3 leaks 4 times more a micron than W 0.42 at sf; W 4.2 and
 8.4 leak less a micron in the kit's continuous model): 2.7, 3.7 and 1.8 mV across M1, weights 0.058,
 0.090 and 0.033. bitcell_drift at sf 2.49 and 2.71 mV (3 sigma, limit 3), offset sigma 23.2 mV there
-(`signoff sim`, 2026-12-23 16:00).
+(`signoff sim`, 2026-12-23 16:00). The wider M1/M2 take the cell further from the specification's mechanism
+(M1/M2's mismatch amplified by M3/M4): their share of the offset variance is now below 0.0001 % at tt and
+1.4 % at sf (pending cell-mechanism).
 
 ## fm_bitcell: M1's wider n-well leaked A into the substrate (point shift at fs)
 Seen: with M1/M2 at W 3 the n-well at A grew from 1.38 to 5.51 um2 and bitcell_point_shift at fs rose from
@@ -241,6 +243,19 @@ row 0 by up to 94 mV of VX. Cause: the check took VX 2 ns before SEL through ngs
 power-up. A rerun of the CI deck that saved row 0's VX showed no movement before SEL0. Fix: VX is taken
 at WAIT's fall (`meas ... when v(wait) fall=p`), one clock before the pass's first SEL; the two earlier
 times keep `$&`, which moves them by at most 0.5 us within a wait of 100 ms or more.
+
+## Cold starts: cells move away from the start (open)
+Seen: the reads at ss_cold and fs stop at their 1.62 V, 0 C start check (CI run of 10:30: 2.18, 1.36,
+2.32 and 4.29 mV at SK); in fs sample 2 a few cells move 5 to 10 mV of VX in the first one-cell time
+constant (4.5 s) and 2 to 7 mV in the second. Tried, each on that CI deck (scratch, 2026-12-23 16:30 to
+17:05): optran three times longer (1360 s) gives the same start (cell 4,0 at 0.9210 V against 0.9208) and
+the same drift (+7.8 and +7.8 mV against +8.5 and +7.2); chgtol 1e-20 (the default 1e-14 C lets a node
+of a few fF take any local error) gives the same cells and drift; a largest step ten times smaller
+(18 ms) moves other cells (7,5 by -10.7 and -5.7 mV; 3,0 by -9.7 mV and then not at all). reltol 1e-5 did
+not finish its operating point within an hour of CPU. Cause, as these runs point: the movement depends on
+the transient's own steps, not on the cells' operating points, so it is an error of the trapezoidal
+transient on femtoamp nodes at 0 C rather than a settle that is too short. Next: a transient whose error
+on VX is bounded (gear where the co-simulation allows it, or a check window with its own step control).
 
 ## The planted ps2dn fault stopped its own bench
 Seen: in CI the fault circuit_nwell_ps2dn was not caught: bitcell_point exited at ss_cold (one-cell gain
