@@ -7,7 +7,7 @@ signoff/pending). R10 belongs to the model, a later issue.
 
 | finding | answered by | status |
 |---|---|---|
-| R1 a power-gated divider cannot resolve in 3 us | dividers on VDDC while EN is high; benches/bitcell_wake.py (a row with its header, woken from EN) prints t_wake_ms, wake_ok, t_settle_ms at every corner | wake_ok 1 at every corner; t_wake 6691 ms at ss_cold (aim 100 ms: unmet, pending; signoff sim 2026-12-23) |
+| R1 a power-gated divider cannot resolve in 3 us | dividers on VDDC while EN is high; benches/bitcell_wake.py (a row with its header, woken from EN) prints t_wake_ms, wake_ok, t_settle_ms at every corner | wake_ok 1 at every corner; t_wake 7803 ms at ss_cold (aim 100 ms: unmet, pending; signoff sim 2026-12-23 16:00) |
 | R2 the skew reaches M4's gate | all skew in mV at SK; benches/bitcell_mc.py prints sk_gain (SK to an ideal M1/M2 gate-tie offset) and the variance shares | sk_gain 1026 and 1110 at tt: the bit is set by M3/M4 (D7, pending cell-mechanism) |
 | R3 the decision point moves with supply and temperature | benches/bitcell_point.py: the mismatch-free point of a row read with VDDR switched, 1 mV then 0.1 mV ladders, at enrollment and the four extremes, every corner | met: 1.3 mV at tt, 0.9 to 1.4 mV at the other processes (README) |
 | R4 mean and drift budgets | benches/bitcell_mc.py (208 cells a sample, 2 samples), benches/bitcell_drift.py (64 cells, the four extremes) | sigma 23.3 mV; mean/sigma +0.038 and -0.054 at tt (unmet: 208 cells cannot resolve 0.03, pending); drift 3 sigma 0.24 mV at tt, 0.74 mV at ss_cold (met); 1,000 cells not built (pending) |
@@ -27,7 +27,7 @@ signoff/pending). R10 belongs to the model, a later issue.
 | case | held for the plan? | answer |
 |---|---|---|
 | 1 SETTLED left high skips the settling waits | yes | fm_ctrl runs a four-phase handshake: after each TAP or DEN change it raises WAIT and needs SETTLED seen low, then high, through a two-flop synchroniser that resets high. tests/test_ctrl_handshake.py holds SETTLED high and checks that no row is ever selected. The tester (benches/fm_tester.inc) drops SETTLED 1 ns after WAIT falls. |
-| 2 wake-up takes far longer than budgeted, no read bench includes it | yes | still open, listed: t_wake and t_settle are rows (bitcell_wake_time at ss_cold, bitcell_settle_time at 1.8 V 27 C) timed on mask-edge cells of a row woken from EN; benches/wakeread.py reads at ss_cold 100 ms after EN (wake_read). Measured: t_wake 6691 ms at ss_cold, t_settle 282 ms at tt. The scan now waits 3 x the one-cell t_settle of its own corner (E4). |
+| 2 wake-up takes far longer than budgeted, no read bench includes it | yes | still open, listed: t_wake and t_settle are rows (bitcell_wake_time at ss_cold, bitcell_settle_time at 1.8 V 27 C) timed on mask-edge cells of a row woken from EN; benches/wakeread.py reads at ss_cold 100 ms after EN (wake_read). Measured: t_wake 7803 ms at ss_cold, t_settle 333 ms at tt (signoff sim 2026-12-23 16:00). The scan now waits 3 x the one-cell t_settle of its own corner (E4). |
 | 3 no configuration checks the drawn array | yes | signoff/fm_array.toml (kind analog): DRC, LVS, extraction and array_bl_load on the drawn array, with a planted layout fault; flips, uniq, readtime and the other reading benches list fm_array in their cells and fail unless signoff's netlist holds its extraction (macro_bench.array_netlist). |
 | 4 well-junction leakage missing from the cell | yes | fixed: the n-wells use pd2nw, the p-wells fm_pw2dn, the deep n-well ps2dn, with areas and perimeters measured on the drawn cell (layout/wells.py); the reading benches add the drawn wells to the extracted array. bitcell_point_shift is met at every corner; the old junction is a planted fault. |
 
