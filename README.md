@@ -76,18 +76,19 @@ the 1.27 um p-wells gave 0 unmasked flips at the four extremes, weak_pct 14.45 (
 scan_sk_hold (R8, 0.1 mV) is unmet everywhere (docs/failures.md). `make typical` on the extracted array
 at tt, seed 1 (01:27, W 0.42): 256 valid bits, 54.7% ones.
 
-The CI run of 2026-12-23 10:30 on a clean clone (`.ci/run`, exit 0 after 64 min 27 s, SIGNOFF OPEN with
-the faults caught), flips bench:
+The CI run of 2026-12-23 17:59 on a clean clone (`.ci/run`, M1/M2 at W 3 and 1.9 um p-wells), flips
+bench; the longest jobs were the flips runs of sf (3167 and 3222 s of CPU):
 
 | corner, sample | weak_pct | flip_pct | valid bits (min) | SK at SEL/STB |
 |---|---|---|---|---|
-| tt, 1 / 2 | 13.28 / 16.41 | 0.00 / 0.00 | 256 / 256 | 0.959 / 1.096 mV |
-| sf, 1 / 2 | stopped: a SEL edge 10 ns off its clock / 7.81 | - / 10.59 | - / 256 | - / 0.338 mV |
-| ff_hot, 1 / 2 | stopped at the wait check (10.06 / 9.44 mV) | - | - | - |
-| ss_cold, 1 / 2 | stopped at the 1.62 V 0 C start (2.18 / 1.36 mV) | - | - | - |
-| fs, 1 / 2 | stopped at the 1.62 V 0 C start (2.32 / 4.29 mV) | - | - | - |
+| tt, 1 / 2 | 16.02 / 16.41 | 0.00 / 0.00 | 256 / 256 | 0.269 / 1.575 mV |
+| sf, 1 / 2 | 17.19 / 14.45 | 0.00 / 0.46 (1 flip) | 256 / 256 | 1.561 / 0.491 mV |
+| ff_hot, 1 / 2 | stopped at the 1.98 V 0 C start (2.35 mV) / 16.80 | - / 0.00 | - / 256 | - / 1.100 mV |
+| ss_cold, 1 / 2 | stopped at the 1.62 V 0 C start (1.15 / 2.60 mV) | - | - | - |
+| fs, 1 / 2 | see CI's log / stopped at the enrollment start (1.11 mV) | - | - | - |
 
-Other rows of the same CI run: ones_fraction 54.7, 51.2, 50.4, 46.1% (sample 1) and 49.2, 47.7, 46.1,
+The CI run of 2026-12-23 10:30 (W 0.42) had 10.59% at sf sample 2 and no figure at ff_hot (the wait
+check's own fault, docs/failures.md). Other rows of the CI run of 10:30 (W 0.42): ones_fraction 54.7, 51.2, 50.4, 46.1% (sample 1) and 49.2, 47.7, 46.1,
 48.4% (sample 2), hamming_distance 49.1 and 50.7% (uniq; limits 40-60 and 42-58%); power_down 46.8 and
 18.4 nA at ff_hot (idle; limit 200 nA); read_current 2.18 and 2.28 uA at tt (current; limit 150 uA).
 wakeread and readtime stopped in both samples at the same ss_cold start check (2.18 and 1.36 mV).
