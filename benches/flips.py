@@ -25,11 +25,12 @@ def enroll_scan():
     print(f"info: scan wait {1e3 * wait:.2f} ms ({mb.WAIT_FACTOR} x the one-cell t_settle)")
     print(f"scan_wait_ms = {1e3 * wait:.3f}")
     settle, check = mb.settle_args(tau)
+    pre = mb.PRE_TAUS * tau
     span = min(2 * tau, wait / 4)
     cols = mb.run(mb.deck(mb.header(vdd=vdd, temp=temp), True, scan_tstop(wait, tmax), "@OUT@",
-                          tsettle=wait, settle=settle, check=check, tmax=tmax,
+                          tsettle=wait, settle=settle, check=check, pre=pre, tmax=tmax,
                           control=mb.wait_checks(3, span, vdd)), "enroll_scan")
-    mb.check_start(cols, check, gain, "enrollment scan")
+    mb.check_start(cols, check, gain, "enrollment scan", pre)
     mb.check_waits(cols, 3, gain, vdd)
     scan = mb.Read(cols, vdd)
     scan.check_timing(passes=3)

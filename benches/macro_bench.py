@@ -27,6 +27,9 @@ SETTLE_TAUS = 100        # pseudo-transient settle: slow cells at 0 C still move
 # optran's steps at most 0.5 s: at ss_cold 0 C its 2 s steps failed Newton and were cut again and again
 # (25157 iterations for the start against 2501 with 0.5 s steps)
 OPTRAN_STEP_MAX = 0.5
+# optran's end is not a settled state for every cell: at tt one cell of 256 (seed 5) was 82 mV of VX from
+# its final state after optran's 100 one-cell tau and reached it in 11 tau of the real transient
+PRE_TAUS = 20
 WAIT_FACTOR = 3          # scan wait: 3 x the one-cell t_settle (mismatch makes some cells 2-3x slower)
 SETTLED_SK_MV = 1.0      # a cell near its point must be within 1 mV at SK of its final state (D5, E4)
 NEAR_MV = 10.0           # "near its point": VX within 10 mV x gain of VDDC/2
@@ -111,7 +114,7 @@ def macro_lines():
 
 
 def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, en_off=None,
-         en_on=None, settle=None, check=0.0, tmax=1e-3, control=()):
+         en_on=None, settle=None, check=0.0, pre=0.0, tmax=1e-3, control=()):
     """A whole-macro deck: reset, START at START_NS after `check` (a scan if scan), run to tstop after
     `check`, write `out`. settle: (step, final) of the pseudo-transient operating point that settles the
     dividers first (ngspice's plain operating point converges to false states here, docs/failures.md);
@@ -122,7 +125,7 @@ def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, 
     tmax: the largest analog step (the tester's timer reaches the analog side only at a time point)."""
     netlist = array_netlist()
     vdd_src = "{vdd}"
-    d = check if en_on is None else 1e-6 + en_on
+    d = pre + check if en_on is None else 1e-6 + en_on
     tstop += d
     lines = [f"* fm_macro read, written by benches/macro_bench.py", head.rstrip(),
              f".param tsettle={tsettle or 1e-3}",
@@ -168,9 +171,9 @@ def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, 
               f"wrdata {out} " + " ".join(vectors)]
     if check:
         for r, c, node in cells():
-            lines += [f"meas tran vxa_{r}_{c} find v({node}) at=0",
-                      f"meas tran vxb_{r}_{c} find v({node}) at={check / 2}",
-                      f"meas tran vxc_{r}_{c} find v({node}) at={check}"]
+            lines += [f"meas tran vxa_{r}_{c} find v({node}) at={pre}",
+                      f"meas tran vxb_{r}_{c} find v({node}) at={pre + check / 2}",
+                      f"meas tran vxc_{r}_{c} find v({node}) at={pre + check}"]
     lines += list(control) + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -227,12 +230,14 @@ def read_settled(name, vdd=None, temp=None, seed=None, late=False, save=None, en
     temp = float(env("SIGNOFF_TEMP")) if temp is None else temp
     tau, _, gain = cell_settle(vdd, temp, f"settle_{name}")
     settle, check = settle_args(tau)
+    pre = PRE_TAUS * tau
     cols = run(deck(header(vdd=vdd, temp=temp, seed=seed), False, tstop or read_tstop(), "@OUT@", late=late,
-                    settle=settle, check=check, save=save, en_off=en_off, tmax=max(1e-3, check / 50)), name)
-    check_start(cols, check, gain, name)
+                    settle=settle, check=check, pre=pre, save=save, en_off=en_off, tmax=max(1e-3, check / 50)),
+               name)
+    check_start(cols, check, gain, name, pre)
     rd = Read(cols, vdd)
     rd.check_timing(stb_at=STB_LATE if late else STB_PRODUCTION)
-    rd.t0 = check
+    rd.t0 = pre + check
     return rd
 
 
@@ -398,7 +403,7 @@ def remaining(a, b, c):
     return abs(m1) / (1.0 - ratio) + (0.0 if m1 else abs(m2) / 0.05)
 
 
-def check_start(cols, check, gain, what):
+def check_start(cols, check, gain, what, pre=0.0):
     """D5: the pseudo-transient start is settled when no cell would still move by more than SETTLED_SK_MV
     at SK: each cell's VX at 0, check/2 and check (the clock stopped) gives its remaining movement
     (remaining()), referred to SK by the mismatch-free gain. Prints the worst and fails beyond the limit."""
@@ -412,7 +417,7 @@ def check_start(cols, check, gain, what):
         if dist > worst:
             worst, where = dist, (r, c)
     print(f"info: {what}: start settled to {worst:.3f} mV at SK (worst cell {where}, window "
-          f"{1e3 * check:.1f} ms)")
+          f"{1e3 * check:.1f} ms after {1e3 * pre:.1f} ms of transient)")
     if worst > SETTLED_SK_MV:
         fail(f"{what}: a cell would still move {worst:.3f} mV at SK after the settled start "
              f"(limit {SETTLED_SK_MV})")

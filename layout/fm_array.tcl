@@ -389,9 +389,14 @@ for {set j 0} {$j < $N + 2} {incr j} {
 # dummy columns: VSS straps over the whole height
 foreach i [list 0 [expr {$N + 1}]] { strap [expr {$i * $Wc + $xbl}] 0.6 0.2 [expr {$Y - 0.2}] }
 # BL<c> over the real rows, out through the bottom dummy row beside its strap
+# 0.3 wide (m3's least) between the cells' vias for less load; 0.4 around each via for its enclosure
 for {set c 0} {$c < $N} {incr c} {
     set x [expr {($c + 1) * $Wc + $xbl}]
-    strap $x 0.4 [expr {$Hc + 0.2}] [expr {$Y - $Hc - 0.2}]
+    strap $x 0.3 [expr {$Hc + 0.2}] [expr {$Y - $Hc - 0.2}]
+    for {set j 1} {$j <= $N} {incr j} {
+        set yv [expr {$j * $Hc + $yBLT}]
+        strap $x 0.4 [expr {$yv - 0.3}] [expr {$yv + 0.3}]
+    }
     R m3 [expr {$x - 1.2}] [expr {$Hc + 0.2}] [expr {$x + 0.2}] [expr {$Hc + 0.6}]
     strap [expr {$x - 1.0}] 0.4 0 [expr {$Hc + 0.6}]
 }
