@@ -111,7 +111,7 @@ Cell, header, column and DAC rows (schematic cells; limits in signoff/fleckmap.t
 | bitcell_crowbar at tt (2-4 uA) | 2.58 uA | sim 16:00 |
 | header droop / VDDR rise / RWL rise | 18.2, 23.4, 15.6 mV; 0.65, 0.83, 0.54 ns; 0.47, 0.73, 0.32 ns (tt, ss_cold, ff_hot) | crossings helper's copy of benches/header.sp with VDDRB (docs/crossings.md) |
 | column latch / threshold (ss_cold, tt) | 0.98, 0.60 ns / 43.7, 48.0 % VDD | sim 03:50, operating point by optran |
-| array_bl_load, drawn bitline (<= 45 fF) | 38.8 fF at tt; SK 493 fF | fm_array (benches/array_load.sp, run 2026-12-22) |
+| array_bl_load, drawn bitline (<= 45 fF) | 43.66 fF at ss_cold (42.82 to 43.66 fF at tt, ss_cold, ff_hot); SK 503 fF at tt | fm_array (benches/array_load.sp, signoff run 2026-12-23 22:17) |
 | DRC (Magic full, KLayout) / LVS | 0 / 0 / match | fm_array |
 
 At the crossings (ss 1.98 V 0 C, ff 1.62 V 70 C, sf and fs at both) every block row with a figure holds

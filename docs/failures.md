@@ -244,7 +244,7 @@ power-up. A rerun of the CI deck that saved row 0's VX showed no movement before
 at WAIT's fall (`meas ... when v(wait) fall=p`), one clock before the pass's first SEL; the two earlier
 times keep `$&`, which moves them by at most 0.5 us within a wait of 100 ms or more.
 
-## Cold starts: cells move away from the start (open)
+## Cold starts: cells move away from the start
 Seen: the reads at ss_cold and fs stop at their 1.62 V, 0 C start check (CI run of 10:30: 2.18, 1.36,
 2.32 and 4.29 mV at SK); in fs sample 2 a few cells move 5 to 10 mV of VX in the first one-cell time
 constant (4.5 s) and 2 to 7 mV in the second. Tried, each on that CI deck (scratch, 2026-12-23 16:30 to
@@ -256,6 +256,7 @@ not finish its operating point within an hour of CPU. Cause, as these runs point
 the transient's own steps, not on the cells' operating points, so it is an error of the trapezoidal
 transient on femtoamp nodes at 0 C rather than a settle that is too short. Next: a transient whose error
 on VX is bounded (gear where the co-simulation allows it, or a check window with its own step control).
+That reading was wrong; see "optran's end is not a settled state" below.
 
 ## The planted ps2dn fault stopped its own bench
 Seen: in CI the fault circuit_nwell_ps2dn was not caught: bitcell_point exited at ss_cold (one-cell gain
@@ -284,3 +285,26 @@ Seen: sf sample 1 stopped at check_timing ("row 3: SEL fall 360.355 ns after SEL
 18 co-simulation time reversals in its scan), and ff_hot sample 1, which had passed its waits at 0.56 mV
 before MHOLD and the optran step cap, stopped at its wait check (10.06 mV; sample 2 9.44 mV). The ff_hot
 stops were the wait check's own fault (above). The late SEL edge is not analysed.
+
+## optran's end is not a settled state
+Seen: the CI run of 17:59 failed on uniq at tt, sample 2: one mismatch instance (seed 5) stopped at its
+start check, cell 7,15 3.38 mV at SK (VX +33.1 then +19.9 mV over the window of 2 one-cell tau, every other
+cell under 0.3 mV). Tried on that deck, with the clock held in reset (scratch, 2026-12-23 21:50 to 22:00):
+after optran's 7.33 s (100 one-cell tau, 73 ms steps) the cell stood at 1.2919 V; the real transient that
+follows took it to 1.3739 V within 0.8 s (11 tau) and held it there to 0.1 mV for 3 s. A transient from
+zero (uic) reached the same 1.3739 V within 1 s. optran of 22 s with 73 ms steps ended at 1.3343 V, of 7.33
+s with 0.22 s steps at 1.3349 V; 22 s with 0.22 s steps and 73 s with 0.5 s steps ended settled. Cause:
+optran's pseudo-transient moves some cells far slower than the real transient does, so its end can leave a
+cell tens of mV from its state; why, inside ngspice, is not analysed. The cold-start stops at ss_cold and
+fs were the same effect (a longer optran moved those cells little). Fix: every reading bench runs 20
+one-cell tau of real transient after optran, with the clock stopped, before its check window
+(macro_bench.PRE_TAUS). On wakeread's ss_cold decks (1.62 V, 0 C), which had stopped at 1.15 and 2.60 mV,
+no cell then moves more than 0.13 mV of VX over the window: 0.000 mV at SK in both samples (scratch reruns
+of the signoff sim decks, 2026-12-23 22:10); the start costs 379 against 352 s of CPU.
+
+## array_bl_load over its limit after the cell grew
+Seen: 45.18 fF at ss_cold against 45 (CI run of 2026-12-23 17:20): the cell is 3.15 um taller since M1/M2
+went to W 3. Cause: each bitline's m3 strap, 0.4 um wide over the whole column, crosses every row's m2
+rails. Fix: the strap is 0.3 um (m3's least width) between the cells' vias and 0.4 um only around each via:
+the extracted wire load of BL5 fell from 35.33 to 34.10 fF, array_bl_load 42.82 to 43.66 fF at its three
+corners (signoff run of fm_array, 2026-12-23 22:17).
