@@ -152,12 +152,14 @@ def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, 
     lines += macro_lines()
     lines += list(extra)
     vectors = save or default_vectors()
-    # KLU: about 15x faster than Sparse on the macro's transient. reltol 1e-3: a VX tolerance of 1 mV is
-    # 0.04 mV at SK. bypass=0: with bypass, settled dividers ended up to 20 mV off (docs/failures.md);
-    # it costs 13% of a read. gmin and abstol stay as signoff sets them.
+    # KLU: about 15x faster than Sparse on the macro's transient. reltol 2e-3: a VX tolerance of 2 mV is
+    # 0.08 mV at SK; against 1e-3 it cuts a read's Newton iterations by a quarter, with the same bits and
+    # VX within 0.72 mV at the start window (one tt deck, docs/failures.md). bypass=0: with bypass, settled
+    # dividers ended up to 20 mV off (docs/failures.md); it costs 13% of a read. gmin and abstol stay as
+    # signoff sets them.
     # xtrtol=7: XSPICE lowers trtol to 1 when a deck has A devices; SPICE's 7 halves a read's time and
     # read the same map at tt (docs/failures.md); check_timing still holds every controller edge.
-    lines += [".option klu bypass=0 reltol=1e-3", ".control", "set num_threads=1", "set xtrtol=7",
+    lines += [".option klu bypass=0 reltol=2e-3", ".control", "set num_threads=1", "set xtrtol=7",
               "set wr_singlescale",
               "set wr_vecnames"]
     if settle:
@@ -232,8 +234,8 @@ def read_settled(name, vdd=None, temp=None, seed=None, late=False, save=None, en
     settle, check = settle_args(tau)
     pre = PRE_TAUS * tau
     cols = run(deck(header(vdd=vdd, temp=temp, seed=seed), False, tstop or read_tstop(), "@OUT@", late=late,
-                    settle=settle, check=check, pre=pre, save=save, en_off=en_off, tmax=max(1e-3, check / 50)),
-               name)
+                    settle=settle, check=check, pre=pre, save=save, en_off=en_off,
+                    tmax=max(1e-3, check / 10)), name)
     check_start(cols, check, gain, name, pre)
     rd = Read(cols, vdd)
     rd.check_timing(stb_at=STB_LATE if late else STB_PRODUCTION)
