@@ -308,3 +308,15 @@ went to W 3. Cause: each bitline's m3 strap, 0.4 um wide over the whole column, 
 rails. Fix: the strap is 0.3 um (m3's least width) between the cells' vias and 0.4 um only around each via:
 the extracted wire load of BL5 fell from 35.33 to 34.10 fF, array_bl_load 42.82 to 43.66 fF at its three
 corners (signoff run of fm_array, 2026-12-23 22:17).
+
+## A CI run whose every read runs would pass 100 minutes
+Seen: with the cold starts settled, all ten flips runs read at all four extremes. In a fleckmap run on a
+clean clone (2026-12-23 22:18, stopped at 22:40) the eight first scans took 22 minutes each, so ten runs
+of a scan and four reads on 8 cores, then the planted fault's 12 minutes, come to about 105 minutes against
+CI's 100. A macro deck has 19002 equations and about 5 Newton iterations a time point (ngspice's rusage on
+a tt read deck); each ngspice of a scan holds 1.9 GB, so the reads of one run can't go side by side.
+Fix: reltol 2e-3 instead of 1e-3 in the macro decks (2 mV of VX, 0.08 mV at SK) and a largest step of a
+tenth of the check window in the read decks (a fiftieth before). On the tt deck of uniq's seed 5 with its
+20 tau settle (scratch, 2026-12-23 22:30, three runs side by side): 11811 Newton iterations against 15818,
+1985 time points against 3049, the same 256 bits, every cell's VX within 0.72 mV at the start window and
+0.000 mV at SK of start movement in all three.
