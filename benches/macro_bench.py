@@ -115,8 +115,8 @@ def macro_lines():
 
 def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, en_off=None,
          en_on=None, settle=None, check=0.0, pre=0.0, tmax=1e-3, control=()):
-    """A whole-macro deck: reset, START at START_NS after `check` (a scan if scan), run to tstop after
-    `check`, write `out`. settle: (step, final) of the pseudo-transient operating point that settles the
+    """A whole-macro deck: reset, START at START_NS after `pre` + `check` (a scan if scan), run to tstop
+    after them, write `out`. settle: (step, final) of the pseudo-transient operating point that settles the
     dividers first (ngspice's plain operating point converges to false states here, docs/failures.md);
     check: a window with the clock stopped before reset, over which every cell's VX is measured
     (vx_moves). tsettle: the tester's wait after each TAP or DEN change. With en_off (seconds after
@@ -406,8 +406,8 @@ def remaining(a, b, c):
 
 
 def check_start(cols, check, gain, what, pre=0.0):
-    """D5: the pseudo-transient start is settled when no cell would still move by more than SETTLED_SK_MV
-    at SK: each cell's VX at 0, check/2 and check (the clock stopped) gives its remaining movement
+    """D5: the start is settled when no cell would still move by more than SETTLED_SK_MV at SK: each
+    cell's VX at pre, pre + check/2 and pre + check (the clock stopped) gives its remaining movement
     (remaining()), referred to SK by the mismatch-free gain. Prints the worst and fails beyond the limit."""
     meas = cols["_meas"]
     worst, where = 0.0, None
