@@ -27,13 +27,13 @@ def enroll_scan():
     settle, check = mb.settle_args(tau)
     pre = mb.PRE_TAUS * tau
     span = min(2 * tau, wait / 4)
-    cols = mb.run(mb.deck(mb.header(vdd=vdd, temp=temp), True, scan_tstop(wait, tmax), "@OUT@",
-                          tsettle=wait, settle=settle, check=check, pre=pre, tmax=tmax,
-                          control=mb.wait_checks(3, span, vdd)), "enroll_scan")
+    head = mb.header(vdd=vdd, temp=temp)
+    cols, scan = mb.run_timed(lambda scale: mb.deck(head, True, scan_tstop(wait, scale * tmax), "@OUT@",
+                                                    tsettle=wait, settle=settle, check=check, pre=pre,
+                                                    tmax=scale * tmax, control=mb.wait_checks(3, span, vdd)),
+                              "enroll_scan", vdd, passes=3)
     mb.check_start(cols, check, gain, "enrollment scan", pre)
     mb.check_waits(cols, 3, gain, vdd)
-    scan = mb.Read(cols, vdd)
-    scan.check_timing(passes=3)
     stray, glitch = scan.sk_strays(SCAN_TAPS_MV)
     print(f"info: SK during the scan: worst {glitch:.4f} mV from its tap between a SEL and its STB")
     valid = [scan.valid_bits(scan.q_rows[p * mb.N:(p + 1) * mb.N]) for p in range(3)]

@@ -227,18 +227,18 @@ def read_tstop():
 def read_settled(name, vdd=None, temp=None, seed=None, late=False, save=None, en_off=None, tstop=None):
     """One normal read of the 16 rows through fm_ctrl from a settled start at the corner (or at vdd, temp,
     seed): the one-cell settle at the same condition sets the pseudo-transient settle and the check window,
-    and the start is checked (check_start). Returns the Read, after check_timing."""
+    and the start is checked (check_start). Returns the Read, after check_timing (run_timed)."""
     vdd = float(env("SIGNOFF_VDD")) if vdd is None else vdd
     temp = float(env("SIGNOFF_TEMP")) if temp is None else temp
     tau, _, gain = cell_settle(vdd, temp, f"settle_{name}")
     settle, check = settle_args(tau)
     pre = PRE_TAUS * tau
-    cols = run(deck(header(vdd=vdd, temp=temp, seed=seed), False, tstop or read_tstop(), "@OUT@", late=late,
-                    settle=settle, check=check, pre=pre, save=save, en_off=en_off,
-                    tmax=max(1e-3, check / 10)), name)
+    head = header(vdd=vdd, temp=temp, seed=seed)
+    def make(scale):
+        return deck(head, False, tstop or read_tstop(), "@OUT@", late=late, settle=settle, check=check,
+                    pre=pre, save=save, en_off=en_off, tmax=scale * max(1e-3, check / 10))
+    cols, rd = run_timed(make, name, vdd, stb_at=STB_LATE if late else STB_PRODUCTION)
     check_start(cols, check, gain, name, pre)
-    rd = Read(cols, vdd)
-    rd.check_timing(stb_at=STB_LATE if late else STB_PRODUCTION)
     rd.t0 = pre + check
     return rd
 
@@ -356,6 +356,27 @@ def run(deck_text, name):
     cols = read_wrdata(out)
     cols["_meas"] = measures(text)
     return cols
+
+
+# A co-simulation time reversal can leave one controller edge off its clock (STB 15 ns late in one deck of
+# about 30, docs/failures.md); such a deck runs once more with its largest step 0.7 times as long, which
+# gives another step sequence, and the bench fails if an edge is off again.
+RETRY_TMAX = 0.7
+
+
+def run_timed(make, name, vdd, stb_at=STB_PRODUCTION, passes=1):
+    """run() on make(1.0), the deck text for a scale of its largest step, and its Read; when an edge is off
+    its clock (Read.timing_error()), run() once more on make(RETRY_TMAX). Returns (cols, Read) of a run
+    whose every edge holds."""
+    cols = run(make(1.0), name)
+    rd = Read(cols, vdd)
+    error = rd.timing_error(stb_at, passes)
+    if error:
+        print(f"info: {name}: {error}; the deck runs again with its largest step {RETRY_TMAX} times as long")
+        cols = run(make(RETRY_TMAX), f"{name}_retry")
+        rd = Read(cols, vdd)
+        rd.check_timing(stb_at, passes)
+    return cols, rd
 
 
 STALL_S = 300
@@ -575,20 +596,27 @@ class Read:
             self.mask.append([logic(value_at(cols, f"v(mask{c})", ts), vdd) for c in range(N)])
 
     def check_timing(self, stb_at=STB_PRODUCTION, passes=1):
-        """Fail unless every row's controller edges lie on its clock edges: SEL rises once a row every
+        """Fail unless every row's controller edges lie on its clock edges (timing_error())."""
+        error = self.timing_error(stb_at, passes)
+        if error:
+            fail(error)
+
+    def timing_error(self, stb_at=STB_PRODUCTION, passes=1):
+        """None when every row's controller edges lie on its clock edges: SEL rises once a row every
         ROW_CLKS clocks within a pass, STB rises stb_at clocks after SEL and falls with SEL one clock
-        later. This is what a co-simulation time reversal could have displaced (see run())."""
+        later. This is what a co-simulation time reversal could have displaced (see run()). Else the
+        first edge that is off, in words."""
         tol = EDGE_TOL_NS * 1e-9
         clk = CLK_NS * 1e-9
         rises = sorted((t, r) for r in range(N) for t in edges(self.cols, f"v(sel{r})", 0.5 * self.vdd))
         falls = sorted(t for r in range(N) for t in edges(self.cols, f"v(sel{r})", 0.5 * self.vdd, False))
         stb_falls = edges(self.cols, "v(stb)", 0.5 * self.vdd, False)
         if not (len(rises) == len(falls) == len(self.stb) == len(stb_falls) == passes * N):
-            fail(f"controller edges: {len(rises)} SEL rises, {len(falls)} falls, {len(self.stb)} strobes, "
-                 f"expected {passes * N} each")
+            return (f"controller edges: {len(rises)} SEL rises, {len(falls)} falls, {len(self.stb)} strobes, "
+                    f"expected {passes * N} each")
         for k, (ts, row) in enumerate(rises):
             if row != k % N:
-                fail(f"row {row} selected where row {k % N} was due")
+                return f"row {row} selected where row {k % N} was due"
             checks = [(self.stb[k] - ts, stb_at * clk, "STB rise"),
                       (falls[k] - ts, (stb_at + 1) * clk, "SEL fall"),
                       (stb_falls[k] - ts, (stb_at + 1) * clk, "STB fall")]
@@ -596,7 +624,8 @@ class Read:
                 checks.append((ts - rises[k - 1][0], ROW_CLKS * clk, "row period"))
             for got, want, what in checks:
                 if abs(got - want) > tol:
-                    fail(f"row {row}: {what} {1e9 * got:.3f} ns after SEL, expected {1e9 * want:.1f} ns")
+                    return f"row {row}: {what} {1e9 * got:.3f} ns after SEL, expected {1e9 * want:.1f} ns"
+        return None
 
     def valid_bits(self, rows):
         return sum(1 for row in rows for b in row if b is not None)

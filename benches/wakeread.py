@@ -16,10 +16,9 @@ def main():
     vdd = float(mb.env("SIGNOFF_VDD"))
     tau, _, _ = mb.cell_settle(vdd, float(mb.env("SIGNOFF_TEMP")), "settle_wake")
     settle, _ = mb.settle_args(tau)
-    cols = mb.run(mb.deck(mb.header(), False, mb.read_tstop(), "@OUT@", en_on=T_WAKE, settle=settle),
-                  "wake_read")
-    woken = mb.Read(cols, vdd)
-    woken.check_timing()
+    head = mb.header()
+    _, woken = mb.run_timed(lambda scale: mb.deck(head, False, mb.read_tstop(), "@OUT@", en_on=T_WAKE,
+                                                  settle=settle, tmax=scale * 1e-3), "wake_read", vdd)
     wrong = sum(woken.dout[r][c] is None or woken.dout[r][c] != settled[r][c]
                 for r in range(mb.N) for c in range(mb.N))
     print(f"map {1e3 * T_WAKE:g} ms after EN rises (x: unresolved):")
