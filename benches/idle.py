@@ -13,7 +13,8 @@ def main():
     # one read, then EN low with the controller idle; two windows 0.5-1.0 and 1.0-1.5 ms after EN falls
     vdd = float(mb.env("SIGNOFF_VDD"))
     t_off = mb.read_tstop()
-    rd = mb.read_settled("power_down", save=SAVE, en_off=t_off, tstop=t_off + 1.5e-3)
+    # reltol 1e-3, not the reads' 2e-3: with 2e-3 the quiescent nodes wandered enough to read 3.6 and 4.6 uA
+    rd = mb.read_settled("power_down", save=SAVE, en_off=t_off, tstop=t_off + 1.5e-3, reltol=1e-3)
     cols = rd.cols
     t_off += rd.t0
     mid = []

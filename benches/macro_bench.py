@@ -114,7 +114,7 @@ def macro_lines():
 
 
 def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, en_off=None,
-         en_on=None, settle=None, check=0.0, pre=0.0, tmax=1e-3, control=()):
+         en_on=None, settle=None, check=0.0, pre=0.0, tmax=1e-3, control=(), reltol=2e-3):
     """A whole-macro deck: reset, START at START_NS after `pre` + `check` (a scan if scan), run to tstop
     after them, write `out`. settle: (step, final) of the pseudo-transient operating point that settles the
     dividers first (ngspice's plain operating point converges to false states here, docs/failures.md);
@@ -154,12 +154,12 @@ def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, 
     vectors = save or default_vectors()
     # KLU: about 15x faster than Sparse on the macro's transient. reltol 2e-3: a VX tolerance of 2 mV is
     # 0.08 mV at SK; against 1e-3 it cuts a read's Newton iterations by a quarter, with the same bits and
-    # VX within 0.72 mV at the start window (one tt deck, docs/failures.md). bypass=0: with bypass, settled
+    # VX within 0.72 mV at the start window (one tt deck, docs/failures.md); idle.py keeps 1e-3. bypass=0: with bypass, settled
     # dividers ended up to 20 mV off (docs/failures.md); it costs 13% of a read. gmin and abstol stay as
     # signoff sets them.
     # xtrtol=7: XSPICE lowers trtol to 1 when a deck has A devices; SPICE's 7 halves a read's time and
     # read the same map at tt (docs/failures.md); check_timing still holds every controller edge.
-    lines += [".option klu bypass=0 reltol=2e-3", ".control", "set num_threads=1", "set xtrtol=7",
+    lines += [f".option klu bypass=0 reltol={reltol:g}", ".control", "set num_threads=1", "set xtrtol=7",
               "set wr_singlescale",
               "set wr_vecnames"]
     if settle:
@@ -224,7 +224,8 @@ def read_tstop():
     return START_NS * 1e-9 + N * ROW_CLKS * CLK_NS * 1e-9 + 1e-6
 
 
-def read_settled(name, vdd=None, temp=None, seed=None, late=False, save=None, en_off=None, tstop=None):
+def read_settled(name, vdd=None, temp=None, seed=None, late=False, save=None, en_off=None, tstop=None,
+                 reltol=2e-3):
     """One normal read of the 16 rows through fm_ctrl from a settled start at the corner (or at vdd, temp,
     seed): the one-cell settle at the same condition sets the pseudo-transient settle and the check window,
     and the start is checked (check_start). Returns the Read, after check_timing (run_timed)."""
@@ -236,7 +237,8 @@ def read_settled(name, vdd=None, temp=None, seed=None, late=False, save=None, en
     head = header(vdd=vdd, temp=temp, seed=seed)
     def make(scale):
         return deck(head, False, tstop or read_tstop(), "@OUT@", late=late, settle=settle, check=check,
-                    pre=pre, save=save, en_off=en_off, tmax=scale * max(1e-3, check / 10))
+                    pre=pre, save=save, en_off=en_off, tmax=scale * max(1e-3, check / 10),
+                    reltol=reltol)
     cols, rd = run_timed(make, name, vdd, stb_at=STB_LATE if late else STB_PRODUCTION)
     check_start(cols, check, gain, name, pre)
     rd.t0 = pre + check
