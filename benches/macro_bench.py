@@ -154,9 +154,9 @@ def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, 
     vectors = save or default_vectors()
     # KLU: about 15x faster than Sparse on the macro's transient. reltol 2e-3: a VX tolerance of 2 mV is
     # 0.08 mV at SK; against 1e-3 it cuts a read's Newton iterations by a quarter, with the same bits and
-    # VX within 0.72 mV at the start window (one tt deck, docs/failures.md); idle.py keeps 1e-3. bypass=0: with bypass, settled
-    # dividers ended up to 20 mV off (docs/failures.md); it costs 13% of a read. gmin and abstol stay as
-    # signoff sets them.
+    # VX within 0.72 mV at the start window (one tt deck, docs/failures.md); idle.py keeps 1e-3.
+    # bypass=0: with bypass, settled dividers ended up to 20 mV off (docs/failures.md); it costs 13% of a
+    # read. gmin and abstol stay as signoff sets them.
     # xtrtol=7: XSPICE lowers trtol to 1 when a deck has A devices; SPICE's 7 halves a read's time and
     # read the same map at tt (docs/failures.md); check_timing still holds every controller edge.
     lines += [f".option klu bypass=0 reltol={reltol:g}", ".control", "set num_threads=1", "set xtrtol=7",
