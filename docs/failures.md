@@ -320,3 +320,22 @@ tenth of the check window in the read decks (a fiftieth before). On the tt deck 
 20 tau settle (scratch, 2026-12-23 22:30, three runs side by side): 11811 Newton iterations against 15818,
 1985 time points against 3049, the same 256 bits, every cell's VX within 0.72 mV at the start window and
 0.000 mV at SK of start movement in all three.
+
+## power_down read microamps at the reads' reltol (open)
+Seen: with reltol 2e-3 the idle bench read 3566 and 4571 nA at ff_hot (fleckmap run on a clean clone,
+2026-12-23 22:41; limit 200 nA). Cause: the quiescent macro's supply current is nA, and the transient's
+tolerance on node voltages lets the large supply nets wander by enough to carry microamps of C dV/dt.
+Fix, partial: idle.py keeps reltol 1e-3 (130.7 nA in sample 1, windows 131.0 and 130.7 nA); sample 2 reads
+windows of 46.7 and 44.1 nA, 5.8% apart, and the bench's settle test refuses it (signoff sim 23:32). The
+CI run of 17:59 at 1e-3 had read 158.5 and 12.1 nA, so at 1e-3 the figure is not resolved either. A run
+at reltol 1e-4 was started (scratch, 23:42). Open: pending power_down.
+
+## A controller edge off its clock after a time reversal
+Seen: in the fleckmap run of 22:41, flips at ss_cold sample 1 stopped at its 1.98 V, 0 C read: row 7's STB
+rose 315.259 ns after SEL instead of 300 (9 co-simulation time reversals in that deck; every other row
+within 0.65 ns). The CI run of 10:30 had one such edge in about as many decks (sf, SEL fall 360.355 ns).
+Cause: when ngspice rejects a step after Icarus has advanced, d_cosim can't roll the controller back, and
+an output change can reach the analog side late (docs: run() in benches/macro_bench.py). Fix: a deck whose
+edges are off runs once more with its largest step 0.7 times as long, which gives another step sequence;
+the bench still fails if an edge is off again (macro_bench.run_timed; flips, readtime, wakeread, uniq,
+idle, current).
