@@ -360,24 +360,26 @@ def run(deck_text, name):
     return cols
 
 
-# A co-simulation time reversal can leave one controller edge off its clock (STB 15 ns late in one deck of
-# about 30, docs/failures.md); such a deck runs once more with its largest step 0.7 times as long, which
-# gives another step sequence, and the bench fails if an edge is off again.
-RETRY_TMAX = 0.7
+# A co-simulation time reversal can leave one controller edge off its clock (10 to 16 ns late in three decks
+# of about 45 in one fleckmap run, docs/failures.md); such a deck runs again with its largest step 0.7, then
+# 0.5 times as long, which gives other step sequences, and the bench fails if an edge is off every time.
+RETRY_TMAX = (0.7, 0.5)
 
 
 def run_timed(make, name, vdd, stb_at=STB_PRODUCTION, passes=1):
-    """run() on make(1.0), the deck text for a scale of its largest step, and its Read; when an edge is off
-    its clock (Read.timing_error()), run() once more on make(RETRY_TMAX). Returns (cols, Read) of a run
-    whose every edge holds."""
+    """run() on make(1.0), the deck text for a scale of its largest step, and its Read; while an edge is off
+    its clock (Read.timing_error()), run() again on make(scale) for each scale of RETRY_TMAX. Returns
+    (cols, Read) of the first run whose every edge holds."""
     cols = run(make(1.0), name)
     rd = Read(cols, vdd)
-    error = rd.timing_error(stb_at, passes)
-    if error:
-        print(f"info: {name}: {error}; the deck runs again with its largest step {RETRY_TMAX} times as long")
-        cols = run(make(RETRY_TMAX), f"{name}_retry")
+    for k, scale in enumerate(RETRY_TMAX, 1):
+        error = rd.timing_error(stb_at, passes)
+        if not error:
+            break
+        print(f"info: {name}: {error}; the deck runs again with its largest step {scale} times as long")
+        cols = run(make(scale), f"{name}_retry{k}")
         rd = Read(cols, vdd)
-        rd.check_timing(stb_at, passes)
+    rd.check_timing(stb_at, passes)
     return cols, rd
 
 

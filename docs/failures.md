@@ -331,11 +331,13 @@ CI run of 17:59 at 1e-3 had read 158.5 and 12.1 nA, so at 1e-3 the figure is not
 at reltol 1e-4 was started (scratch, 23:42). Open: pending power_down.
 
 ## A controller edge off its clock after a time reversal
-Seen: in the fleckmap run of 22:41, flips at ss_cold sample 1 stopped at its 1.98 V, 0 C read: row 7's STB
-rose 315.259 ns after SEL instead of 300 (9 co-simulation time reversals in that deck; every other row
-within 0.65 ns). The CI run of 10:30 had one such edge in about as many decks (sf, SEL fall 360.355 ns).
+Seen: in the fleckmap run of 22:41 three decks of about 45 stopped at check_timing: flips at ss_cold
+sample 1 (1.98 V, 0 C read: row 7's STB 315.259 ns after SEL instead of 300), flips at fs sample 1 (row 8's
+SEL fall 360.000 ns instead of 350) and readtime at ss_cold sample 1 (late strobe: row 8's SEL fall 2866.259
+ns instead of 2850); every other edge within 0.65 ns. The CI run of 10:30 had one (sf, SEL fall 360.355 ns).
 Cause: when ngspice rejects a step after Icarus has advanced, d_cosim can't roll the controller back, and
-an output change can reach the analog side late (docs: run() in benches/macro_bench.py). Fix: a deck whose
-edges are off runs once more with its largest step 0.7 times as long, which gives another step sequence;
-the bench still fails if an edge is off again (macro_bench.run_timed; flips, readtime, wakeread, uniq,
-idle, current).
+an output change can reach the analog side 10 to 16 ns late (the comment on run() in
+benches/macro_bench.py). Not analysed: whether the reads' larger steps at reltol 2e-3 or the later start
+(20 tau of settle) make it more frequent. Fix, a workaround: a deck whose edges are off runs again with its
+largest step 0.7, then 0.5 times as long, which gives other step sequences; the bench fails if an edge is
+off every time (macro_bench.run_timed; flips, readtime, wakeread, uniq, idle, current).
