@@ -48,50 +48,34 @@ extraction. What is not met or not built yet is listed in signoff/pending, which
 
 Runs named below (all 2026-12-23, UTC):
 
-- **corners**: `make corners` (flips bench at every corner, mismatch seed 1, the extracted array), 02:13 to
-  04:20, on a machine shared with helper runs; the bench then stopped on an SK stray above 0.1 mV or an
-  unsettled start, so weak and flip figures were recounted from the maps it printed (build/runs/).
 - **sim**: `signoff sim signoff/fleckmap.toml BENCH --corner ... ` on the schematic cells, the run's time
   beside each figure; **crossings**: `make crossings`, 02:46 to 03:07 (docs/crossings.md).
-- **fm_array**: `signoff run signoff/fm_array.toml`, 02:15 (DRC, LVS, extraction).
+- **fm_array**: `signoff run signoff/fm_array.toml`, 22:17 (DRC, LVS, extraction, array_bl_load).
 - CI's own figures for every row, corner and sample are in its log and in build/signoff/fleckmap/report.json;
   they are not copied here.
 
-The macro through its controller, extracted array (corners, seed 1):
+The reading benches now settle each start by 20 one-cell time constants of real transient after optran:
+optran's end had left single cells tens of mV from their states, which stopped every cold start
+(docs/failures.md). A fleckmap run on a clean clone (`signoff run signoff/fleckmap.toml`, 2026-12-23 22:41,
+stopped at 23:49 after the flips, uniq, readtime, wakeread, idle and current runs; M1/M2 at W 3, BL straps
+0.3 um), flips bench:
 
-| corner | weak_pct | unmasked flips (flip_pct) | valid bits (min) | SK at SEL/STB in the scan | SK glitch SEL to STB |
+| corner, sample | weak_pct | flip_pct | valid bits (min) | SK at SEL/STB | CPU s |
 |---|---|---|---|---|---|
-| tt | 13.28 | 0 (0.00%), 4 extremes | 256 | 0.998 mV | 41.8 mV |
-| ss_cold | 14.84 | 0, 2 extremes read; 1.98 V 0 C stopped: start 2.73 mV from settled | 256 | 1.085 mV | 39.4 mV |
-| ff_hot | 13.67 | 0 (0.00%), 4 extremes | 256 | 0.734 mV | 42.1 mV |
-| sf | 8.98 | 16 (6.87%), 4 extremes | 256 | 1.135 mV | 58.8 mV |
-| fs | 14.06 | no read: 1.62 V 0 C start 2.25 mV from settled | 256 (scan) | 0.674 mV | 37.6 mV |
+| tt, 1 / 2 | 17.19 / 16.41 | 0.00 / 0.00 | 256 / 256 | 0.183 / 1.483 mV | 1878 / 1913 |
+| ss_cold, 1 / 2 | 1.98 V 0 C read stopped (edge off its clock) / 15.23 | - / 0.00 | - / 256 | - / 1.534 mV | - / 1990 |
+| ff_hot, 1 / 2 | 16.02 / 16.80 | 0.00 / 0.47 (1 flip) | 256 / 256 | 1.118 / 1.014 mV | 1853 / 1906 |
+| sf, 1 / 2 | 17.19 / 14.45 | 0.00 / 0.00 | 256 / 256 | 1.419 / 0.219 mV | 2013 / 2013 |
+| fs, 1 / 2 | 1.98 V 0 C read stopped (edge off its clock; 2 flips, 0.92%, in three reads) / stopped with the run | - | 256 in the reads that ran | 1.560 / 0.533 mV | - |
 
-The starts that failed were settled for 30 one-cell time constants; the benches now settle for 100 (at
-most 0.5 s a step), SK is held while the DAC is off (MHOLD), and the cold starts still fail: some slow
-cells drift away from the operating point that optran and op give (docs/failures.md). The flips at sf
-came from M1/M2, which set the half's current there at W 0.42 (drift 3 sigma 118 and 134 mV, sim 05:29);
-M1/M2 are now W 3 and the drift at sf is 2.49 and 2.71 mV (sim 16:00); a flips run at sf, sample 1, with M1/M2 at W 3 and
-the 1.27 um p-wells gave 0 unmasked flips at the four extremes, weak_pct 14.45 (signoff sim 2026-12-23 15:30).
-scan_sk_hold (R8, 0.1 mV) is unmet everywhere (docs/failures.md). `make typical` on the extracted array
-at tt, seed 1 (01:27, W 0.42): 256 valid bits, 54.7% ones.
-
-The CI run of 2026-12-23 17:59 on a clean clone (`.ci/run`, M1/M2 at W 3 and 1.9 um p-wells), flips
-bench; the longest jobs were the flips runs of sf (3167 and 3222 s of CPU):
-
-| corner, sample | weak_pct | flip_pct | valid bits (min) | SK at SEL/STB |
-|---|---|---|---|---|
-| tt, 1 / 2 | 16.02 / 16.41 | 0.00 / 0.00 | 256 / 256 | 0.269 / 1.575 mV |
-| sf, 1 / 2 | 17.19 / 14.45 | 0.00 / 0.46 (1 flip) | 256 / 256 | 1.561 / 0.491 mV |
-| ff_hot, 1 / 2 | stopped at the 1.98 V 0 C start (2.35 mV) / 16.80 | - / 0.00 | - / 256 | - / 1.100 mV |
-| ss_cold, 1 / 2 | stopped at the 1.62 V 0 C start (1.15 / 2.60 mV) | - | - | - |
-| fs, 1 / 2 | see CI's log / stopped at the enrollment start (1.11 mV) | - | - | - |
-
-The CI run of 2026-12-23 10:30 (W 0.42) had 10.59% at sf sample 2 and no figure at ff_hot (the wait
-check's own fault, docs/failures.md). Other rows of the CI run of 10:30 (W 0.42): ones_fraction 54.7, 51.2, 50.4, 46.1% (sample 1) and 49.2, 47.7, 46.1,
-48.4% (sample 2), hamming_distance 49.1 and 50.7% (uniq; limits 40-60 and 42-58%); power_down 46.8 and
-18.4 nA at ff_hot (idle; limit 200 nA); read_current 2.18 and 2.28 uA at tt (current; limit 150 uA).
-wakeread and readtime stopped in both samples at the same ss_cold start check (2.18 and 1.36 mV).
+The same run: ones_fraction 52.7, 43.0, 51.2, 54.7% (sample 1) and 54.7, 44.1, 52.3, 47.7% (sample 2),
+hamming_distance 49.87 and 51.11% (uniq; limits 40-60 and 42-58%); read_current 1.97 and 1.86 uA at tt
+(current; limit 150 uA); read_time 300.76 ns at ss_cold with no unmasked bit differing from the late
+strobe (readtime sample 2; sample 1 stopped at an edge off its clock); wake_read 125 and 151 bits differ
+100 ms after EN (wakeread; t_wake at ss_cold is 7803 ms); power_down 3566 and 4571 nA at the reads'
+reltol 2e-3, and with idle's own reltol 1e-3 130.7 nA (sample 1) and no figure in sample 2 (windows 46.7
+and 44.1 nA, 5.8% apart; signoff sim 23:32; pending power_down). Decks with an edge off its clock now run
+again with a shorter largest step (docs/failures.md). scan_sk_hold (R8, 0.1 mV) is unmet everywhere.
 
 Cell, header, column and DAC rows (schematic cells; limits in signoff/fleckmap.toml):
 
@@ -154,8 +138,9 @@ One thread an ngspice run; figures are ngspice's CPU (or its analysis time on an
 - A cold start was Newton-bound, not time-bound: optran's 2 s steps at ss_cold, 1.62 V, 0 C failed and were
   cut (25157 iterations for the start); at most 0.5 s a step it took 2501, and the CI read deck of that
   condition ran in 308 s against 766 s (fs: the start 91 s of CPU; side by side, 2026-12-23).
-- The longest CI job is a flips run (a scan and four reads). In the CI run of 2026-12-23 10:30 the runs
-  that read at every extreme (tt, sf sample 2) took 2199 to 2229 s of CPU: scans of 1027 to 1048 s and
-  reads of 264 to 320 s. CI took 64 min 27 s; the runs that stopped at a start or wait check ended
-  sooner, and a run in which every check holds needs two waves of such jobs on 8 cores, about 75 minutes
-  by these figures. The bound is 100 minutes, the aim 30 (signoff/pending, ci-time).
+- The longest CI job is a flips run (a scan and four reads). In the fleckmap run of 2026-12-23 22:41
+  (reltol 2e-3 in the macro decks, 20 tau of settle before each read) the flips runs that read at every
+  extreme took 1853 to 2013 s of CPU: scans of 746 to 869 s and reads of 242 to 346 s. Ten such runs are
+  two waves on 8 cores (about 32 minutes each), and the planted fault adds 12 minutes after the spec
+  rows. At reltol 1e-3 the eight first scans took 22 minutes each on the same machine. The bound is 100
+  minutes, the aim 30 (signoff/pending, ci-time).
