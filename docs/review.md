@@ -39,7 +39,7 @@ signoff/pending). R10 belongs to the model, a later issue.
 | D2 inverter trip drifts against VDDC/2 | -2.5 to +1.9 mV at SK over 0-70 C | bitcell_point.py reads through the inverter and column on a row | met: gain raised to 24 V/V; shift at most 1.4 mV at every corner and crossing |
 | D3 scan's weak fraction on unsettled cells | 20 ms wait against 106 ms | flips.py: wait = 3 x one-cell t_settle at its corner, printed as scan_wait_ms | done (836 ms at tt, 7.7 s at fs) |
 | D4 flip rate at tt only | ss_cold's 70% never reached CI | the lock's five corners for flip_rate, flip_zero, whole_circuit; bitcell_drift at tt, ss_cold, sf | cause at sf found: the lvt pfets M1/M2 set the half's current there (weight of their mismatch at SK 0.5 to 1.7 over temperature); M1/M2 now W 3: drift 3 sigma at sf 2.49 and 2.71 mV (was 118 and 134; `signoff sim` 16:00); flips at ss_cold and fs still stop at their 0 C start check (D5) |
-| D5 operating points fall back silently | no figures at 0 C; false VX | optran in every settling bench (column included), then 20 one-cell tau of real transient with the clock stopped in every reading bench (macro_bench.PRE_TAUS); check_start fails a start that still moves over 1 mV at SK | cause found: optran's end leaves some cells tens of mV from their states (one cell at tt 82 mV of VX, CI 17:59, uniq sample 2), and the real transient settles them within 11 tau; with the 20 tau, wakeread's ss_cold decks that had stopped at 1.15 and 2.60 mV start at 0.000 mV at SK (scratch reruns 22:10); the earlier readings (a two-state cell, the transient's own error) are corrected in docs/failures.md; figures of every reading bench: README, the signoff run that follows |
+| D5 operating points fall back silently | no figures at 0 C; false VX | optran in every settling bench (column included), then 20 one-cell tau of real transient with the clock stopped in every reading bench (macro_bench.PRE_TAUS); check_start fails a start that still moves over 1 mV at SK | cause found: optran's end leaves some cells tens of mV from their states (one cell at tt 82 mV of VX, CI 17:59, uniq sample 2), and the real transient settles them within 11 tau; with the 20 tau, wakeread's ss_cold decks that had stopped at 1.15 and 2.60 mV start at 0.000 mV at SK (scratch reruns 22:10); the earlier readings (a two-state cell, the transient's own error) are corrected in docs/failures.md; in the fleckmap run of 22:41 every read's start held (worst 0.848 mV at SK, fs 1.62 V 0 C); README |
 | D6 row power-up kick | 13 mV at SK | VDDRB in fm_header, MPD per cell; bitcell_kick | met: at most 0.5 mV |
 | D7 bit set by M3/M4 | sk_gain about 370 | bitcell_mc prints var_share_m12_pct and var_share_m34_pct; one attempt with M1/M2 on pfet_01v8 (docs/failures.md) | open (pending cell-mechanism): the attempt settles in tens of seconds |
 | D8 simulation four times over budget | 202-324 s a read | cpu_s in every reading bench; README, Simulation cost | unmet (pending read-cost, ci-time); optran's steps at most 0.5 s cut a cold start from 25157 to 2501 Newton iterations (one read of the CI deck at ss_cold, 1.62 V, 0 C: 766 s of ngspice time against 308 s, side by side, 2026-12-23) |
