@@ -63,7 +63,7 @@ stopped at 23:49 after the flips, uniq, readtime, wakeread, idle and current run
 | corner, sample | weak_pct | flip_pct | valid bits (min) | SK at SEL/STB | CPU s |
 |---|---|---|---|---|---|
 | tt, 1 / 2 | 17.19 / 16.41 | 0.00 / 0.00 | 256 / 256 | 0.183 / 1.483 mV | 1878 / 1913 |
-| ss_cold, 1 / 2 | 1.98 V 0 C read stopped (edge off its clock) / 15.23 | - / 0.00 | - / 256 | - / 1.534 mV | - / 1990 |
+| ss_cold, 1 / 2 | 1.98 V 0 C read stopped (edge off its clock); with the rerun 17.19 (sim 00:06) / 15.23 | 0.00 (sim 00:06) / 0.00 | 256 / 256 | 1.126 / 1.534 mV | 2271 (sim, with the rerun) / 1990 |
 | ff_hot, 1 / 2 | 16.02 / 16.80 | 0.00 / 0.47 (1 flip) | 256 / 256 | 1.118 / 1.014 mV | 1853 / 1906 |
 | sf, 1 / 2 | 17.19 / 14.45 | 0.00 / 0.00 | 256 / 256 | 1.419 / 0.219 mV | 2013 / 2013 |
 | fs, 1 / 2 | 1.98 V 0 C read stopped (edge off its clock; 2 flips, 0.92%, in three reads) / stopped with the run | - | 256 in the reads that ran | 1.560 / 0.533 mV | - |
