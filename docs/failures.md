@@ -328,7 +328,8 @@ tolerance on node voltages lets the large supply nets wander by enough to carry 
 Fix, partial: idle.py keeps reltol 1e-3 (130.7 nA in sample 1, windows 131.0 and 130.7 nA); sample 2 reads
 windows of 46.7 and 44.1 nA, 5.8% apart, and the bench's settle test refuses it (signoff sim 23:32). The
 CI run of 17:59 at 1e-3 had read 158.5 and 12.1 nA, so at 1e-3 the figure is not resolved either. A run
-at reltol 1e-4 was started (scratch, 23:42). Open: pending power_down.
+at reltol 1e-4 was started (scratch, 23:42) and stopped at 23:49, without a figure, to leave the machine
+to CI. Open: pending power_down.
 
 ## A controller edge off its clock after a time reversal
 Seen: in the fleckmap run of 22:41 three decks of about 45 stopped at check_timing: flips at ss_cold
@@ -340,4 +341,6 @@ an output change can reach the analog side 10 to 16 ns late (the comment on run(
 benches/macro_bench.py). Not analysed: whether the reads' larger steps at reltol 2e-3 or the later start
 (20 tau of settle) make it more frequent. Fix, a workaround: a deck whose edges are off runs again with its
 largest step 0.7, then 0.5 times as long, which gives other step sequences; the bench fails if an edge is
-off every time (macro_bench.run_timed; flips, readtime, wakeread, uniq, idle, current).
+off every time (macro_bench.run_timed; flips, readtime, wakeread, uniq, idle, current). In a signoff sim of
+flips at ss_cold (2026-12-23 23:14 to 00:06) sample 1's 1.98 V, 0 C deck ran again at 0.7 with every edge
+on its clock, and the run gave 0 unmasked flips.
