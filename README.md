@@ -54,28 +54,28 @@ Runs named below (all 2026-12-23, UTC):
 - CI's own figures for every row, corner and sample are in its log and in build/signoff/fleckmap/report.json;
   they are not copied here.
 
-The reading benches now settle each start by 20 one-cell time constants of real transient after optran:
+The reading benches settle each start by 20 one-cell time constants of real transient after optran:
 optran's end had left single cells tens of mV from their states, which stopped every cold start
-(docs/failures.md). A fleckmap run on a clean clone (`signoff run signoff/fleckmap.toml`, 2026-12-23 22:41,
-stopped at 23:49 after the flips, uniq, readtime, wakeread, idle and current runs; M1/M2 at W 3, BL straps
-0.3 um), flips bench:
+(docs/failures.md). The CI run of 2026-12-23 23:50 on a clean clone (`.ci/run`; M1/M2 at W 3, BL straps
+0.3 um, reltol 2e-3 in the macro decks), flips bench:
 
 | corner, sample | weak_pct | flip_pct | valid bits (min) | SK at SEL/STB | CPU s |
 |---|---|---|---|---|---|
-| tt, 1 / 2 | 17.19 / 16.41 | 0.00 / 0.00 | 256 / 256 | 0.183 / 1.483 mV | 1878 / 1913 |
-| ss_cold, 1 / 2 | 1.98 V 0 C read stopped (edge off its clock); with the rerun 17.19 (sim 00:06) / 15.23 | 0.00 (sim 00:06) / 0.00 | 256 / 256 | 1.126 / 1.534 mV | 2271 (sim, with the rerun) / 1990 |
-| ff_hot, 1 / 2 | 16.02 / 16.80 | 0.00 / 0.47 (1 flip) | 256 / 256 | 1.118 / 1.014 mV | 1853 / 1906 |
-| sf, 1 / 2 | 17.19 / 14.45 | 0.00 / 0.00 | 256 / 256 | 1.419 / 0.219 mV | 2013 / 2013 |
-| fs, 1 / 2 | 1.98 V 0 C read stopped (edge off its clock; 2 flips, 0.92%, in three reads) / stopped with the run | - | 256 in the reads that ran | 1.560 / 0.533 mV | - |
+| tt, 1 / 2 | 17.19 / 16.41 | 0.00 / 0.00 | 256 / 256 | 0.183 / 1.483 mV | 1777 / 1778 |
+| ss_cold, 1 / 2 | 17.19 / 15.23 | 0.00 / 0.00 | 256 / 256 | 1.126 / 1.534 mV | 2178 / 1868 |
+| ff_hot, 1 / 2 | 16.02 / 16.80 | 0.00 / 0.47 (1 flip) | 256 / 256 | 1.118 / 1.014 mV | 1776 / 1780 |
+| sf, 1 / 2 | 17.19 / 14.45 | 0.00 / 0.00 | 256 / 256 | 1.419 / 0.219 mV | 1890 / 1896 |
+| fs, 1 / 2 | 15.23 / 16.80 | 0.00 / 0.00 | 256 / 256 | 1.560 / 0.533 mV | 2409 / 1893 |
 
-The same run: ones_fraction 52.7, 43.0, 51.2, 54.7% (sample 1) and 54.7, 44.1, 52.3, 47.7% (sample 2),
-hamming_distance 49.87 and 51.11% (uniq; limits 40-60 and 42-58%); read_current 1.97 and 1.86 uA at tt
-(current; limit 150 uA); read_time 300.76 ns at ss_cold with no unmasked bit differing from the late
-strobe (readtime sample 2; sample 1 stopped at an edge off its clock); wake_read 125 and 151 bits differ
-100 ms after EN (wakeread; t_wake at ss_cold is 7803 ms); power_down 3566 and 4571 nA at the reads'
-reltol 2e-3, and with idle's own reltol 1e-3 130.7 nA (sample 1) and no figure in sample 2 (windows 46.7
-and 44.1 nA, 5.8% apart; signoff sim 23:32; pending power_down). Decks with an edge off its clock now run
-again with a shorter largest step (docs/failures.md). scan_sk_hold (R8, 0.1 mV) is unmet everywhere.
+ss_cold sample 1's 1.98 V, 0 C read ran twice and fs sample 1's three times: their first decks had a
+controller edge off its clock (docs/failures.md). The same run: ones_fraction 52.7, 43.0, 51.2, 54.7%
+(sample 1) and 54.7, 44.1, 52.3, 47.7% (sample 2), hamming_distance 49.87 and 51.11% (uniq; limits 40-60
+and 42-58%); read_current 1.97 and 1.86 uA at tt (current; limit 150 uA); read_time 300.76 ns at ss_cold
+in both samples, no unmasked bit differing from the late strobe (readtime; 3 and 6 masked bits differ;
+sample 1's late-strobe deck ran twice); wake_read 125 and 151 bits differ 100 ms after EN (wakeread;
+t_wake at ss_cold is 7803 ms); power_down 130.7 nA in sample 1 and no figure in sample 2, whose two
+windows (46.7 and 44.1 nA) are 5.8% apart (idle at reltol 1e-3; pending power_down). scan_sk_hold (R8,
+0.1 mV) is unmet everywhere.
 
 Cell, header, column and DAC rows (schematic cells; limits in signoff/fleckmap.toml):
 
@@ -138,9 +138,9 @@ One thread an ngspice run; figures are ngspice's CPU (or its analysis time on an
 - A cold start was Newton-bound, not time-bound: optran's 2 s steps at ss_cold, 1.62 V, 0 C failed and were
   cut (25157 iterations for the start); at most 0.5 s a step it took 2501, and the CI read deck of that
   condition ran in 308 s against 766 s (fs: the start 91 s of CPU; side by side, 2026-12-23).
-- The longest CI job is a flips run (a scan and four reads). In the fleckmap run of 2026-12-23 22:41
-  (reltol 2e-3 in the macro decks, 20 tau of settle before each read) the flips runs that read at every
-  extreme took 1853 to 2013 s of CPU: scans of 746 to 869 s and reads of 242 to 346 s. Ten such runs are
-  two waves on 8 cores (about 32 minutes each), and the planted fault adds 12 minutes after the spec
-  rows. At reltol 1e-3 the eight first scans took 22 minutes each on the same machine. The bound is 100
-  minutes, the aim 30 (signoff/pending, ci-time).
+- The longest CI job is a flips run (a scan and four reads). In the CI run of 2026-12-23 23:50 on a clean
+  clone (reltol 2e-3 in the macro decks, 20 tau of settle before each read) the flips runs took 1776 to
+  2409 s of CPU (the most where a deck ran again); ten of them are two waves on 8 cores. The spec rows
+  took 73 minutes, the planted fault 8, and CI 81 min 47 s in all. At reltol 1e-3 a scan took 22 minutes
+  (fleckmap run of 22:18, stopped), which would have passed CI's 100. The aim is 30 minutes
+  (signoff/pending, ci-time).
