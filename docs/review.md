@@ -38,7 +38,7 @@ signoff/pending). R10 belongs to the model, a later issue.
 | D1 n-wells on the deep n-well's junction | VX 0.900 -> 0.795 V at 70 C, point +15.5 mV | bitcell_point_shift at every corner; fault tests/faults/circuit_nwell_ps2dn.patch (signoff/fleckmap.toml [[fault]]) | fixed: pd2nw, areas from the layout; shift 0.9 to 1.4 mV |
 | D2 inverter trip drifts against VDDC/2 | -2.5 to +1.9 mV at SK over 0-70 C | bitcell_point.py reads through the inverter and column on a row | met: gain raised to 24 V/V; shift at most 1.4 mV at every corner and crossing |
 | D3 scan's weak fraction on unsettled cells | 20 ms wait against 106 ms | flips.py: wait = 3 x one-cell t_settle at its corner, printed as scan_wait_ms | done (836 ms at tt, 7.7 s at fs) |
-| D4 flip rate at tt only | ss_cold's 70% never reached CI | the lock's five corners for flip_rate, flip_zero, whole_circuit; bitcell_drift at tt, ss_cold, sf | cause at sf found: the lvt pfets M1/M2 set the half's current there (weight of their mismatch at SK 0.5 to 1.7 over temperature); M1/M2 now W 3: drift 3 sigma at sf 2.49 and 2.71 mV (was 118 and 134; `signoff sim` 16:00); flips at ss_cold and fs still stop at their 0 C start check (D5) |
+| D4 flip rate at tt only | ss_cold's 70% never reached CI | the lock's five corners for flip_rate, flip_zero, whole_circuit; bitcell_drift at tt, ss_cold, sf | cause at sf found: the lvt pfets M1/M2 set the half's current there (weight of their mismatch at SK 0.5 to 1.7 over temperature); M1/M2 now W 3: drift 3 sigma at sf 2.49 and 2.71 mV (was 118 and 134; `signoff sim` 16:00); with the starts settled (D5), flip_rate is met at every corner in both samples: at most 0.47% (1 flip, ff_hot sample 2), whole_circuit 256 everywhere (CI run of 23:50, clean clone) |
 | D5 operating points fall back silently | no figures at 0 C; false VX | optran in every settling bench (column included), then 20 one-cell tau of real transient with the clock stopped in every reading bench (macro_bench.PRE_TAUS); check_start fails a start that still moves over 1 mV at SK | cause found: optran's end leaves some cells tens of mV from their states (one cell at tt 82 mV of VX, CI 17:59, uniq sample 2), and the real transient settles them within 11 tau; with the 20 tau, wakeread's ss_cold decks that had stopped at 1.15 and 2.60 mV start at 0.000 mV at SK (scratch reruns 22:10); the earlier readings (a two-state cell, the transient's own error) are corrected in docs/failures.md; in the fleckmap run of 22:41 every read's start held (worst 0.848 mV at SK, fs 1.62 V 0 C); README |
 | D6 row power-up kick | 13 mV at SK | VDDRB in fm_header, MPD per cell; bitcell_kick | met: at most 0.5 mV |
 | D7 bit set by M3/M4 | sk_gain about 370 | bitcell_mc prints var_share_m12_pct and var_share_m34_pct; one attempt with M1/M2 on pfet_01v8 (docs/failures.md) | open (pending cell-mechanism): the attempt settles in tens of seconds |
@@ -47,4 +47,4 @@ signoff/pending). R10 belongs to the model, a later issue.
 | E2 complement through a capacitor does not track | -1.9/+2.3 mV residual | MPD of MP's kind; kick read with VDDR switched at every extreme | met: kick 0.1 to 0.5 mV |
 | E3 read-time voided by a weak cell | one cell near its point voids the figure | readtime.py enrolls its own seed and judges unmasked bits; masked differences counted apart | done; figures in CI |
 | E4 nothing checks settling | a 3x longer tau leaves -3.7 mV | check_waits: every cell near its point within 1 mV at SK at WAIT's fall, the end of each wait | the ff_hot stops of the CI run of 10:30 (10.06, 9.44 mV) were the check's own fault: its time went through `$&` (6 digits) and fell 300 ns inside the next row's read (docs/failures.md); fixed, figures in the next CI run |
-| E5 CPU over cores hides the longest job | two waves of flips | README records the longest job and CI's total | open: CI 64 min 27 s (10:30, clean clone), longest job 2229 s of CPU; every check holding would need two waves, about 75 minutes; aim 30 (pending ci-time) |
+| E5 CPU over cores hides the longest job | two waves of flips | README records the longest job and CI's total | open: CI 81 min 47 s with every read running (23:50, clean clone), longest job 2409 s of CPU (fs flips, a deck run three times); reltol 2e-3 in the macro decks kept it under the 100 minutes; aim 30 (pending ci-time) |
