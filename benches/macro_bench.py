@@ -118,11 +118,13 @@ def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, 
     """A whole-macro deck: reset, START at START_NS after `pre` + `check` (a scan if scan), run to tstop
     after them, write `out`. settle: (step, final) of the pseudo-transient operating point that settles the
     dividers first (ngspice's plain operating point converges to false states here, docs/failures.md);
-    check: a window with the clock stopped before reset, over which every cell's VX is measured
-    (vx_moves). tsettle: the tester's wait after each TAP or DEN change. With en_off (seconds after
-    `check`), EN falls then: the SoC's power-down. With en_on (seconds), EN starts low, rises at 1 us, and
+    pre: real transient with the clock stopped after that settle; check: a window with the clock still
+    stopped after pre, over which every cell's VX is measured (check_start). tsettle: the tester's wait
+    after each TAP or DEN change. With en_off (seconds after `pre` + `check`), EN falls then: the SoC's
+    power-down. With en_on (seconds), EN starts low, rises at 1 us, and
     the controller's clock, reset and START come en_on later: the SoC waits en_on after EN before it reads.
-    tmax: the largest analog step (the tester's timer reaches the analog side only at a time point)."""
+    tmax: the largest analog step (the tester's timer reaches the analog side only at a time point);
+    reltol: ngspice's relative tolerance (the reads' 2e-3, idle's 1e-3)."""
     netlist = array_netlist()
     vdd_src = "{vdd}"
     d = pre + check if en_on is None else 1e-6 + en_on
