@@ -374,14 +374,16 @@ def run_timed(make, name, vdd, stb_at=STB_PRODUCTION, passes=1):
     (cols, Read) of the first run whose every edge holds."""
     cols = run(make(1.0), name)
     rd = Read(cols, vdd)
+    error = rd.timing_error(stb_at, passes)
     for k, scale in enumerate(RETRY_TMAX, 1):
-        error = rd.timing_error(stb_at, passes)
         if not error:
             break
         print(f"info: {name}: {error}; the deck runs again with its largest step {scale} times as long")
         cols = run(make(scale), f"{name}_retry{k}")
         rd = Read(cols, vdd)
-    rd.check_timing(stb_at, passes)
+        error = rd.timing_error(stb_at, passes)
+    if error:
+        fail(error)
     return cols, rd
 
 
