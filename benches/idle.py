@@ -13,8 +13,8 @@ def main():
     # one read, then EN low with the controller idle; two windows 0.5-1.0 and 1.0-1.5 ms after EN falls
     vdd = float(mb.env("SIGNOFF_VDD"))
     t_off = mb.read_tstop()
-    # reltol 1e-3, not the reads' 2e-3: with 2e-3 the quiescent nodes wandered enough to read 3.6 and 4.6 uA
-    rd = mb.read_settled("power_down", save=SAVE, en_off=t_off, tstop=t_off + 1.5e-3, reltol=1e-3)
+    # gear: trap rang after EN's edge, its current samples alternating -52 and +39 nA at ff_hot
+    rd = mb.read_settled("power_down", save=SAVE, en_off=t_off, tstop=t_off + 1.5e-3, method="gear")
     cols = rd.cols
     t_off += rd.t0
     mid = []
@@ -25,11 +25,18 @@ def main():
     if mid:
         mb.fail("latch outputs or bitlines at mid-rail in power-down: " + ", ".join(mid))
     times = cols["time"]
-    total = [abs(-i - v / 1e9) + abs(-ip - vp / 1e9) + abs(-in_ - vn / 1e9) for i, v, ip, vp, in_, vn in
-             zip(cols["i(vdd)"], cols["v(vdd)"], cols["i(vrp)"], cols["v(vrp)"], cols["i(vrn)"],
-                 cols["v(vrn)"])]
-    w1 = mean_between(times, total, t_off + 0.5e-3, t_off + 1.0e-3)
-    w2 = mean_between(times, total, t_off + 1.0e-3, t_off + 1.5e-3)
+    # each source's mean drawn current, less its 1 GOhm bleeder; magnitudes summed after the means
+    def window(t0, t1):
+        parts = []
+        for src in ("vdd", "vrp", "vrn"):
+            drawn = [-i - v / 1e9 for i, v in zip(cols[f"i({src})"], cols[f"v({src})"])]
+            parts.append(mean_between(times, drawn, t0, t1))
+        return parts
+    p1 = window(t_off + 0.5e-3, t_off + 1.0e-3)
+    p2 = window(t_off + 1.0e-3, t_off + 1.5e-3)
+    w1, w2 = sum(abs(x) for x in p1), sum(abs(x) for x in p2)
+    for src, a, b in zip(("VDD", "VRP", "VRN"), p1, p2):
+        print(f"info: {src} {1e9 * a:.3f} nA and {1e9 * b:.3f} nA")
     print(f"info: power-down windows {1e9 * w1:.3f} nA and {1e9 * w2:.3f} nA")
     if abs(w1 - w2) > 0.05 * max(abs(w1), abs(w2)):
         mb.fail("the two power-down windows differ by more than 5%: not settled")

@@ -114,7 +114,7 @@ def macro_lines():
 
 
 def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, en_off=None,
-         en_on=None, settle=None, check=0.0, pre=0.0, tmax=1e-3, control=(), reltol=2e-3):
+         en_on=None, settle=None, check=0.0, pre=0.0, tmax=1e-3, control=(), reltol=2e-3, method="trap"):
     """A whole-macro deck: reset, START at START_NS after `pre` + `check` (a scan if scan), run to tstop
     after them, write `out`. settle: (step, final) of the pseudo-transient operating point that settles the
     dividers first (ngspice's plain operating point converges to false states here, docs/failures.md);
@@ -124,7 +124,8 @@ def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, 
     power-down. With en_on (seconds), EN starts low, rises at 1 us, and
     the controller's clock, reset and START come en_on later: the SoC waits en_on after EN before it reads.
     tmax: the largest analog step (the tester's timer reaches the analog side only at a time point);
-    reltol: ngspice's relative tolerance (the reads' 2e-3, idle's 1e-3)."""
+    reltol: ngspice's relative tolerance (the reads' 2e-3, idle's 1e-3); method: ngspice's integration
+    method (idle's gear: trap rings after a step and its current samples alternate in sign)."""
     netlist = array_netlist()
     vdd_src = "{vdd}"
     d = pre + check if en_on is None else 1e-6 + en_on
@@ -161,8 +162,8 @@ def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, 
     # read. gmin and abstol stay as signoff sets them.
     # xtrtol=7: XSPICE lowers trtol to 1 when a deck has A devices; SPICE's 7 halves a read's time and
     # read the same map at tt (docs/failures.md); check_timing still holds every controller edge.
-    lines += [f".option klu bypass=0 reltol={reltol:g}", ".control", "set num_threads=1", "set xtrtol=7",
-              "set wr_singlescale",
+    lines += [f".option klu bypass=0 reltol={reltol:g} method={method}", ".control", "set num_threads=1",
+              "set xtrtol=7", "set wr_singlescale",
               "set wr_vecnames"]
     if settle:
         lines.append(f"optran 0 0 0 {settle[0]:.4g} {settle[1]:.4g} 0")
@@ -227,7 +228,7 @@ def read_tstop():
 
 
 def read_settled(name, vdd=None, temp=None, seed=None, late=False, save=None, en_off=None, tstop=None,
-                 reltol=2e-3):
+                 reltol=2e-3, method="trap"):
     """One normal read of the 16 rows through fm_ctrl from a settled start at the corner (or at vdd, temp,
     seed): the one-cell settle at the same condition sets the pseudo-transient settle and the check window,
     and the start is checked (check_start). Returns the Read, after check_timing (run_timed)."""
@@ -240,7 +241,7 @@ def read_settled(name, vdd=None, temp=None, seed=None, late=False, save=None, en
     def make(scale):
         return deck(head, False, tstop or read_tstop(), "@OUT@", late=late, settle=settle, check=check,
                     pre=pre, save=save, en_off=en_off, tmax=scale * max(1e-3, check / 10),
-                    reltol=reltol)
+                    reltol=reltol, method=method)
     cols, rd = run_timed(make, name, vdd, stb_at=STB_LATE if late else STB_PRODUCTION)
     check_start(cols, check, gain, name, pre)
     rd.t0 = pre + check

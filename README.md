@@ -73,9 +73,9 @@ controller edge off its clock (docs/failures.md). The same run: ones_fraction 52
 and 42-58%); read_current 1.97 and 1.86 uA at tt (current; limit 150 uA); read_time 300.76 ns at ss_cold
 in both samples, no unmasked bit differing from the late strobe (readtime; 3 and 6 masked bits differ;
 sample 1's late-strobe deck ran twice); wake_read 125 and 151 bits differ 100 ms after EN (wakeread;
-t_wake at ss_cold is 7803 ms); power_down 130.7 nA in sample 1 and no figure in sample 2, whose two
-windows (46.7 and 44.1 nA) are 5.8% apart (idle at reltol 1e-3; pending power_down). scan_sk_hold (R8,
-0.1 mV) is unmet everywhere.
+t_wake at ss_cold is 7803 ms); scan_sk_hold (R8, 0.1 mV) is unmet everywhere. That run's power_down
+figure was wrong (a trapezoidal ringing read as current, docs/failures.md); with gear integration the idle
+bench reads 4.20 and 4.52 nA at ff_hot (limit 200 nA; sim 2026-12-24 03:00, schematic cells).
 
 Cell, header, column and DAC rows (schematic cells; limits in signoff/fleckmap.toml):
 

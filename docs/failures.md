@@ -321,7 +321,7 @@ tenth of the check window in the read decks (a fiftieth before). On the tt deck 
 1985 time points against 3049, the same 256 bits, every cell's VX within 0.72 mV at the start window and
 0.000 mV at SK of start movement in all three.
 
-## power_down read microamps at the reads' reltol (open)
+## power_down read microamps at the reads' reltol
 Seen: with reltol 2e-3 the idle bench read 3566 and 4571 nA at ff_hot (fleckmap run on a clean clone,
 2026-12-23 22:41; limit 200 nA). Cause: the quiescent macro's supply current is nA, and the transient's
 tolerance on node voltages lets the large supply nets wander by enough to carry microamps of C dV/dt.
@@ -329,7 +329,13 @@ Fix, partial: idle.py keeps reltol 1e-3 (130.7 nA in sample 1, windows 131.0 and
 windows of 46.7 and 44.1 nA, 5.8% apart, and the bench's settle test refuses it (signoff sim 23:32). The
 CI run of 17:59 at 1e-3 had read 158.5 and 12.1 nA, so at 1e-3 the figure is not resolved either. A run
 at reltol 1e-4 was started (scratch, 23:42) and stopped at 23:49, without a figure, to leave the machine
-to CI. Open: pending power_down.
+to CI. Cause, found later: trapezoidal ringing. After EN's 10 ns edge the supply current's samples
+alternated between -51.6 and +38.6 nA at ff_hot while the steps doubled, so each 0.5 ms window held about
+three samples. Summing each sample's magnitude (as idle.py did) read 131 nA, and the signed means of the two
+windows came out 20.1 and -5.9 nA, depending on where the samples fell. Fix: the idle deck integrates with
+gear (`deck(method=...)`), and the bench sums each source's mean magnitude after averaging. At ff_hot it
+then reads 4.20 and 4.52 nA, windows 1% apart, at reltol 2e-3 and at 1e-3 alike (4.2036 and 4.2017 nA in
+sample 1; signoff sim 2026-12-24 03:00).
 
 ## A controller edge off its clock after a time reversal
 Seen: in the fleckmap run of 22:41 three decks of about 45 stopped at check_timing: flips at ss_cold
