@@ -1,0 +1,290 @@
+// Self-checking bench of fm_ctrl around fm_array_model: read, scan, SETTLED stuck high, reset inside a scan.
+`timescale 1ns / 1ps
+module fm_ctrl_model_tb;
+  localparam int ROW_CLKS = 60;
+  localparam int N_RD     = 4;
+  localparam int STB_AT   = N_RD + 2;
+  localparam int TAP_MID  = 8;
+  localparam int SCAN_MV  = 5;
+  localparam int N        = 16;
+  localparam int READ_CLKS = N * ROW_CLKS;
+  localparam int MAX_CLKS  = 200000;      // watchdog: the whole run
+
+  logic clk = 1'b0, rst_n = 1'bx, start = 1'b0, scan = 1'b0, settled = 1'b1;
+  logic [15:0] q, sel, dout, mask;
+  logic [16:0] tap;
+  logic [3:0]  row;
+  logic rd, pre_n, stb, den, valid, busy, wait_o;
+  real vdd = 0.0, vss = 0.0, vrp = 0.5, vrn = -0.5;
+  logic en = 1'b1;
+
+  always #25 clk = ~clk;   // 20 MHz
+
+  fm_ctrl u_ctrl (.clk, .rst_n, .start, .scan, .settled, .q, .sel, .rd, .pre_n, .stb, .den, .tap,
+                  .dout, .mask, .row, .valid, .busy, .wait_o);
+  fm_array_model u_model (.vdd, .vss, .vrp, .vrn, .en, .sel, .rd, .pre_n, .stb, .den, .tap, .q);
+
+  // Failures: every failed check counts; the first 40 are printed
+  int failures = 0, checks = 0;
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      if (failures <= 40) $display("FAIL at %0.0f ns: %s", $realtime, what);
+    end
+  endtask
+
+  // Bit predictions from the model's points: {may be 1, may be 0} at skew s
+  int ambiguous = 0;
+  function automatic logic [1:0] can(input int r, input int c, input real s);
+    real d;
+    d = u_model.read_point_mv(r, c);
+    if (s - d < u_model.noise_mv && d - s < u_model.noise_mv) return 2'b11;
+    if (u_model.one_below ? (s < d) : (s > d)) return 2'b10;
+    return 2'b01;
+  endfunction
+
+  // Tester's SETTLED timer: low when WAIT rises, high settle_clks later
+  int  settle_clks;
+  bit  timer_on = 1'b1;
+  int  timer = -1;
+  logic wait_q = 1'b0;
+  int  wait_rises = 0;
+  always @(posedge clk) begin
+    if (wait_o === 1'b1 && wait_q !== 1'b1) wait_rises++;
+    if (timer_on) begin
+      if (wait_o === 1'b1 && wait_q !== 1'b1) begin
+        settled <= 1'b0;
+        timer   <= settle_clks;
+      end else if (timer > 0) timer <= timer - 1;
+      else if (timer == 0) begin
+        settled <= 1'b1;
+        timer   <= -1;
+      end
+    end
+    wait_q <= wait_o;
+  end
+
+  // Read being checked
+  bit  scanning = 1'b0;
+  int  rises = 0;          // SEL rises since START
+  int  valids = 0;         // VALIDs since START
+  int  next_valid_row = 0;
+
+  // Expected DEN and TAP of the pass that SEL rise n belongs to
+  function automatic logic [17:0] pass_den_tap(input int n);
+    if (!scanning) return {1'b0, 17'd1 << TAP_MID};
+    return {1'b1, 17'd1 << (TAP_MID + SCAN_MV * (n / N - 1))};
+  endfunction
+
+  // Timing monitor, at each falling clock edge (outputs move on the rising one)
+  int  k = -1;             // clocks since SEL rose
+  int  cur_row = -1;
+  longint clk_n = 0, last_rise = 0;
+  logic [15:0] sel_q = '0;
+  logic [16:0] tap_q;
+  logic den_q;
+  always @(negedge clk) begin
+    clk_n++;
+    if (rst_n !== 1'b1) begin
+      k = -1;
+      sel_q = '0;
+    end else begin
+      if (sel !== '0 && sel_q === '0) begin
+        check($onehot(sel), $sformatf("SEL %b not one-hot", sel));
+        cur_row = -1;
+        for (int i = 0; i < N; i++) if (sel[i] === 1'b1) cur_row = i;
+        check(cur_row == rises % N, $sformatf("SEL rise %0d selects row %0d", rises, cur_row));
+        check(wait_o === 1'b0, "a row selected while WAIT is high");
+        check({den, tap} === pass_den_tap(rises),
+              $sformatf("SEL rise %0d: DEN %b TAP %b, not the pass's", rises, den, tap));
+        if (rises % N != 0)
+          check(clk_n - last_rise == ROW_CLKS, $sformatf("row %0d began %0d clocks after the last", cur_row,
+                clk_n - last_rise));
+        last_rise = clk_n;
+        rises++;
+        k = 0;
+      end else if (k >= 0) k++;
+      // SEL and precharge at 0, RD and end of precharge at N_RD, STB at N_RD+2, all fall at N_RD+3
+      if (k >= 0 && k <= STB_AT) begin
+        check(sel === 16'd1 << cur_row, $sformatf("row %0d clock %0d: SEL %b", cur_row, k, sel));
+        check(rd === (k >= N_RD) && pre_n === (k >= N_RD),
+              $sformatf("row %0d clock %0d: RD %b PRE_N %b", cur_row, k, rd, pre_n));
+        check(stb === (k == STB_AT), $sformatf("row %0d clock %0d: STB %b", cur_row, k, stb));
+      end else begin
+        check(sel === '0 && rd === 1'b0 && pre_n === 1'b0 && stb === 1'b0,
+              $sformatf("no row: SEL %b RD %b PRE_N %b STB %b", sel, rd, pre_n, stb));
+      end
+      if (sel !== '0 && sel_q !== '0)
+        check(tap === tap_q && den === den_q, "TAP or DEN moved with a row selected");
+      check(!$isunknown(tap) && $onehot(tap) && den !== 1'bx, $sformatf("TAP %b DEN %b", tap, den));
+      // Icarus 13 gives $isunknown of a concatenation as 1: XOR reduction instead
+      check((^{busy, wait_o, valid}) !== 1'bx, $sformatf("BUSY %b WAIT %b VALID %b", busy, wait_o, valid));
+      if (valid === 1'b1) check_valid();
+      sel_q = sel;
+    end
+    tap_q = tap;
+    den_q = den;
+  end
+
+  // A VALID row: DOUT and MASK against the model's points
+  task automatic check_valid();
+    logic [1:0] cm, c0, cp;
+    bit ok, amb;
+    int r;
+    valids++;
+    r = row;
+    check(!$isunknown(row) && r == next_valid_row, $sformatf("VALID for row %0d, expected %0d", r, next_valid_row));
+    check(k == STB_AT + 2, $sformatf("VALID %0d clocks after SEL", k));
+    check(!scanning || rises > 2 * N, "VALID before the scan's +5 mV pass");
+    next_valid_row++;
+    if ($isunknown(row)) return;
+    for (int c = 0; c < N; c++) begin
+      c0 = can(r, c, 0.0);
+      if (!scanning) begin
+        amb = c0 == 2'b11;
+        ok = (dout[c] === 1'b1 && c0[1]) || (dout[c] === 1'b0 && c0[0]);
+        ok = ok && mask[c] === 1'b0;
+      end else begin
+        cm = can(r, c, -SCAN_MV * u_model.step_mv);
+        cp = can(r, c, SCAN_MV * u_model.step_mv);
+        amb = c0 == 2'b11 || cm == 2'b11 || cp == 2'b11;
+        ok = 1'b0;
+        for (int b0 = 0; b0 < 2; b0++)
+          for (int bm = 0; bm < 2; bm++)
+            for (int bp = 0; bp < 2; bp++)
+              if (c0[b0] && cm[bm] && cp[bp] && dout[c] === 1'(b0) && mask[c] === 1'(bm != b0 || bp != b0))
+                ok = 1'b1;
+      end
+      if (amb) ambiguous++;
+      check(ok, $sformatf("%s row %0d col %0d: DOUT %b MASK %b, point %.3f mV", scanning ? "scan" : "read",
+            r, c, dout[c], mask[c], u_model.read_point_mv(r, c)));
+    end
+  endtask
+
+  // START for one clock; BUSY must follow
+  task automatic pulse_start(input bit s);
+    scanning = s;
+    rises = 0;
+    valids = 0;
+    next_valid_row = 0;
+    @(negedge clk);
+    start = 1'b1;
+    scan  = s;
+    @(negedge clk);
+    start = 1'b0;
+    scan  = 1'b0;
+    check(busy === 1'b1, "BUSY did not rise after START");
+  endtask
+
+  // Bounded wait for BUSY low
+  task automatic wait_idle(input int max_clks, input string what);
+    int n;
+    n = 0;
+    while (busy !== 1'b0 && n < max_clks) begin
+      @(negedge clk);
+      n++;
+    end
+    check(busy === 1'b0, $sformatf("%s: BUSY still high after %0d clocks", what, max_clks));
+  endtask
+
+  // A whole read or scan, checked
+  int reads_done = 0, scans_done = 0;
+  task automatic run_read(input bit s, input string what);
+    int w0;
+    w0 = wait_rises;
+    pulse_start(s);
+    wait_idle(s ? 3 * READ_CLKS + 4 * (settle_clks + 20) + 100 : READ_CLKS + 20, what);
+    check(valids == N, $sformatf("%s: %0d VALID rows, expected 16", what, valids));
+    check(rises == (s ? 3 * N : N), $sformatf("%s: %0d rows read, expected %0d", what, rises, s ? 3 * N : N));
+    check(wait_rises - w0 == (s ? 4 : 0), $sformatf("%s: WAIT rose %0d times", what, wait_rises - w0));
+    check(den === 1'b0 && tap === 17'd1 << TAP_MID && wait_o === 1'b0,
+          $sformatf("%s: DEN %b TAP %b WAIT %b at the end", what, den, tap, wait_o));
+    if (s) scans_done++;
+    else reads_done++;
+    $display("info: %s done at %0.0f ns, %0d failures so far", what, $realtime, failures);
+  endtask
+
+  // Controller outputs at their reset values
+  task automatic check_reset_values(input string what);
+    check(sel === '0 && rd === 1'b0 && pre_n === 1'b0 && stb === 1'b0 && den === 1'b0 &&
+          tap === 17'd1 << TAP_MID && valid === 1'b0 && busy === 1'b0 && wait_o === 1'b0,
+          $sformatf("%s: outputs not at their reset values", what));
+  endtask
+
+  // Watchdog: a hang is a failure, never silence
+  initial begin
+    repeat (MAX_CLKS) @(posedge clk);
+    check(1'b0, $sformatf("watchdog: the bench ran %0d clocks", MAX_CLKS));
+    finish();
+  end
+
+  task automatic finish();
+    $display("info: %0d checks, %0d reads and %0d scans checked, %0d bits near a decision point accepted either way",
+             checks, reads_done, scans_done, ambiguous);
+    $display("failures = %0d", failures);
+    $finish;
+  endtask
+
+  initial begin
+    wait (u_model.loaded);
+    vdd = u_model.p_vdd;
+    settle_clks = $rtoi(u_model.t_settle_ns / 50.0) + 2;
+    #1 rst_n = 1'b0;
+    repeat (5) @(negedge clk);
+    check_reset_values("in reset");
+    rst_n = 1'b1;
+    repeat (5) @(negedge clk);
+
+    // A: normal read of 16 rows
+    run_read(1'b0, "normal read");
+
+    // B: margin scan, the bench as the tester's timer
+    run_read(1'b1, "scan");
+
+    // C: SETTLED held high: the controller must not read
+    timer_on = 1'b0;
+    settled  = 1'b1;
+    pulse_start(1'b1);
+    repeat (3 * READ_CLKS) @(negedge clk);
+    check(rises == 0, $sformatf("SETTLED stuck high: %0d rows read", rises));
+    check(wait_o === 1'b1 && busy === 1'b1, "SETTLED stuck high: WAIT and BUSY not both high");
+    // then SETTLED falls and rises: the scan goes on
+    settled = 1'b0;
+    repeat (settle_clks) @(negedge clk);
+    settled = 1'b1;
+    timer_on = 1'b1;
+    wait_idle(3 * READ_CLKS + 4 * (settle_clks + 20) + 100, "scan after SETTLED stuck high");
+    check(valids == N && rises == 3 * N, $sformatf("scan after SETTLED stuck high: %0d VALID, %0d rows", valids, rises));
+    if (valids == N) scans_done++;
+    $display("info: SETTLED stuck high, then a late handshake: done at %0.0f ns, %0d failures so far",
+             $realtime, failures);
+
+    // D: RST_N low inside a scan (pass 0 mV, row 5), then a clean read and a clean scan
+    pulse_start(1'b1);
+    begin
+      int n;
+      n = 0;
+      while (rises < N + 6 && n < 2 * READ_CLKS + 2 * (settle_clks + 20)) begin
+        @(negedge clk);
+        n++;
+      end
+      check(rises == N + 6, $sformatf("reset case: scan reached %0d rows", rises));
+    end
+    repeat (2) @(negedge clk);
+    rst_n = 1'b0;
+    #1 check_reset_values("reset inside a scan, at once");
+    repeat (3) @(negedge clk);
+    check_reset_values("reset inside a scan");
+    rst_n = 1'b1;
+    scanning = 1'b0;
+    repeat (2) @(negedge clk);
+    check_reset_values("after the reset");
+    // The reset dropped DEN with no WAIT: the SoC waits t_settle before it reads
+    repeat (settle_clks) @(negedge clk);
+    run_read(1'b0, "normal read after reset");
+    run_read(1'b1, "scan after reset");
+
+    finish();
+  end
+endmodule
