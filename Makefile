@@ -80,7 +80,16 @@ gds:
 crossings: netlist models
 	signoff run signoff/crossings/crossings.toml --only spec -j 2
 
-model-check datasheet:
+# The model against the transistors at tt, samples 1 and 2 (the model bench: fit, 64 model arrays,
+# transistor scan of the sample's seed).
+model-check: build
+	@rm -rf build/model-check
+	signoff sim signoff/fleckmap.toml model --corner tt --samples 2 -j 2 --out build/model-check
+	@for s in 1 2; do log=build/model-check/spec/model/tt_sample_$$s/command.log; echo "sample $$s:"; \
+	  grep -E '^(model_weak_pct|scan_weak_pct|weak_error_pp) = ' $$log || \
+	  { echo "make model-check: no figures in $$log"; exit 1; }; done
+
+datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
 
 # --- the check that CI runs ------------------------------------------------------------------------

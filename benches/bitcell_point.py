@@ -5,12 +5,14 @@ import bitcell_rows as br
 
 
 
-def condition(cond):
+def condition(cond, mismatch=True):
+    """The static and switched points at one condition; mismatch=False for a bench run with a sample."""
     vdd, temp = cond
     name = br.cond_name(vdd, temp)
     # A broken cell still gets a figure: no gain check, and a point out of reach prints as its bound.
     step, final, tau, gain = br.settle_for(vdd, temp, need_gain=False)
-    points, done, info = br.find_points(vdd, temp, [True, False], (step, final), f"point_{name}", bound=True)
+    points, done, info = br.find_points(vdd, temp, [True, False], (step, final), f"point_{name}", bound=True,
+                                      mismatch=mismatch)
     droop = 0.0
     for i, (fig, r, _) in done.items():
         vmin = fig.get(f"vddrmin{r}")
