@@ -80,8 +80,13 @@ gds:
 crossings: netlist models
 	signoff run signoff/crossings/crossings.toml --only spec -j 2
 
-model-check datasheet:
+model-check:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
+
+# docs/datasheet.md and its plots from the last `signoff run signoff/fleckmap.toml` (or `make check`);
+# commit them with the generator.
+datasheet:
+	$(PYTHON) docs/gen_datasheet.py build/signoff/fleckmap/spec
 
 # --- the check that CI runs ------------------------------------------------------------------------
 

@@ -109,18 +109,19 @@ On a fresh machine of this kind (Debian, with the tools below), from the project
     make check       # the tests: build from source, pytest, `signoff run` on every configuration in
                      # signoff/, then signoff/pending
 
-`make check` is what CI runs (.ci/run installs pytest first and works with an empty HOME). Other targets:
+`make check` is what CI runs (.ci/run installs pytest and matplotlib first and works with an empty HOME). Other targets:
 `make corners` (the flips bench at every corner, a table of flips against enrollment), `make array-mc
 SEED=N` (one mismatch instance), `make margin-scan` (the scan at tt: mask and weak fraction), `make
 layout` (draw, DRC, LVS, extract), `make crossings` (block benches at the crossing corners), `make
-netlist`, `make rtl`, `make models`, `make levels-check`. `make model-check` and `make datasheet` are not
-built yet and fail saying so.
+netlist`, `make rtl`, `make models`, `make levels-check`, `make datasheet` (docs/datasheet.md and its plots
+from the last `signoff run signoff/fleckmap.toml`, by docs/gen_datasheet.py). `make model-check` is not built
+yet and fails saying so.
 
 ## Tools
 
 The project needs, on PATH: `signoff` (the project's sign-off command; `signoff help`), ngspice 45 with
 XSPICE and d_cosim, Icarus Verilog 13 (iverilog, vvp, with the ngspice shim), xschem, Magic, netgen,
-KLayout (and its Python module in $PYTHON_EXE), yosys, python3 (3.11, with pytest), make; and the SKY130
+KLayout (and its Python module in $PYTHON_EXE), yosys, python3 (3.11, with pytest and matplotlib), make; and the SKY130
 kit at $PDK_ROOT/sky130A. The last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
