@@ -89,8 +89,10 @@ model-check: build
 	  grep -E '^(model_weak_pct|scan_weak_pct|weak_error_pp) = ' $$log || \
 	  { echo "make model-check: no figures in $$log"; exit 1; }; done
 
+# docs/datasheet.md and its plots from the last `signoff run signoff/fleckmap.toml` (or `make check`);
+# commit them with the generator.
 datasheet:
-	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
+	$(PYTHON) docs/gen_datasheet.py build/signoff/fleckmap/spec
 
 # --- the check that CI runs ------------------------------------------------------------------------
 
@@ -108,6 +110,7 @@ signoff: build
 	wait $$macro || rc=1; echo "== signoff run signoff/fleckmap.toml"; cat build/signoff_fleckmap.out; exit $$rc
 
 check: build pytest signoff
+	$(PYTHON) docs/gen_datasheet.py build/signoff/fleckmap/spec --out build/datasheet
 	@echo "== signoff/pending (open items, printed by make check)"; cat signoff/pending
 
 clean:
