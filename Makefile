@@ -8,7 +8,7 @@ SEED ?= 3
 PYTHON ?= python3
 
 .PHONY: all build netlist models rtl levels-check typical corners array-mc margin-scan check pytest signoff \
-        layout gds crossings model-check datasheet clean
+        layout gds crossings model-check datasheet bitcell-mc-1000 model-check-8 clean
 
 all: build
 
@@ -88,6 +88,27 @@ model-check: build
 	@for s in 1 2; do log=build/model-check/spec/model/tt_sample_$$s/command.log; echo "sample $$s:"; \
 	  grep -E '^(model_weak_pct|scan_weak_pct|weak_error_pp) = ' $$log || \
 	  { echo "make model-check: no figures in $$log"; exit 1; }; done
+
+# R4: the bitcell Monte Carlo on 1040 cells a sample at tt (CI runs 208); its record is docs/bitcell_mc_1000.md.
+bitcell-mc-1000: netlist models
+	@rm -rf build/bitcell-mc-1000
+	@rc=0; BITCELL_MC_ROWS=65 signoff sim signoff/fleckmap.toml bitcell_mc --corner tt --samples 2 -j 2 \
+	  --out build/bitcell-mc-1000 || rc=$$?; \
+	for s in 1 2; do log=build/bitcell-mc-1000/spec/bitcell_mc/tt_sample_$$s/command.log; \
+	  echo "sample $$s:"; grep -E '^(offset_sigma_mv|offset_mean_mv|offset_mean_over_sigma) = ' $$log || \
+	  { echo "make bitcell-mc-1000: no figures in $$log"; exit 1; }; done; \
+	echo "signoff sim exited $$rc (1: a row outside its limits, judged above)"
+
+# R10: the model bench over 8 seeds at tt (8 transistor scans; about 15 minutes of CPU each); its record is
+# docs/model_check.md.
+model-check-8: build
+	@rm -rf build/model-check-8
+	@rc=0; signoff sim signoff/fleckmap.toml model --corner tt --samples 8 -j 4 --out build/model-check-8 \
+	  || rc=$$?; \
+	for s in 1 2 3 4 5 6 7 8; do log=build/model-check-8/spec/model/tt_sample_$$s/command.log; \
+	  echo "sample $$s:"; grep -E '^(model_weak_pct|scan_weak_pct|weak_error_pp) = ' $$log || \
+	  { echo "make model-check-8: no figures in $$log"; exit 1; }; done; \
+	echo "signoff sim exited $$rc (1: a row outside its limits, judged above)"
 
 # docs/datasheet.md and its plots from the last `signoff run signoff/fleckmap.toml` (or `make check`);
 # commit them with the generator.

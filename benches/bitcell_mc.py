@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 import math
+import os
 import statistics
 import sys
 
 import bitcell_rows as br
 import macro_bench as mb
 
-ROWS = 13
+# 13 rows (208 cells) in CI; make bitcell-mc-1000 sets 65 (1040 cells; rows seed 100 x sample + row)
+ROWS = int(os.environ.get("BITCELL_MC_ROWS", "13"))
 # the variants on the first rows only: 13 rows of each took 17 minutes at ss 1.62 V 0 C
 GMIN_ROWS = 6
 DELTA_ROWS = 6
@@ -79,6 +81,8 @@ def main():
     vdd, temp = float(mb.env("SIGNOFF_VDD")), float(mb.env("SIGNOFF_TEMP"))
     if not mb.has_mismatch():
         br.fail("bitcell_mc needs a mismatch sample (signoff --samples)")
+    if not 1 <= ROWS <= 99:
+        br.fail(f"BITCELL_MC_ROWS {ROWS}: 1 to 99 rows (a row's seed is 100 x the sample's seed + the row)")
     step, final, tau, _ = br.settle_for(vdd, temp)
     settle = (step, final)
     level = br.flip_level(vdd, temp, settle, "mc_level")
@@ -95,6 +99,7 @@ def main():
     if len(firsts) != ROWS:
         br.fail("two rows drew the same mismatch (cell 0's M1 delvto)")
     mu, sg = statistics.mean(base), statistics.pstdev(base)
+    print("info: offsets_mv " + " ".join(f"{x:.3f}" for x in base))
     if sg < 1:
         br.fail(f"offset sigma {sg:.3f} mV: no mismatch acted")
 

@@ -10,7 +10,7 @@ signoff/pending). R10 belongs to the model, a later issue.
 | R1 a power-gated divider cannot resolve in 3 us | dividers on VDDC while EN is high; benches/bitcell_wake.py (a row with its header, woken from EN) prints t_wake_ms, wake_ok, t_settle_ms at every corner | wake_ok 1 at every corner; t_wake 7803 ms at ss_cold (aim 100 ms: unmet, pending; signoff sim 2026-12-23 16:00) |
 | R2 the skew reaches M4's gate | all skew in mV at SK; benches/bitcell_mc.py prints sk_gain (SK to an ideal M1/M2 gate-tie offset) and the variance shares | sk_gain 1026 and 1110 at tt: the bit is set by M3/M4 (D7, pending cell-mechanism) |
 | R3 the decision point moves with supply and temperature | benches/bitcell_point.py: the mismatch-free point of a row read with VDDR switched, 1 mV then 0.1 mV ladders, at enrollment and the four extremes, every corner | met: 1.3 mV at tt, 0.9 to 1.4 mV at the other processes (README) |
-| R4 mean and drift budgets | benches/bitcell_mc.py (208 cells a sample, 2 samples), benches/bitcell_drift.py (64 cells, the four extremes) | sigma 23.3 mV; mean/sigma +0.038 and -0.054 at tt (unmet: 208 cells cannot resolve 0.03, pending); drift 3 sigma 0.24 mV at tt, 0.74 mV at ss_cold (met); 1,000 cells not built (pending) |
+| R4 mean and drift budgets | benches/bitcell_mc.py (208 cells a sample, 2 samples; `make bitcell-mc-1000`, 1040 a sample, docs/bitcell_mc_1000.md), benches/bitcell_drift.py (64 cells, the four extremes) | sigma 23.3 mV; mean/sigma +0.038 and -0.054 at tt, -0.0226 and -0.0369 on 1040 cells (unmet: within 1.2 standard errors of zero, pending); drift 3 sigma 0.24 mV at tt, 0.74 mV at ss_cold (met) |
 | R5 d_cosim passes 32 bits a port | rtl/fm_ctrl_cosim.sv has no port wider than 16 bits; tests/test_cosim_smoke.py steps 16 rows and the scan's taps through d_cosim and holds Q15 at vdd/2: DOUT shows X and the valid bits are 240 | done (pytest) |
 | R6 read time could not see an unresolved cell | benches/readtime.py: production strobe against the late strobe (clock 56); prints strobe_mismatch_bits and no read time if any bit differs | bench done; it found the first cut unresolved at ss_cold (14 and 10 bits, first CI run: pending); its planted fault (half-width access device) not built: pending |
 | R7 state could carry from one read to the next | read header discharges VDDR (benches/header.sp, header.vddr_off_mv); repeated reads of a row and the +8/-8 mV pass are not built yet | pending |
