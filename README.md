@@ -43,6 +43,10 @@ extraction. What is not met or not built yet is listed in signoff/pending, which
 | fm_array layout | layout/ | layout/fm_array.tcl (Magic) draws fm_bitcell once and tiles it 16 x 16 in a dummy ring; layout/run.sh runs DRC (Magic and KLayout), LVS (netgen), C extraction and measures the wells (`make layout`); picture: docs/fm_array_layout.png, docs/fm_bitcell_layout.png |
 | fm_ctrl, fm_ctrl_cosim | rtl/ | read and margin-scan sequencer with a four-phase SETTLED handshake; the d_cosim wrapper (ports of at most 17 bits, the 20 MHz clock made in Icarus) |
 | fleckmap | fleckmap/ | bit maps and their measures: ones fraction, Hamming distance, flips |
+| fm_array_model | model/fm_array_model.sv | real-number model of the array, DAC and columns behind fm_macro's ports: each cell's decision point at SK is point + mean + sigma x a normal draw, shifted by the temperature and supply coefficients and the kick; a cell within its noise of the skew reads either way |
+| benches/model.py | benches/, tb/fm_model_sweep_tb.sv | fits the model from this run's block simulations (Monte Carlo of 208 cells, the mismatch-free point at enrollment and the four extremes), runs 64 model arrays through the fine sweep (+-1 to +-8 mV), and compares the weak fraction at +-5 mV with the transistor scan of the same seed |
+| controller bench, reset test | tb/fm_ctrl_model_tb.sv, tb/fm_ctrl_reset_tb.sv, benches/ctrl.py | fm_ctrl around the model: reads, the scan with its SETTLED timer, SETTLED held high, RST_N in a scan; DOUT and MASK against the model's points; outputs known in and after reset |
+| datasheet | docs/gen_datasheet.py | docs/datasheet.md and its plots from a signoff run (`make datasheet`) |
 
 ## Results
 
@@ -100,6 +104,16 @@ Cell, header, column and DAC rows (schematic cells; limits in signoff/fleckmap.t
 
 At the crossings (ss 1.98 V 0 C, ff 1.62 V 70 C, sf and fs at both) every block row with a figure holds
 (docs/crossings.md).
+
+Model and logic (2026-12-24; `signoff sim` at tt, samples 1 and 2, schematic cells for the fit and the
+extracted array for the scan):
+
+| row (limit) | figure | run |
+|---|---|---|
+| model_agreement, model minus transistor weak fraction at +-5 mV (<= 5 pp) | 0.16, 0.36 pp (model 17.03 and 16.77 %, scan 17.19 and 16.41 %) | sim of model, 03:12 to 03:27 (784 and 803 s of CPU) |
+| model_ones_fraction, the model's 64 arrays (40 to 60 %) | 48.72, 52.22 % | sim of model_fit, 03:08; the planted M4 fault moves it to about 79 % (offset mean -23 mV) |
+| model weak fraction at +-1 to +-8 mV | 3.2, 6.6, 10.0, 13.4, 17.0, 20.5, 23.6, 26.9 % (sample 1) | as above; docs/datasheet plots it |
+| controller_bench, failures (0) / controller_reset, unknown outputs (0) | 0 / 0 (68,979 checks); 56 failures with the planted MASK fault | `python3 benches/ctrl.py`, 03:20 |
 
 ## Two commands
 
