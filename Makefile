@@ -8,7 +8,7 @@ SEED ?= 3
 PYTHON ?= python3
 
 .PHONY: all build netlist models rtl levels-check typical corners array-mc margin-scan check pytest signoff \
-        layout gds crossings model-check datasheet clean
+        layout gds crossings flow model-check datasheet clean
 
 all: build
 
@@ -79,6 +79,10 @@ gds:
 # The block benches once at the crossing corners, outside CI (docs/crossings.md).
 crossings: netlist models
 	signoff run signoff/crossings/crossings.toml --only spec -j 2
+
+# fm_ctrl through the kit's stock OpenROAD flow, routed and timed at two corners in build/flow (flow/run.sh).
+flow:
+	bash flow/run.sh
 
 model-check datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
