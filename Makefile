@@ -8,7 +8,7 @@ SEED ?= 3
 PYTHON ?= python3
 
 .PHONY: all build netlist models rtl levels-check typical corners array-mc margin-scan check pytest signoff \
-        layout gds crossings model-check datasheet bitcell-mc-1000 model-check-8 clean
+        layout gds crossings flow model-check datasheet bitcell-mc-1000 model-check-8 clean
 
 all: build
 
@@ -114,6 +114,10 @@ model-check-8: build
 # commit them with the generator.
 datasheet:
 	$(PYTHON) docs/gen_datasheet.py build/signoff/fleckmap/spec
+
+# fm_ctrl through the kit's stock OpenROAD flow, routed and timed at two corners in build/flow (flow/run.sh).
+flow:
+	bash flow/run.sh
 
 # --- the check that CI runs ------------------------------------------------------------------------
 
