@@ -13,7 +13,7 @@ signoff/pending). R10 belongs to the model, a later issue.
 | R4 mean and drift budgets | benches/bitcell_mc.py (208 cells a sample, 2 samples; `make bitcell-mc-1000`, 1040 a sample, docs/bitcell_mc_1000.md), benches/bitcell_drift.py (64 cells, the four extremes) | sigma 23.3 mV; mean/sigma +0.038 and -0.054 at tt, -0.0226 and -0.0369 on 1040 cells (unmet: within 1.2 standard errors of zero, pending); drift 3 sigma 0.24 mV at tt, 0.74 mV at ss_cold (met) |
 | R5 d_cosim passes 32 bits a port | rtl/fm_ctrl_cosim.sv has no port wider than 16 bits; tests/test_cosim_smoke.py steps 16 rows and the scan's taps through d_cosim and holds Q15 at vdd/2: DOUT shows X and the valid bits are 240 | done (pytest) |
 | R6 read time could not see an unresolved cell | benches/readtime.py: production strobe against the late strobe (clock 56); prints strobe_mismatch_bits and no read time if any bit differs | bench done; it found the first cut unresolved at ss_cold (14 and 10 bits, first CI run: pending); its planted fault (half-width access device) not built: pending |
-| R7 state could carry from one read to the next | read header discharges VDDR (benches/header.sp, header.vddr_off_mv); repeated reads of a row and the +8/-8 mV pass are not built yet | pending |
+| R7 state could carry from one read to the next | read header discharges VDDR (benches/header.sp, header.vddr_off_mv); benches/bitcell_repeat.py: a switched row of 16 mismatch-free cells on a 2 mV ladder about the switched point, read twice 3 us apart, then at +8 and -8 mV (an ideal skew in series with each SK, 3 x t_settle after each step), rows repeat_read and skew_pass_moves | met at tt: 0 bits differ, the 8 cells inside +-8 mV move and the 8 outside stay (signoff sim 2026-12-24 03:30, 17 s of CPU) |
 | R8 the DAC could move while cells decide | TAP/DEN change only with no row selected (rtl/fm_ctrl.sv); benches/flips.py measures SK as each row is selected (2 ns before SEL) and at each STB of the scan and fails beyond 0.1 mV (the excursion caused by the row's own power-up, 0.33 mV between SEL and STB at tt, is printed apart); benches/dac.sp: settle_us, and an open reference fails dac_step_min | done; the planted open reference as a [[fault]] is pending |
 | R9 the simulation budget had no count | every reading bench prints cpu_s and each deck's CPU; README, Simulation cost | unmet: a read at tt costs 221 s or more (pending read-cost) |
 | R10 the model row's sampling noise | model bench: a later issue | pending |
