@@ -285,6 +285,33 @@ module fm_ctrl_model_tb;
     run_read(1'b0, "normal read after reset");
     run_read(1'b1, "scan after reset");
 
+    // E: START of a scan on the first clock after RST_N, SETTLED high and no timer: no row until SETTLED
+    // is seen low (a synchroniser that resets low would take its reset value for a low)
+    timer_on = 1'b0;
+    settled  = 1'b1;
+    rst_n    = 1'b0;
+    repeat (2) @(negedge clk);
+    scanning = 1'b1;
+    rises = 0;
+    valids = 0;
+    next_valid_row = 0;
+    start = 1'b1;
+    scan  = 1'b1;
+    rst_n = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    scan  = 1'b0;
+    repeat (READ_CLKS) @(negedge clk);
+    check(rises == 0, $sformatf("START at reset release, SETTLED high: %0d rows read with no handshake", rises));
+    settled = 1'b0;
+    repeat (settle_clks) @(negedge clk);
+    settled = 1'b1;
+    timer_on = 1'b1;
+    wait_idle(3 * READ_CLKS + 4 * (settle_clks + 20) + 100, "scan started at reset release");
+    check(valids == N && rises == 3 * N, $sformatf("scan started at reset release: %0d VALID, %0d rows", valids,
+          rises));
+    if (valids == N) scans_done++;
+
     finish();
   end
 endmodule
