@@ -18,7 +18,7 @@ signoff/pending). R10 belongs to the model, a later issue.
 | R9 the simulation budget had no count | every reading bench prints cpu_s and each deck's CPU; README, Simulation cost | unmet: a read at tt costs 221 s or more (pending read-cost) |
 | R10 the model row's sampling noise | model bench: a later issue | pending |
 | R11 header droop against leakage | benches/header.sp: droop_mv at every corner (ss_cold the worst), off_na at ff_hot | bench done; met in the header helper runs (droop 23.6 mV at ss_cold, off 0.030 nA at ff_hot) |
-| R12 the idle bench had no power-down state | benches/idle.py: one read, EN low, two windows within 5%, fails on a mid-rail Q or bitline or a transient operating point | bench done; gear integration since 2026-12-24 (docs/failures.md); the fault that skips the first read is pending (signoff/pending r12-skip-read-fault) |
+| R12 the idle bench had no power-down state | benches/idle.py: one read, EN low, two windows within 5%, fails on a mid-rail Q or bitline or a transient operating point | bench done; gear integration since 2026-12-24 (docs/failures.md); the fault that skips the first read is not built (signoff/pending r12-skip-read-fault) |
 | R13 ngspice defaults exceed the cell current | gmin = abstol = 1e-19 in signoff/fleckmap.toml; benches/bitcell_mc.py prints gmin_shift_pct (both 10x lower, 6 rows) | met: 0.0045 and 0.0022 % at tt |
 | R14 powering a row kicks VX | VDDRB once per row in fm_header, MPD of MP's kind in each cell; benches/bitcell_point.py prints kick_mv (switched minus static point) | met: 0.3 mV at tt, 0.4 to 0.5 mV elsewhere |
 
