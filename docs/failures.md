@@ -350,3 +350,17 @@ largest step 0.7, then 0.5 times as long, which gives other step sequences; the 
 off every time (macro_bench.run_timed; flips, readtime, wakeread, uniq, idle, current). In a signoff sim of
 flips at ss_cold (2026-12-23 23:14 to 00:06) sample 1's 1.98 V, 0 C deck ran again at 0.7 with every edge
 on its clock, and the run gave 0 unmasked flips.
+
+## scan_sk_hold: a DAC of a quarter the impedance (R8, second attempt)
+Tried (scratch copy, 2026-12-24 03:35 to 03:50): every string segment four in parallel (mult 4), the end
+pieces a quarter as long (L 70.39 um), the tap switches W 4 and the reference switches W 8, so the DAC
+drives SK through a quarter of its resistance. dac at tt: steps 0.982 to 0.997 mV (the shorter end pieces
+moved the ratio 1.2% low), INL 0.012 mV, dac_ref 4.87 uA against its 5 uA. flips at tt (signoff sim,
+samples 1 and 2): SK 0.196 and 0.339 mV from its tap against 0.183 and 1.483 mV before, the glitch between
+SEL and STB 26.6 and 23.2 mV against 38 to 59. Split by instant: 2 ns before each SEL, SK sits 0.068 mV off
+at the +-5 mV taps (the step error alone); at the strobes it is a further 0.03 to 0.13 mV (sample 1) and
+up to 0.34 mV (sample 2) off, and moves by tenths of a mV over the 100 ns from RD to STB. Cause: the
+read's own bitlines fall between RD and STB, and the current they couple into SK crosses the DAC's
+resistance; a quarter of the resistance gave a quarter of it at the worst strobe, not the 0.1 mV, and the
+reference current is at its limit, so the string cannot go lower. Not kept. Next: SK shielded from the
+bitlines in the layout (the SK strap runs beside them along every column), or a buffered DAC output.
