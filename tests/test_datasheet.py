@@ -92,7 +92,12 @@ def test_levels_and_pending(sheet):
     assert table["model_agreement"][2] == "model against extracted"
     assert table["power_down"][3].startswith("not measured (1 of 2 runs gave no value")
     assert table["scan_sk_hold"][3] == "missed, pending"
-    assert "| model_agreement | not measured" in md
+    # every row of signoff/pending is in the pending table, under its row name or its own key
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip():
+            key = line.split()[0]
+            name = key.split(":")[-1] if key.startswith("fleckmap:spec:") else key
+            assert f"| {name} | " in md, key
 
 
 def test_flips_counted_from_maps(sheet):
