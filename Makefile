@@ -125,10 +125,12 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/. The macro's run sets CI's time, so it starts first; the small block
-# configurations run beside it, one at a time, and its log is printed when it ends.
+# configurations run beside it, one at a time, and its log is printed when it ends. -j 9 on 8 cores: the
+# ninth flips run (fs sample 1, the longest) then starts at once instead of after the first eight; nine
+# macro decks of about 1.9 GB each stay inside the machine's 23 GB.
 signoff: build
 	@mkdir -p build; rc=0; \
-	signoff run signoff/fleckmap.toml > build/signoff_fleckmap.out 2>&1 & macro=$$!; \
+	signoff run -j 9 signoff/fleckmap.toml > build/signoff_fleckmap.out 2>&1 & macro=$$!; \
 	for c in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '/fleckmap\.toml$$'); do \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; \
 	done; \
