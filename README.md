@@ -61,26 +61,31 @@ Runs named below (all 2026-12-23, UTC):
 
 The reading benches settle each start by 20 one-cell time constants of real transient after optran:
 optran's end had left single cells tens of mV from their states, which stopped every cold start
-(docs/failures.md). The CI run of 2026-12-23 23:50 on a clean clone (`.ci/run`; M1/M2 at W 3, BL straps
-0.3 um, reltol 2e-3 in the macro decks), flips bench:
+(docs/failures.md). The CI run of 2026-12-24 04:11 on a clean clone (`.ci/run`, commit 5ebbf40: M1/M2 at
+W 3, BL straps 0.3 um, reltol 2e-3 in the macro decks; 97 min 30 s, SIGNOFF OPEN, spec 46 of 51 items,
+the three planted faults caught), flips bench:
 
 | corner, sample | weak_pct | flip_pct | valid bits (min) | SK at SEL/STB | CPU s |
 |---|---|---|---|---|---|
-| tt, 1 / 2 | 17.19 / 16.41 | 0.00 / 0.00 | 256 / 256 | 0.183 / 1.483 mV | 1777 / 1778 |
-| ss_cold, 1 / 2 | 17.19 / 15.23 | 0.00 / 0.00 | 256 / 256 | 1.126 / 1.534 mV | 2178 / 1868 |
-| ff_hot, 1 / 2 | 16.02 / 16.80 | 0.00 / 0.47 (1 flip) | 256 / 256 | 1.118 / 1.014 mV | 1776 / 1780 |
-| sf, 1 / 2 | 17.19 / 14.45 | 0.00 / 0.00 | 256 / 256 | 1.419 / 0.219 mV | 1890 / 1896 |
-| fs, 1 / 2 | 15.23 / 16.80 | 0.00 / 0.00 | 256 / 256 | 1.560 / 0.533 mV | 2409 / 1893 |
+| tt, 1 / 2 | 17.19 / 16.41 | 0.00 / 0.00 | 256 / 256 | 0.183 / 1.483 mV | 1930 / 1954 |
+| ss_cold, 1 / 2 | 17.19 / 15.23 | 0.00 / 0.00 | 256 / 256 | 1.126 / 1.534 mV | 2371 / 2062 |
+| ff_hot, 1 / 2 | 16.02 / 16.80 | 0.00 / 0.47 (1 flip) | 256 / 256 | 1.118 / 1.014 mV | 1918 / 1963 |
+| sf, 1 / 2 | 17.19 / 14.45 | 0.00 / 0.00 | 256 / 256 | 1.419 / 0.219 mV | 2067 / 2064 |
+| fs, 1 / 2 | 15.23 / 16.80 | 0.00 / 0.00 | 256 / 256 | 1.560 / 0.533 mV | 2747 / 2133 |
 
 ss_cold sample 1's 1.98 V, 0 C read ran twice and fs sample 1's three times: their first decks had a
 controller edge off its clock (docs/failures.md). The same run: ones_fraction 52.7, 43.0, 51.2, 54.7%
 (sample 1) and 54.7, 44.1, 52.3, 47.7% (sample 2), hamming_distance 49.87 and 51.11% (uniq; limits 40-60
 and 42-58%); read_current 1.97 and 1.86 uA at tt (current; limit 150 uA); read_time 300.76 ns at ss_cold
-in both samples, no unmasked bit differing from the late strobe (readtime; 3 and 6 masked bits differ;
-sample 1's late-strobe deck ran twice); wake_read 125 and 151 bits differ 100 ms after EN (wakeread;
-t_wake at ss_cold is 7803 ms); scan_sk_hold (R8, 0.1 mV) is unmet everywhere. That run's power_down
-figure was wrong (a trapezoidal ringing read as current, docs/failures.md); with gear integration the idle
-bench reads 4.20 and 4.52 nA at ff_hot (limit 200 nA; sim 2026-12-24 03:00, schematic cells).
+in both samples, no unmasked bit differing from the late strobe (readtime; sample 1's late-strobe deck
+ran twice); power_down 4.20 and 4.52 nA at ff_hot (idle, gear integration; limit 200 nA); model_agreement
+0.16 and 0.36 pp, model_ones_fraction 48.72 and 52.22% (model, model_fit); controller_bench 0,
+controller_reset 0, flow_violations 0, setup slack 4.471 ns, hold slack 0.170 ns (ctrl, flow);
+repeat_read 0 and skew_pass_moves 0 (bitcell_repeat). Unmet and pending: wake_read 125 and 151 bits
+differ 100 ms after EN (wakeread; t_wake at ss_cold is 7803 ms), scan_sk_hold (R8, 0.1 mV) at every
+corner, bitcell_offset_mean, bitcell_wake_time and bitcell_settle_time. The transistor figures are those
+of the CI run of 2026-12-23 23:50, deck for deck; power_down's 23:50 figure was a trapezoidal ringing read as current
+(docs/failures.md).
 
 Cell, header, column and DAC rows (schematic cells; limits in signoff/fleckmap.toml):
 
@@ -158,9 +163,13 @@ One thread an ngspice run; figures are ngspice's CPU (or its analysis time on an
 - A cold start was Newton-bound, not time-bound: optran's 2 s steps at ss_cold, 1.62 V, 0 C failed and were
   cut (25157 iterations for the start); at most 0.5 s a step it took 2501, and the CI read deck of that
   condition ran in 308 s against 766 s (fs: the start 91 s of CPU; side by side, 2026-12-23).
-- The longest CI job is a flips run (a scan and four reads). In the CI run of 2026-12-23 23:50 on a clean
-  clone (reltol 2e-3 in the macro decks, 20 tau of settle before each read) the flips runs took 1776 to
-  2409 s of CPU (the most where a deck ran again); ten of them are two waves on 8 cores. The spec rows
-  took 73 minutes, the planted fault 8, and CI 81 min 47 s in all. At reltol 1e-3 a scan took 22 minutes
-  (fleckmap run of 22:18, stopped), which would have passed CI's 100. The aim is 30 minutes
-  (signoff/pending, ci-time).
+- The longest CI job is a flips run (a scan and four reads). In the CI run of 2026-12-24 04:11 on a clean
+  clone (reltol 2e-3 in the macro decks, 20 tau of settle before each read) the flips runs took 1918 to
+  2747 s of CPU (the most at fs sample 1, where one deck ran three times); ten of them were two waves on
+  8 cores, and fs came in the second. The model bench took 1054 and 1066 s (a Monte Carlo, the point rows
+  and a scan), uniq 1146 to 1180, readtime 1564 to 1831. The spec rows took 4832 s (80.5 minutes), the
+  planted faults 943 s (beside the spec's tail; circuit_nwell_ps2dn's fs corner ended last), and CI
+  97 min 30 s in all (23:50 the day before, without the model, flow and controller benches: 81 min 47 s).
+  At reltol 1e-3 a scan took 22 minutes (fleckmap run of 2026-12-23 22:18, stopped). `make signoff` now
+  runs the macro's configuration with -j 9, so that fs sample 1 starts with the first wave. The aim is 30
+  minutes (signoff/pending, ci-time).
