@@ -111,8 +111,9 @@ model-check-8: build
 	echo "signoff sim exited $$rc (1: a row outside its limits, judged above)"
 
 # docs/datasheet.md and its plots from the last `signoff run signoff/fleckmap.toml` (or `make check`);
-# commit them with the generator.
+# commit them with the generator. On a clean clone it runs `make signoff` first (about 90 minutes).
 datasheet:
+	@test -f build/signoff/fleckmap/spec/values.csv || $(MAKE) signoff
 	$(PYTHON) docs/gen_datasheet.py build/signoff/fleckmap/spec
 
 # fm_ctrl through the kit's stock OpenROAD flow, routed and timed at two corners in build/flow (flow/run.sh).

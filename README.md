@@ -138,8 +138,8 @@ enrollment), `make array-mc SEED=N` (one mismatch instance), `make margin-scan` 
 weak fraction), `make layout` (draw, DRC, LVS, extract), `make crossings` (block benches at the crossing
 corners), `make model-check` (the model bench at tt, both samples: the model's weak fraction at +-5 mV, the
 transistor scan's and their difference; about 20 minutes), `make datasheet` (docs/datasheet.md and its
-plots from the last `signoff run signoff/fleckmap.toml`, by docs/gen_datasheet.py; it fails, naming what to
-run, when there is no run), `make netlist`, `make rtl`, `make models`, `make levels-check`.
+plots from the last `signoff run signoff/fleckmap.toml`, by docs/gen_datasheet.py; on a clean clone it
+runs `make signoff` first), `make netlist`, `make rtl`, `make models`, `make levels-check`.
 
 ## Tools
 
