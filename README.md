@@ -171,5 +171,6 @@ One thread an ngspice run; figures are ngspice's CPU (or its analysis time on an
   planted faults 943 s (beside the spec's tail; circuit_nwell_ps2dn's fs corner ended last), and CI
   97 min 30 s in all (23:50 the day before, without the model, flow and controller benches: 81 min 47 s).
   At reltol 1e-3 a scan took 22 minutes (fleckmap run of 2026-12-23 22:18, stopped). `make signoff` now
-  runs the macro's configuration with -j 9, so that fs sample 1 starts with the first wave. The aim is 30
-  minutes (signoff/pending, ci-time).
+  runs the macro's configuration with -j 9, so that fs sample 1 starts with the first wave: the CI run
+  of 05:49 (commit caa1da1) took 95 min 51 s (spec rows 5062 s, faults 597 s). The aim is 30 minutes
+  (signoff/pending, ci-time).
