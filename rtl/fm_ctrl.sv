@@ -6,7 +6,7 @@ module fm_ctrl #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        start,      // begin a read of all rows (a scan if scan is high)
+    input  logic        start,      // rising edge: a read of all rows (a scan if scan is high)
     input  logic        scan,
     input  logic        settled,    // the SoC's or tester's settling timer (asynchronous)
     input  logic [15:0] q,          // column latch outputs
@@ -26,7 +26,7 @@ module fm_ctrl #(
   localparam int TAP_MID = 8;
   localparam int SCAN_MV = 5;
 
-  typedef enum logic [2:0] {IDLE, WAIT_LOW, WAIT_HIGH, READ, FINISH} state_t;
+  typedef enum logic [2:0] {RESET_END, IDLE, WAIT_LOW, WAIT_HIGH, READ, FINISH} state_t;
   state_t state;
 
   logic [1:0]  pass;        // 0: -5 mV, 1: 0 mV, 2: +5 mV; 3 in a normal read
@@ -34,19 +34,20 @@ module fm_ctrl #(
   logic [3:0]  r;
   logic [5:0]  cyc;
   logic [1:0]  sync;        // SETTLED synchroniser
+  logic        start_q;
+  logic        req;         // pending START
+  logic        req_scan;
   logic [15:0] bits_m5 [16];
   logic [15:0] bits_0  [16];
 
-  wire settled_s = sync[1];
+  wire settled_s  = sync[1];
+  wire start_rise = start && !start_q;
+  wire req_now    = req || start_rise;
+  wire scan_now   = req_scan || (start_rise && scan);
 
   function automatic logic [16:0] onehot(input int idx);
     onehot = 17'd1 << idx;
   endfunction
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) sync <= 2'b11;   // taken as high: only a SETTLED really seen low counts
-    else        sync <= {sync[0], settled};
-  end
 
   // Pass n of a scan uses tap 8 + 5 (n - 1); the normal read uses the middle tap.
   function automatic logic [16:0] pass_tap(input logic [1:0] p);
@@ -59,7 +60,11 @@ module fm_ctrl #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state    <= IDLE;
+      state    <= RESET_END;
+      sync     <= 2'b11;   // taken as high: only a SETTLED really seen low counts
+      start_q  <= 1'b0;
+      req      <= 1'b0;
+      req_scan <= 1'b0;
       pass     <= 2'd3;
       scanning <= 1'b0;
       r        <= '0;
@@ -81,20 +86,37 @@ module fm_ctrl #(
         bits_0[i]  <= '0;
       end
     end else begin
-      valid <= 1'b0;
+      valid   <= 1'b0;
+      sync    <= {sync[0], settled};
+      start_q <= start;
+      // A START in any state is kept until IDLE serves it.
+      if (start_rise) begin
+        req      <= 1'b1;
+        req_scan <= scan_now;
+      end
       case (state)
+        // Reset moved DEN and TAP: a wait with a fresh WAIT edge before any read.
+        RESET_END: begin
+          busy   <= 1'b1;
+          wait_o <= 1'b1;
+          sync   <= 2'b11;
+          state  <= WAIT_LOW;
+        end
         IDLE: begin
-          if (start) begin
-            busy <= 1'b1;
-            r    <= '0;
-            cyc  <= '0;
-            if (scan) begin
+          if (req_now) begin
+            req      <= 1'b0;
+            req_scan <= 1'b0;
+            busy     <= 1'b1;
+            r        <= '0;
+            cyc      <= '0;
+            if (scan_now) begin
               // First change of the scan: DEN on, tap at -5 mV; no row is selected here.
               scanning <= 1'b1;
               pass     <= 2'd0;
               den      <= 1'b1;
               tap      <= pass_tap(2'd0);
               wait_o   <= 1'b1;
+              sync     <= 2'b11;
               state    <= WAIT_LOW;
             end else begin
               scanning <= 1'b0;
@@ -103,7 +125,8 @@ module fm_ctrl #(
             end
           end
         end
-        // Four-phase handshake: SETTLED low seen while WAIT is high, then SETTLED high.
+        // Four-phase handshake: SETTLED low seen while WAIT is high, then SETTLED high. The synchroniser is
+        // set high as WAIT rises, so a low sampled before WAIT rose, or a reset value, does not count.
         WAIT_LOW:  if (!settled_s) state <= WAIT_HIGH;
         WAIT_HIGH: if (settled_s) begin
           wait_o <= 1'b0;
@@ -113,7 +136,7 @@ module fm_ctrl #(
             state    <= READ;
           end else begin
             state    <= IDLE;
-            busy     <= 1'b0;
+            busy     <= req_now;   // a pending START keeps BUSY high
             scanning <= 1'b0;
           end
         end
@@ -163,15 +186,17 @@ module fm_ctrl #(
             pass   <= pass + 2'd1;
             tap    <= pass_tap(pass + 2'd1);
             wait_o <= 1'b1;
+            sync   <= 2'b11;
             state  <= WAIT_LOW;
           end else if (scanning) begin
             pass   <= 2'd3;
             den    <= 1'b0;
             tap    <= onehot(TAP_MID);
             wait_o <= 1'b1;
+            sync   <= 2'b11;
             state  <= WAIT_LOW;
           end else begin
-            busy  <= 1'b0;
+            busy  <= req_now;
             state <= IDLE;
           end
         end
