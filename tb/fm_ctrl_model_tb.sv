@@ -1,4 +1,4 @@
-// Self-checking bench of fm_ctrl around fm_array_model: read, scan, SETTLED stuck high, reset inside a scan.
+// Self-checking bench of fm_ctrl around fm_array_model: read, scan, SETTLED stuck high, reset in a scan and its waits.
 `timescale 1ns / 1ps
 module fm_ctrl_model_tb;
   localparam int ROW_CLKS = 60;
@@ -65,6 +65,24 @@ module fm_ctrl_model_tb;
     wait_q <= wait_o;
   end
 
+  // Handshake on the pins: a wait is answered when SETTLED rises after a low seen since WAIT rose.
+  // RST_N moves DEN and TAP, so it too needs an answered wait before the next row.
+  bit settled_low_seen = 1'b0, answered = 1'b0;
+  always @(posedge wait_o) begin
+    answered = 1'b0;
+    settled_low_seen = settled === 1'b0;
+  end
+  always @(negedge settled) if (wait_o === 1'b1) settled_low_seen = 1'b1;
+  always @(posedge settled) if (wait_o === 1'b1 && settled_low_seen) answered = 1'b1;
+  always @(negedge rst_n) answered = 1'b0;
+
+  // Every strobe: after an answered wait, and on dividers settled since the last DEN or TAP move
+  always @(posedge stb) begin
+    check(answered, "a row strobed before SETTLED answered the last wait");
+    check($realtime - u_model.t_move >= u_model.t_settle_ns,
+          $sformatf("a row strobed %0.0f ns after a DEN or TAP move", $realtime - u_model.t_move));
+  end
+
   // Read being checked
   bit  scanning = 1'b0;
   int  rises = 0;          // SEL rises since START
@@ -96,6 +114,7 @@ module fm_ctrl_model_tb;
         for (int i = 0; i < N; i++) if (sel[i] === 1'b1) cur_row = i;
         check(cur_row == rises % N, $sformatf("SEL rise %0d selects row %0d", rises, cur_row));
         check(wait_o === 1'b0, "a row selected while WAIT is high");
+        check(answered, "a row selected before SETTLED answered the last wait");
         check({den, tap} === pass_den_tap(rises),
               $sformatf("SEL rise %0d: DEN %b TAP %b, not the pass's", rises, den, tap));
         if (rises % N != 0)
@@ -190,11 +209,16 @@ module fm_ctrl_model_tb;
 
   // A whole read or scan, checked
   int reads_done = 0, scans_done = 0;
-  task automatic run_read(input bit s, input string what);
+  function automatic int read_clks(input bit s);
+    return s ? 3 * READ_CLKS + 4 * (settle_clks + 20) + 100 : READ_CLKS + 20;
+  endfunction
+
+  // extra: clocks of a wait already running (the one after reset)
+  task automatic run_read(input bit s, input string what, input int extra = 0);
     int w0;
     w0 = wait_rises;
     pulse_start(s);
-    wait_idle(s ? 3 * READ_CLKS + 4 * (settle_clks + 20) + 100 : READ_CLKS + 20, what);
+    wait_idle(read_clks(s) + extra, what);
     check(valids == N, $sformatf("%s: %0d VALID rows, expected 16", what, valids));
     check(rises == (s ? 3 * N : N), $sformatf("%s: %0d rows read, expected %0d", what, rises, s ? 3 * N : N));
     check(wait_rises - w0 == (s ? 4 : 0), $sformatf("%s: WAIT rose %0d times", what, wait_rises - w0));
@@ -205,11 +229,87 @@ module fm_ctrl_model_tb;
     $display("info: %s done at %0.0f ns, %0d failures so far", what, $realtime, failures);
   endtask
 
-  // Controller outputs at their reset values
-  task automatic check_reset_values(input string what);
+  // Controller outputs at their reset values, or in the wait after reset (WAIT and BUSY high)
+  task automatic check_reset_values(input string what, input bit waiting = 1'b0);
     check(sel === '0 && rd === 1'b0 && pre_n === 1'b0 && stb === 1'b0 && den === 1'b0 &&
-          tap === 17'd1 << TAP_MID && valid === 1'b0 && busy === 1'b0 && wait_o === 1'b0,
-          $sformatf("%s: outputs not at their reset values", what));
+          tap === 17'd1 << TAP_MID && valid === 1'b0 && busy === waiting && wait_o === waiting,
+          $sformatf("%s: SEL %b RD %b PRE_N %b STB %b DEN %b TAP %b VALID %b BUSY %b WAIT %b", what, sel, rd,
+                    pre_n, stb, den, tap, valid, busy, wait_o));
+  endtask
+
+  // Reset release at a falling edge; WAIT must rise on the first clock
+  task automatic release_reset(input string what);
+    int w0;
+    w0 = wait_rises;
+    rst_n = 1'b1;
+    @(negedge clk);
+    check_reset_values($sformatf("%s, first clock after reset", what), 1'b1);
+    @(posedge clk);
+    #1 check(wait_rises - w0 == 1, $sformatf("%s: WAIT rose %0d times after reset", what, wait_rises - w0));
+  endtask
+
+  // Bounded wait for a count of WAIT rises since w0
+  task automatic wait_for_wait(input int w0, input int w, input string what);
+    int n;
+    n = 0;
+    while (wait_rises - w0 < w && n < read_clks(1'b1)) begin
+      @(negedge clk);
+      n++;
+    end
+    check(wait_rises - w0 == w, $sformatf("%s: WAIT rose %0d times, expected %0d", what, wait_rises - w0, w));
+  endtask
+
+  // G: RST_N inside wait w of a scan (1 to 3: before the -5, 0 and +5 mV passes; 4: back to the middle), with
+  // SETTLED high (the timer has just answered, the controller has not yet seen it) or low (halfway through the
+  // timer); then START 200 ns after RST_N rises, for 100 ns, as the whole-macro benches give it: a read or a scan
+  task automatic reset_in_wait(input int w, input bit high, input bit s);
+    string what, level, kind;
+    int w0, n;
+    level = high ? "high" : "low";
+    kind = s ? "scan" : "read";
+    what = $sformatf("reset in scan wait %0d, SETTLED %s, then a %s", w, level, kind);
+    w0 = wait_rises;
+    pulse_start(1'b1);
+    wait_for_wait(w0, w, what);
+    if (high) begin
+      n = 0;
+      while (settled !== 1'b1 && n < settle_clks + 10) begin
+        @(negedge clk);
+        n++;
+      end
+    end else
+      repeat (settle_clks / 2) @(negedge clk);
+    check(wait_o === 1'b1 && settled === high, $sformatf("%s: WAIT %b SETTLED %b at the reset", what, wait_o, settled));
+    check(rises == (w - 1) * N, $sformatf("%s: %0d rows read before the reset", what, rises));
+    rst_n = 1'b0;
+    #1 check_reset_values($sformatf("%s, at once", what));
+    repeat (3) @(negedge clk);
+    check_reset_values($sformatf("%s, in reset", what));
+    scanning = s;
+    rises = 0;
+    valids = 0;
+    next_valid_row = 0;
+    w0 = wait_rises;
+    release_reset(what);
+    repeat (3) @(negedge clk);
+    start = 1'b1;
+    scan  = s;
+    repeat (2) @(negedge clk);
+    start = 1'b0;
+    scan  = 1'b0;
+    check(rises == 0 && wait_o === 1'b1 && busy === 1'b1,
+          $sformatf("%s: %0d rows, WAIT %b, BUSY %b at the end of START", what, rises, wait_o, busy));
+    wait_idle(read_clks(s) + settle_clks + 20, what);
+    check(valids == N && rises == (s ? 3 * N : N),
+          $sformatf("%s: %0d VALID rows, %0d rows read", what, valids, rises));
+    check(wait_rises - w0 == (s ? 5 : 1), $sformatf("%s: WAIT rose %0d times", what, wait_rises - w0));
+    check(den === 1'b0 && tap === 17'd1 << TAP_MID && wait_o === 1'b0,
+          $sformatf("%s: DEN %b TAP %b WAIT %b at the end", what, den, tap, wait_o));
+    if (valids == N) begin
+      if (s) scans_done++;
+      else reads_done++;
+    end
+    $display("info: %s: done at %0.0f ns, %0d failures so far", what, $realtime, failures);
   endtask
 
   // Watchdog: a hang is a failure, never silence
@@ -233,7 +333,9 @@ module fm_ctrl_model_tb;
     #1 rst_n = 1'b0;
     repeat (5) @(negedge clk);
     check_reset_values("in reset");
-    rst_n = 1'b1;
+    release_reset("power-up");
+    wait_idle(settle_clks + 20, "the wait after power-up");
+    check(rises == 0, $sformatf("power-up: %0d rows read with no START", rises));
     repeat (5) @(negedge clk);
 
     // A: normal read of 16 rows
@@ -276,14 +378,47 @@ module fm_ctrl_model_tb;
     #1 check_reset_values("reset inside a scan, at once");
     repeat (3) @(negedge clk);
     check_reset_values("reset inside a scan");
-    rst_n = 1'b1;
     scanning = 1'b0;
-    repeat (2) @(negedge clk);
-    check_reset_values("after the reset");
-    // The reset dropped DEN with no WAIT: the SoC waits t_settle before it reads
-    repeat (settle_clks) @(negedge clk);
-    run_read(1'b0, "normal read after reset");
+    release_reset("reset inside a scan");
+    // The reset dropped DEN: its wait runs, and a START given in it is served after it
+    run_read(1'b0, "normal read after reset", settle_clks + 20);
     run_read(1'b1, "scan after reset");
+
+    // F: START of a read in the scan's 0 mV wait: kept, served once the scan is done, BUSY high throughout
+    begin
+      int w0, n;
+      w0 = wait_rises;
+      pulse_start(1'b1);
+      wait_for_wait(w0, 2, "START in a wait");
+      repeat (5) @(negedge clk);
+      start = 1'b1;
+      @(negedge clk);
+      start = 1'b0;
+      n = 0;
+      while (valids < N && n < read_clks(1'b1)) begin
+        @(negedge clk);
+        n++;
+      end
+      check(valids == N && rises == 3 * N, $sformatf("START in a wait: the scan gave %0d VALID, %0d rows", valids,
+            rises));
+      scans_done++;
+      scanning = 1'b0;
+      rises = 0;
+      valids = 0;
+      next_valid_row = 0;
+      wait_idle(read_clks(1'b0) + settle_clks + 40, "START in a wait");
+      check(valids == N && rises == N, $sformatf("START in a wait: the read gave %0d VALID, %0d rows", valids, rises));
+      check(wait_rises - w0 == 4, $sformatf("START in a wait: WAIT rose %0d times", wait_rises - w0));
+      if (valids == N) reads_done++;
+      $display("info: START in a scan's wait, served after it: done at %0.0f ns, %0d failures so far", $realtime,
+               failures);
+    end
+
+    // G: RST_N inside each of the scan's four waits, SETTLED high and low
+    for (int w = 1; w <= 4; w++) begin
+      reset_in_wait(w, 1'b1, w % 2 == 0);
+      reset_in_wait(w, 1'b0, w % 2 == 1);
+    end
 
     // E: START of a scan on the first clock after RST_N, SETTLED high and no timer: no row until SETTLED
     // is seen low (a synchroniser that resets low would take its reset value for a low)
