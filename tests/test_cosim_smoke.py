@@ -47,6 +47,21 @@ def test_rows_and_taps(waves):
         assert mb.logic(mb.value_at(waves, "v(den)", t), VDD) == 1
 
 
+def test_waits(waves):
+    # the wait after reset (DEN low, middle tap), then the scan's four; no row is read in a wait
+    rises = mb.edges(waves, "v(wait)", 0.5 * VDD)
+    falls = mb.edges(waves, "v(wait)", 0.5 * VDD, False)
+    assert len(rises) == len(falls) == 5, (rises, falls)
+    assert rises[0] < 0.2e-6
+    for t, (den, tap) in zip(rises, [(0, 8), (1, 3), (1, 8), (1, 13), (0, 8)]):
+        taps = [mb.logic(mb.value_at(waves, f"v(tap{i})", t + 100e-9), VDD) for i in range(17)]
+        assert mb.logic(mb.value_at(waves, "v(den)", t + 100e-9), VDD) == den
+        assert taps == [int(i == tap) for i in range(17)], f"wait at {t}: taps {taps}"
+    sel = [t for r in range(16) for t in mb.edges(waves, f"v(sel{r})", 0.5 * VDD)]
+    assert not [t for t in sel for a, b in zip(rises, falls) if a < t < b]
+    assert min(sel) > falls[1]
+
+
 def test_mid_rail_q_is_unknown(waves):
     rd = mb.Read(waves, VDD)
     assert len(rd.q_rows) == 48

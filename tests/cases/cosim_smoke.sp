@@ -1,6 +1,7 @@
 * Co-simulation smoke deck (R5): fm_ctrl in Icarus through d_cosim with its bridges and the tester, no
-* macro. A margin scan steps all 16 rows in three passes at taps 3, 8 and 13 (-5, 0, +5 mV); Q<c> is held
-* at VDD for odd c and at 0 V for even c, except Q15, held at vdd/2: it must reach the controller as X.
+* macro. START comes in the wait that follows reset and is served after it: a margin scan steps all 16 rows
+* in three passes at taps 3, 8 and 13 (-5, 0, +5 mV), five waits in all; Q<c> is held at VDD for odd c and
+* at 0 V for even c, except Q15, held at vdd/2: it must reach the controller as X.
 * tests/test_cosim_smoke.py replaces @VVP@ and @OUT@ and checks the waveforms.
 .param vdd=1.8
 .param tsettle=20u
@@ -39,7 +40,7 @@ XC RUN RST_N START SCAN SETTLED Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 230u 0 1n
+tran 1n 250u 0 1n
 wrdata @OUT@ v(SEL0) v(SEL1) v(SEL2) v(SEL3) v(SEL4) v(SEL5) v(SEL6) v(SEL7) v(SEL8) v(SEL9) v(SEL10)
 + v(SEL11) v(SEL12) v(SEL13) v(SEL14) v(SEL15) v(TAP0) v(TAP1) v(TAP2) v(TAP3) v(TAP4) v(TAP5) v(TAP6)
 + v(TAP7) v(TAP8) v(TAP9) v(TAP10) v(TAP11) v(TAP12) v(TAP13) v(TAP14) v(TAP15) v(TAP16) v(DEN) v(STB)
