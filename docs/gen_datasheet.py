@@ -64,8 +64,9 @@ MACRO_PINS = {
 # fm_ctrl's pins on the SoC side (rtl/fm_ctrl.sv); the others drive fm_macro's pins of the same names
 CTRL_SOC_PINS = {
     "clk": "controller clock",
-    "rst_n": "asynchronous reset, active low",
-    "start": "begin a read of all 16 rows (a margin scan if scan is high)",
+    "rst_n": "asynchronous reset, active low: DEN low, middle tap; WAIT rises on the first clock after it",
+    "start": "rising edge: a read of all 16 rows (a margin scan if scan is high); one given while busy is kept and "
+             "served when idle",
     "scan": "with start: run the margin scan (-{scan}, 0, +{scan} mV taps) instead of a normal read",
     "settled": "the SoC's or tester's settling timer; four-phase handshake with wait (asynchronous)",
     "dout": "the row's bits (in a scan: those of the 0 mV pass)",
@@ -73,8 +74,8 @@ CTRL_SOC_PINS = {
             "normal read",
     "row": "row number of dout and mask",
     "valid": "one-clock pulse: dout, mask and row are new",
-    "busy": "a read or scan is running",
-    "wait_o": "WAIT: the dividers settle after a TAP or DEN change; nothing is read until settled",
+    "busy": "a read, a scan or the wait after reset is running, or a START is kept",
+    "wait_o": "WAIT: the dividers settle after reset or a TAP or DEN change; nothing is read until settled",
 }
 
 BLOCK_DIAGRAM = r"""
@@ -836,6 +837,10 @@ def generate(spec_dir, out_dir, config=CONFIG, pending_path=PENDING):
               f"MASK and ROW are new with a one-clock VALID at clock {stb + 2} (rtl/fm_ctrl.sv: N_RD {n_rd}, "
               f"STB_AT {stb}). The read header then discharges VDDR.")
     md.append("")
+    md.append("Reset (RST_N) drops DEN and sets the middle tap; WAIT rises on the first clock after it and "
+              "nothing is read until SETTLED answers, as below. A START given meanwhile, or in any later "
+              "wait, is kept and served when the controller is idle; a normal read has no wait of its own.")
+    md.append("")
     md.append("Scan (START with SCAN high): three passes over all 16 rows at TAP index "
               f"{params['TAP_MID'] - params['SCAN_MV']}, {params['TAP_MID']} and "
               f"{params['TAP_MID'] + params['SCAN_MV']} (-{params['SCAN_MV']}, 0, +{params['SCAN_MV']} mV). "
@@ -844,6 +849,7 @@ def generate(spec_dir, out_dir, config=CONFIG, pending_path=PENDING):
               "t_settle):")
     md.append("")
     md.append("```\n"
+              f"RST_N       DEN=0 TAP=0   WAIT..SETTLED  (after each reset)\n"
               f"START+SCAN  DEN=1 TAP=-{scan}  WAIT..SETTLED  16 rows (pass -{scan})\n"
               f"            TAP=0         WAIT..SETTLED  16 rows (pass 0)\n"
               f"            TAP=+{scan}        WAIT..SETTLED  16 rows (pass +{scan}): DOUT = pass 0,\n"

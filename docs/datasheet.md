@@ -50,16 +50,16 @@ fm_ctrl, SoC side (rtl/fm_ctrl.sv; its other ports, q, sel, rd, pre_n, stb, den,
 | pin | direction | width | function |
 |---|---|---|---|
 | clk | input | 1 | controller clock |
-| rst_n | input | 1 | asynchronous reset, active low |
-| start | input | 1 | begin a read of all 16 rows (a margin scan if scan is high) |
+| rst_n | input | 1 | asynchronous reset, active low: DEN low, middle tap; WAIT rises on the first clock after it |
+| start | input | 1 | rising edge: a read of all 16 rows (a margin scan if scan is high); one given while busy is kept and served when idle |
 | scan | input | 1 | with start: run the margin scan (-5, 0, +5 mV taps) instead of a normal read |
 | settled | input | 1 | the SoC's or tester's settling timer; four-phase handshake with wait (asynchronous) |
 | dout[15:0] | output | 16 | the row's bits (in a scan: those of the 0 mV pass) |
 | mask[15:0] | output | 16 | weak bits of the row: (-5 mV pass != 0 mV pass) or (+5 mV pass != 0 mV pass); 0 in a normal read |
 | row[3:0] | output | 4 | row number of dout and mask |
 | valid | output | 1 | one-clock pulse: dout, mask and row are new |
-| busy | output | 1 | a read or scan is running |
-| wait (wait_o) | output | 1 | WAIT: the dividers settle after a TAP or DEN change; nothing is read until settled |
+| busy | output | 1 | a read, a scan or the wait after reset is running, or a START is kept |
+| wait (wait_o) | output | 1 | WAIT: the dividers settle after reset or a TAP or DEN change; nothing is read until settled |
 
 ## Operating conditions
 
@@ -88,9 +88,12 @@ Corners of the sign-off (signoff/fleckmap.limits.toml):
 
 Read: one row every 60 clocks (3 us at 20 MHz). SEL[r] rises and precharge runs from clock 0; RD rises and precharge ends at clock 4; STB at clock 6; SEL, RD and STB fall and precharge restarts at clock 7; DOUT, MASK and ROW are new with a one-clock VALID at clock 8 (rtl/fm_ctrl.sv: N_RD 4, STB_AT 6). The read header then discharges VDDR.
 
+Reset (RST_N) drops DEN and sets the middle tap; WAIT rises on the first clock after it and nothing is read until SETTLED answers, as below. A START given meanwhile, or in any later wait, is kept and served when the controller is idle; a normal read has no wait of its own.
+
 Scan (START with SCAN high): three passes over all 16 rows at TAP index 3, 8 and 13 (-5, 0, +5 mV). TAP and DEN change only while no row is selected; after each change WAIT rises and nothing is read until SETTLED goes low and then high again (the SoC's or tester's timer, at least t_settle):
 
 ```
+RST_N       DEN=0 TAP=0   WAIT..SETTLED  (after each reset)
 START+SCAN  DEN=1 TAP=-5  WAIT..SETTLED  16 rows (pass -5)
             TAP=0         WAIT..SETTLED  16 rows (pass 0)
             TAP=+5        WAIT..SETTLED  16 rows (pass +5): DOUT = pass 0,
