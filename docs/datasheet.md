@@ -215,7 +215,7 @@ Open items of the project (signoff/pending):
 | cell-mechanism | open (D7): the offset variance comes from M3/M4 (var_share_m34_pct 110 and 104 at tt, M1/M2 below 0.0001 %; 109 and 104 at sf, M1/M2 1.4 and 0.9 %; bitcell_mc, signoff sim 2026-12-23 15:30 and 16:00, M1/M2 at W 3), not from M1/M2 as the specification describes; the recorded attempt with M1/M2 on pfet_01v8 (docs/failures.md) settles with a one-cell tau of 23.8 s at ss, 1.62 V, 0 C and did not settle within 40 s at tt, so it meets fewer binding rows; the lvt cell stays |
 | read-cost | unmet (D8, E5): a 16-row read of the extracted array takes 242 to 346 s of ngspice CPU at the four extremes and the scan 746 to 869 s (flips, fleckmap run on a clean clone 2026-12-23 22:41 and CI run of 23:50, reltol 2e-3; aim 110 s a read); a macro deck has 19002 equations and about 5 Newton iterations a time point, most of the time in device evaluation (ngspice rusage on a tt deck, docs/failures.md) |
 | ci-time | unmet aim (D8, E5): the CI run of 2026-12-24 04:11 on a clean clone took 97 min 30 s (spec rows 80.5 minutes, the planted faults 943 s beside their tail) against the specification's 30 and the 100 that CI allows; ten flips runs of 1918 to 2747 s of CPU were two waves on 8 cores; make signoff now runs the macro's configuration with -j 9 so that the longest flips run starts at once |
-| ctrl-reset-settle | open: RST_N during a scan drops DEN and returns TAP to the middle with no WAIT, so a read started at once strobes dividers that are still settling (found by the controller bench around the model, which waits t_settle itself after such a reset); next: a WAIT from reset, or the datasheet's rule that the SoC waits t_settle after it |
+| ctrl-reset-settle | open (F3, G2): fm_ctrl now waits after reset (WAIT resets low and rises on the first clock after it, SETTLED's synchroniser set high as WAIT rises, START kept until idle; controller bench with a reset in each of the scan's four waits, SETTLED high and low: failures 0, reset_unknowns 0, 2026-12-24 15:10); left: the whole-macro reading benches find waits by WAIT's falls 1 to 3 and give a deck no time for the wait after reset (tsettle 1 ms in a read deck against its 49 us stop): they are to find each wait by its tap |
 
 ## Curves
 

@@ -364,3 +364,25 @@ read's own bitlines fall between RD and STB, and the current they couple into SK
 resistance; a quarter of the resistance gave a quarter of it at the worst strobe, not the 0.1 mV, and the
 reference current is at its limit, so the string cannot go lower. Not kept. Next: SK shielded from the
 bitlines in the layout (the SK strap runs beside them along every column), or a buffered DAC output.
+
+## fm_ctrl: a reset left the dividers settling and could lose START (F3, G2)
+Seen: the controller bench with RST_N inside each of the scan's four waits and START 200 ns after RST_N
+rises (as the whole-macro benches give it): 769 failures on the old controller. No WAIT came after reset,
+and the read that followed selected and strobed its rows before any SETTLED answer, the first strobe
+625 ns after the reset had dropped DEN (the model reads X there). Cause: reset dropped DEN and set the
+middle tap with no wait. A wait after reset alone would not do: START was taken only in IDLE, so the
+benches' START would fall inside the wait and be lost; and with WAIT held through reset, a SETTLED already
+high would never fall again, so the synchroniser would wait for a low that never comes. Fix: WAIT resets
+low and rises on the first clock after reset (state RESET_END), with BUSY, for a fresh edge to the timer;
+the synchroniser is set high each time WAIT rises, so only a low sampled after the rise counts and a stale
+high is not taken as settled; START counts on its rising edge in any state and is kept until IDLE serves
+it, and BUSY stays high while one is kept. The fixed controller: failures 0, reset_unknowns 0, the planted
+MASK fault 212 failures. Wrong fixes tried in scratch copies, each caught: START not kept (16 failures),
+BUSY low in the wait after reset (66), synchroniser reset low and not set as WAIT rises (487), WAIT held
+high through reset (78, a hang), no wait after reset with START kept (768).
+
+## The co-simulation smoke deck stopped inside the scan's last wait
+Seen: with the wait after reset, the smoke deck's 230 us ended 5 us into the wait back to the middle tap;
+its tests still passed, as none looked past the last VALID. Cause: a fifth wait of tsettle (20 us). Fix:
+the deck runs 250 us, and a test checks the five waits with their DEN and TAP, and that no row is read in
+a wait.

@@ -48,3 +48,9 @@ signoff/pending). R10 belongs to the model, a later issue.
 | E3 read-time voided by a weak cell | one cell near its point voids the figure | readtime.py enrolls its own seed and judges unmasked bits; masked differences counted apart | done; figures in CI |
 | E4 nothing checks settling | a 3x longer tau leaves -3.7 mV | check_waits: every cell near its point within 1 mV at SK at WAIT's fall, the end of each wait | the ff_hot stops of the CI run of 10:30 (10.06, 9.44 mV) were the check's own fault: its time went through `$&` (6 digits) and fell 300 ns inside the next row's read (docs/failures.md); fixed, figures in the next CI run |
 | E5 CPU over cores hides the longest job | two waves of flips | README records the longest job and CI's total | open: CI 81 min 47 s with every read running (23:50, clean clone), longest job 2409 s of CPU (fs flips, a deck run three times); reltol 2e-3 in the macro decks kept it under the 100 minutes; aim 30 (pending ci-time) |
+
+## Findings of the second cut's review (F1 to F6) and of the third-round plan (G1 to G5)
+
+| finding | failing case | covered by | status |
+|---|---|---|---|
+| F3, G2 a reset leaves the dividers settling; a wait after reset loses START and can hang | RST_N in a scan's wait, START 200 ns later: rows strobed 625 ns after DEN fell, no WAIT (769 bench failures); a reset in a wait with SETTLED already high | controller bench (benches/ctrl.py, failures): RST_N in each of the scan's four waits with SETTLED high and low, then a read or a scan; START in a scan's wait; every SEL and STB against the handshake and the model's settling; tests/test_ctrl_handshake.py (SETTLED stuck high) | fixed in fm_ctrl: failures 0, reset_unknowns 0 (2026-12-24 15:10); the whole-macro reading benches are still to find each wait by its tap (pending ctrl-reset-settle) |
