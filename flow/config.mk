@@ -8,7 +8,7 @@ export SDC_FILE      = $(FM_ROOT)/flow/constraint.sdc
 # SDC_FILE is unset from CTS on; the post-CTS hook reads the SDC under this name.
 export FM_SDC        = $(FM_ROOT)/flow/constraint.sdc
 
-# Yosys's own reader takes the RTL as it is (same 594 flops as read_slang).
+# Yosys's own reader takes the RTL as it is (same 598 flops as read_slang).
 export SYNTH_HDL_FRONTEND =
 # The Makefile reads the SDC's period as ps; 50 ns it is.
 export ABC_CLOCK_PERIOD_IN_PS = 50000

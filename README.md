@@ -45,7 +45,7 @@ extraction. What is not met or not built yet is listed in signoff/pending, which
 | fleckmap | fleckmap/ | bit maps and their measures: ones fraction, Hamming distance, flips |
 | fm_array_model | model/fm_array_model.sv | real-number model of the array, DAC and columns behind fm_macro's ports: each cell's decision point at SK is point + mean + sigma x a normal draw, shifted by the temperature and supply coefficients and the kick; a cell within its noise of the skew reads either way |
 | benches/model.py | benches/, tb/fm_model_sweep_tb.sv | fits the model from this run's block simulations (Monte Carlo of 208 cells, the mismatch-free point at enrollment and the four extremes), runs 64 model arrays through the fine sweep (+-1 to +-8 mV), and compares the weak fraction at +-5 mV with the transistor scan of the same seed |
-| controller bench, reset test | tb/fm_ctrl_model_tb.sv, tb/fm_ctrl_reset_tb.sv, benches/ctrl.py | fm_ctrl around the model: reads, the scan with its SETTLED timer, SETTLED held high, RST_N in a scan; DOUT and MASK against the model's points; outputs known in and after reset |
+| controller bench, reset test | tb/fm_ctrl_model_tb.sv, tb/fm_ctrl_reset_tb.sv, benches/ctrl.py | fm_ctrl around the model: reads, the scan with its SETTLED timer, SETTLED held high, RST_N in a scan and in each of its waits (SETTLED high and low, START 200 ns after), START in a wait; every strobe after an answered wait; DOUT and MASK against the model's points; outputs known in and after reset |
 | datasheet | docs/gen_datasheet.py | docs/datasheet.md and its plots from a signoff run (`make datasheet`) |
 | flow | flow/run.sh, flow/config.mk, flow/constraint.sdc | fm_ctrl through the kit's stock OpenROAD flow on sky130hd, then OpenSTA at the slow and the fast Liberty with a 5% derate (`make flow`); the flow's `make lvs` fails as installed and is left out |
 
@@ -119,8 +119,8 @@ extracted array for the scan):
 | model_agreement, model minus transistor weak fraction at +-5 mV (<= 5 pp) | 0.16, 0.36 pp (model 17.03 and 16.77 %, scan 17.19 and 16.41 %) | sim of model, 03:12 to 03:27 (784 and 803 s of CPU) |
 | model_ones_fraction, the model's 64 arrays (40 to 60 %) | 48.72, 52.22 % | sim of model_fit, 03:08; the planted M4 fault moves it to about 79 % (offset mean -23 mV) |
 | model weak fraction at +-1 to +-8 mV | 3.2, 6.6, 10.0, 13.4, 17.0, 20.5, 23.6, 26.9 % (sample 1) | as above; docs/datasheet plots it |
-| controller_bench, failures (0) / controller_reset, unknown outputs (0) | 0 / 0; 56 failures with the planted MASK fault, 104 with the SETTLED synchroniser reset low (a scratch copy) | `python3 benches/ctrl.py`, 03:40 |
-| flow_violations (0) / flow_setup_slack, flow_hold_slack (>= 0 ns) | 0 / 4.471 ns (slow Liberty) / 0.170 ns (fast Liberty), 5% derate, one corner loaded at a time | `bash flow/run.sh` on a clean clone, 03:25, 5 min 53 s on 2 threads |
+| controller_bench, failures (0) / controller_reset, unknown outputs (0) | 0 / 0; 212 failures with the planted MASK fault; 769 with the controller before its wait after reset (F3, G2), 16 to 768 with wrong fixes of it (scratch copies, docs/failures.md) | `python3 benches/ctrl.py`, 15:10 |
+| flow_violations (0) / flow_setup_slack, flow_hold_slack (>= 0 ns) | 0 / 4.137 ns (slow Liberty) / 0.193 ns (fast Liberty), 5% derate, one corner loaded at a time | `bash flow/run.sh`, 15:11, 6 min 9 s on 2 threads (fm_ctrl with its wait after reset, 598 flops) |
 | repeat_read, bits that differ between two reads of a row (0) / skew_pass_moves (0) | 0 / 0: the 8 cells of a 2 mV ladder inside +-8 mV move, the 8 outside stay | sim of bitcell_repeat at tt, 03:30 (R7) |
 
 ## Two commands
