@@ -310,6 +310,10 @@ gds write fm_bitcell.gds
 # Cell column i = 0..17 and row j = 0..17; the ring is i or j = 0 or 17. Column c = i - 1 drives BL<c>,
 # row r = j - 1 takes VDDC<r>, VDDR<r>, VDDRB<r> and RWL<r>.
 # Dummies: every port at VSS, but a dummy column's VDDC, which shares its row's deep n-well (VDDC<r>).
+# A dummy's VX, A, B and Y are tied to VSS in metal (tie below), so that none floats on femtoamps. Then a
+# dummy column cell takes from VDDC<r> the off current of M3 (VGS 0, VDS VDDC) and the reverse currents of
+# its p-wells (DW3, DW4) and of MP's and MPD's junctions in the VDDC n-well, all at the full VDDC: with its
+# wells, 0.36 pA at tt, 9.5 fA at ss 1.62 V 0 C, 19 pA at ff 1.98 V 70 C (0.23 pA, 5.8 fA, 13 pA untied).
 set N 16
 set yT(VDDC) [lindex $pVDDC 1]
 set yT(SK) [lindex $pSK 1]
@@ -339,6 +343,20 @@ for {set j 0} {$j < $N + 2} {incr j} {
 proc rail {y x1 x2} { R m2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}] }
 proc via2 {x y} { R via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
 proc strap {x w y1 y2} { R m3 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
+# via1 with its m1 and m2 pads
+proc via1 {x y} {
+    R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    R m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    R m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+# dummy at x0 y0: the A, VX and B spines onto the VSS rail, Y's li onto the VDDRB rail (VSS in a dummy)
+proc tie {x0 y0} {
+    foreach x [list $::xA $::xV $::xB] { via1 [expr {$x0 + $x}] [expr {$y0 + $::yT(VSS)}] }
+    set x [expr {$x0 + $::cPb}]
+    set y [expr {$y0 + $::yT(VDDRB)}]
+    cut mcon $x $y
+    via1 $x $y
+}
 # m2 rail end up to an m4 exit line that runs to the array's left edge
 proc exit4 {x y} {
     via2 $x $y
@@ -376,6 +394,7 @@ for {set j 0} {$j < $N + 2} {incr j} {
         set x [expr {$i * $Wc + $xbl}]
         via2 $x [expr {$y0 + $yBLT}]
         if {$dummyrow || $i == 0 || $i == $N + 1} {
+            tie [expr {$i * $Wc}] $y0
             # tie the dummy's pads to VSS through a strap over its BL pad
             set ties {SK VDDR VDDRB RWL VSS}
             if {$dummyrow} { lappend ties VDDC }

@@ -18,9 +18,28 @@ def cell(path):
     return kept
 
 
+def dummy(lines):
+    """fm_dummy: fm_bitcell with its inner nodes VX, A, B and Y on VSS, as the ring's cells are tied in metal."""
+    inner = ("VX", "A", "B", "Y")
+    out, seen = [], set()
+    for line in lines:
+        if re.match(r"\.subckt\s", line, re.I):
+            line = re.sub(r"\bfm_bitcell\b", "fm_dummy", line)
+        elif re.match(r"x", line, re.I):
+            tokens = line.split()
+            seen.update(token for token in tokens if token in inner)
+            line = " ".join("VSS" if token in inner else token for token in tokens)
+        out.append(line)
+    if seen != set(inner):
+        sys.exit(f"fm_bitcell lacks the inner nodes {sorted(set(inner) - seen)}: no fm_dummy")
+    return out
+
+
 def main(source, target):
+    kept = cell(source)
     out = ["* The LVS reference of the drawn fm_array, written by layout/ref_netlist.py: fm_bitcell without",
-           "* its well diodes, then spice/fm_row.spice and spice/fm_array.spice.", *cell(source), ""]
+           "* its well diodes, fm_dummy (the same with VX, A, B and Y on VSS), then spice/fm_row.spice and",
+           "* spice/fm_array.spice.", *kept, "", *dummy(kept), ""]
     for level in ("fm_row", "fm_array"):
         out.append((ROOT / "spice" / f"{level}.spice").read_text())
     Path(target).parent.mkdir(parents=True, exist_ok=True)

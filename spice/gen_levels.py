@@ -29,13 +29,14 @@ def array():
              "* fm_array: 16 fm_row in a ring of dummy cells, as drawn by layout/fm_array.tcl; the reference",
              "* for LVS. The benches simulate the array extracted from the layout, not this file.",
              "* A dummy beside a row sits in that row's deep n-well (VDDC<r>); every other dummy port is VSS.",
+             "* fm_dummy is fm_bitcell with VX, A, B and Y tied to VSS in metal (layout/ref_netlist.py).",
              f".subckt fm_array {ports}"]
     for r in range(N):
         lines.append(f"XR{r} VDDC{r} VDDR{r} VDDRB{r} VSS RWL{r} SK {bus('BL', N - 1)} fm_row")
     for side in ("L", "R"):
-        lines += [f"XD{side}{r} VDDC{r} VSS VSS VSS VSS VSS VSS fm_bitcell" for r in range(N)]
+        lines += [f"XD{side}{r} VDDC{r} VSS VSS VSS VSS VSS VSS fm_dummy" for r in range(N)]
     for side in ("B", "T"):
-        lines += [f"XD{side}{i} VSS VSS VSS VSS VSS VSS VSS fm_bitcell" for i in range(N + 2)]
+        lines += [f"XD{side}{i} VSS VSS VSS VSS VSS VSS VSS fm_dummy" for i in range(N + 2)]
     lines.append(".ends fm_array")
     return "\n".join(lines) + "\n"
 
