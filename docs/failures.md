@@ -364,3 +364,34 @@ read's own bitlines fall between RD and STB, and the current they couple into SK
 resistance; a quarter of the resistance gave a quarter of it at the worst strobe, not the 0.1 mV, and the
 reference current is at its limit, so the string cannot go lower. Not kept. Next: SK shielded from the
 bitlines in the layout (the SK strap runs beside them along every column), or a buffered DAC output.
+
+## scan_sk_hold: SK shielded from the read's switching nets in the array (R8, third attempt)
+Drawn (layout/fm_array.tcl, 2026-12-24): the bitlines on m4 instead of m3, over a VSS m3 strip on each
+row's SK rail; a VSS m2 guard between the SK and VDDR rails, with VSS m1 under it between each cell's VX
+and B spines; a VSS m2 plate from the row below's VSS rail up to VDDC; SK's rail 0.14 um and VDDC's 0.2 um
+wide, on their pads' far edges; SK's rails joined by a strap in the right dummy column, where no exit
+crosses, behind an m3 fence and under an m4 cover; a jog on m2 under a VSS m3 plate in the bottom dummy
+row takes SK to its port, still between BL0's and BL1's. SK's coupling on the extraction, each net summed
+over the array (benches/sk_coupling.py, row sk_switching_coupling, at most 0.03 fF):
+
+| net | before (fF) | after (fF) |
+|---|---|---|
+| BL0 / BL1 / the other bitlines | 13.33 / 5.93 / 1.09 to 1.13 | 0.0154 / 0.0128 / 0.0074 to 0.0097 |
+| all 16 bitlines | 34.97 | 0.134 |
+| VDDR, each row | 2.10 | 0.0175 |
+| RWL, each row | 0.092 | 0.0027 |
+| Y, worst cell | 0.0116 | 0.0082 |
+| VDDRB, each row (static from SEL to STB) | 0.097 | 0.0168 |
+| VDDC, each row (static) | 13.45 | 9.14 |
+| SK's wiring / with M4's gates at tt (array_load) | 424 / 503 | 529 / 616 |
+
+The bitline's load fell from 43.66 to 42.14 fF at ss_cold. The DAC's output resistance (fm_dac schematic,
+ngspice AC at 1 kHz, tt) is 12.8 kOhm at the +-5 mV taps, 2.3 kOhm at the middle tap and 1.2 kOhm with
+MHOLD on, so its time constant at the scan's taps went from 6.4 to 7.9 ns (the note above on SK's
+power-up kick names about 50 kOhm, which is not today's DAC). The margin scan at tt, seed 1 (`make
+margin-scan`, 777 s of CPU): SK 0.028 mV from its tap at the SELs and STBs (0.183 and 1.483 mV in the CI
+flips at tt, samples 1 and 2; R8 allows 0.1), 1.31 mV at worst between a SEL and its STB (38 to 59 mV
+in that CI run), weak_pct 16.41. The flips bench at every corner has not been run on this array.
+Met on the way: the 2.1 fF from each VDDR was Magic's sidewall coupling between the SK and VDDR rails, 2 um
+apart (its sidehalo is 8 um), which only the m2 guard took; the first plate sat 0.14 um from VDDC, and m2
+wider than 3 um needs 0.28 (met2.3b in Magic, m2.3ab in KLayout): fixed.
