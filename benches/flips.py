@@ -10,8 +10,9 @@ SCAN_TAPS_MV = [-5] * mb.N + [0] * mb.N + [5] * mb.N
 
 
 def scan_tstop(wait, tmax):
-    # the tester's timer reaches the analog side at the next time point: up to tmax after the wait
-    return mb.START_NS * 1e-9 + 3 * (wait + tmax + 1e-6) + 3 * mb.N * mb.ROW_CLKS * mb.CLK_NS * 1e-9 + 2e-6
+    # four waits before the last pass (after reset, then one a pass); the tester's timer reaches the analog
+    # side at the next time point: up to tmax after each wait
+    return mb.START_NS * 1e-9 + 4 * (wait + tmax + 1e-6) + 3 * mb.N * mb.ROW_CLKS * mb.CLK_NS * 1e-9 + 2e-6
 
 
 def enroll_scan():
@@ -30,7 +31,7 @@ def enroll_scan():
     head = mb.header(vdd=vdd, temp=temp)
     cols, scan = mb.run_timed(lambda scale: mb.deck(head, True, scan_tstop(wait, scale * tmax), "@OUT@",
                                                     tsettle=wait, settle=settle, check=check, pre=pre,
-                                                    tmax=scale * tmax, control=mb.wait_checks(3, span, vdd)),
+                                                    tmax=scale * tmax, control=mb.wait_checks(4, span, vdd)),
                               "enroll_scan", vdd, passes=3)
     mb.check_start(cols, check, gain, "enrollment scan", pre)
     mb.check_waits(cols, 3, gain, vdd)

@@ -33,6 +33,11 @@ PRE_TAUS = 20
 WAIT_FACTOR = 3          # scan wait: 3 x the one-cell t_settle (mismatch makes some cells 2-3x slower)
 SETTLED_SK_MV = 1.0      # a cell near its point must be within 1 mV at SK of its final state (D5, E4)
 NEAR_MV = 10.0           # "near its point": VX within 10 mV x gain of VDDC/2
+# fm_ctrl waits after every reset (WAIT, SETTLED). A read deck holds DEN low and TAP at the middle from its
+# start, so that wait has nothing to settle: its tester answers after 0.4 us, before it would stop the clock.
+TSETTLE_READ = 0.4e-6
+RESET_WAIT = TSETTLE_READ + 10 * CLK_NS * 1e-9
+PASS_TAPS = {0: 3, 1: 8, 2: 13}   # scan pass: its one-hot tap (-5, 0, +5 mV)
 
 LEVELS = ["spice/fm_macro.spice", "spice/fm_ctrl_cosim.spice"]
 WELLS = ROOT / "build" / "layout" / "fm_wells.json"
@@ -120,9 +125,10 @@ def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, 
     dividers first (ngspice's plain operating point converges to false states here, docs/failures.md);
     pre: real transient with the clock stopped after that settle; check: a window with the clock still
     stopped after pre, over which every cell's VX is measured (check_start). tsettle: the tester's wait
-    after each TAP or DEN change. With en_off (seconds after `pre` + `check`), EN falls then: the SoC's
-    power-down. With en_on (seconds), EN starts low, rises at 1 us, and
-    the controller's clock, reset and START come en_on later: the SoC waits en_on after EN before it reads.
+    after each WAIT of the controller (after reset, and after each TAP or DEN change of a scan). With
+    en_off (seconds after `pre` + `check`), EN falls then: the SoC's power-down. With en_on (seconds), EN
+    starts low, rises at 1 us, and the controller's clock, reset and START come en_on later: the SoC waits
+    en_on after EN before it reads.
     tmax: the largest analog step (the tester's timer reaches the analog side only at a time point);
     reltol: ngspice's relative tolerance (the reads' 2e-3, idle's 1e-3); method: ngspice's integration
     method (idle's gear: trap rings after a step and its current samples alternate in sign)."""
@@ -131,7 +137,7 @@ def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, 
     d = pre + check if en_on is None else 1e-6 + en_on
     tstop += d
     lines = [f"* fm_macro read, written by benches/macro_bench.py", head.rstrip(),
-             f".param tsettle={tsettle or 1e-3}",
+             f".param tsettle={tsettle or TSETTLE_READ}",
              f".include {netlist}"]
     lines += [f".include {ROOT / p}" for p in LEVELS]
     lines += [f".include {ROOT / 'benches' / 'fm_tester.inc'}",
@@ -183,11 +189,12 @@ def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, 
     return "\n".join(lines) + "\n"
 
 
-def wait_checks(passes, span, vdd):
-    """Control lines that measure every cell's VX at the end of each settling wait of a scan (WAIT's fall,
-    one clock before the pass's first SEL) and `span` earlier: the lines of check_waits()."""
+def wait_checks(waits, span, vdd):
+    """Control lines that measure every cell's VX at the end of each of the first `waits` settling waits
+    (WAIT's falls: the wait after reset, then one before each scan pass, one clock before its first SEL) and
+    `span` earlier: the lines of check_waits()."""
     lines = []
-    for p in range(1, passes + 1):
+    for p in range(1, waits + 1):
         # $& prints 6 digits: at 0.5 s a time 2 ns before SEL became one 300 ns inside the row's read
         lines += [f"meas tran twe{p} when v(wait)={vdd / 2} fall={p}",
                   f"let tcm{p} = twe{p} - {span / 2}", f"let tcb{p} = twe{p} - {span}"]
@@ -198,25 +205,50 @@ def wait_checks(passes, span, vdd):
     return lines
 
 
+def pass_waits(cols, passes, vdd):
+    """G2: the wait that ends before each scan pass, found by its tap: the WAIT pulse during which DEN is
+    high and the pass's tap (PASS_TAPS) is the one tap on. Returns the WAIT fall numbers (1 = first), one a
+    pass; fails unless each pass has exactly one such wait."""
+    rises = edges(cols, "v(wait)", 0.5 * vdd)
+    falls = edges(cols, "v(wait)", 0.5 * vdd, False)
+    found = {}
+    for k, t1 in enumerate(falls, 1):
+        t0 = max((t for t in rises if t < t1), default=None)
+        if t0 is None:
+            fail(f"WAIT fall {k} has no rise before it")
+        t = 0.5 * (t0 + t1)
+        on = [i for i in range(17) if value_at(cols, f"v(tap{i})", t) > 0.5 * vdd]
+        den = value_at(cols, "v(den)", t) > 0.5 * vdd
+        for p in range(passes):
+            if den and on == [PASS_TAPS[p]]:
+                found.setdefault(p, []).append(k)
+    waits = []
+    for p in range(passes):
+        if len(found.get(p, [])) != 1:
+            fail(f"scan pass {p + 1} (tap {PASS_TAPS[p]}, DEN high): {len(found.get(p, []))} waits found, expected 1")
+        waits.append(found[p][0])
+    return waits
+
+
 def check_waits(cols, passes, gain, vdd):
-    """E4: at the end of each wait, every cell near its point (VX within NEAR_MV x gain of VDDC/2) is within
-    SETTLED_SK_MV at SK of its final state, from its VX at three times before the pass (remaining()).
-    Prints the worst and fails beyond the limit."""
+    """E4: at the end of the wait before each scan pass (pass_waits()), every cell near its point (VX within
+    NEAR_MV x gain of VDDC/2) is within SETTLED_SK_MV at SK of its final state, from its VX at three times
+    before the pass (remaining()). Prints the worst and fails beyond the limit."""
     meas = cols["_meas"]
     worst, where, near = 0.0, None, 0
-    for p in range(1, passes + 1):
+    for n, p in enumerate(pass_waits(cols, passes, vdd), 1):
         for r, c, _ in cells():
             vals = [meas.get(f"w{k}{p}_{r}_{c}") for k in "bme"]
             if None in vals:
-                fail(f"no VX measure at the end of wait {p} for cell {r},{c}")
+                fail(f"no VX measure at the end of wait {p} (pass {n}) for cell {r},{c}")
             if abs(vals[2] - vdd / 2) > NEAR_MV * abs(gain) * 1e-3:
                 continue
             near += 1
             dist = remaining(*vals) / abs(gain) * 1e3
             if dist > worst:
-                worst, where = dist, (p, r, c)
+                worst, where = dist, (n, r, c)
     print(f"info: scan waits: {near} cells near their points at the ends of {passes} waits, the worst "
-          f"{worst:.3f} mV at SK from its final state (wait, row, column {where})")
+          f"{worst:.3f} mV at SK from its final state (pass, row, column {where})")
     if worst > SETTLED_SK_MV:
         fail(f"a cell near its point was {worst:.3f} mV at SK from its final state at the end of a wait "
              f"(limit {SETTLED_SK_MV})")
@@ -224,7 +256,7 @@ def check_waits(cols, passes, gain, vdd):
 
 
 def read_tstop():
-    return START_NS * 1e-9 + N * ROW_CLKS * CLK_NS * 1e-9 + 1e-6
+    return START_NS * 1e-9 + RESET_WAIT + N * ROW_CLKS * CLK_NS * 1e-9 + 1e-6
 
 
 def read_settled(name, vdd=None, temp=None, seed=None, late=False, save=None, en_off=None, tstop=None,
