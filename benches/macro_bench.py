@@ -40,6 +40,10 @@ RESET_WAIT = TSETTLE_READ + 10 * CLK_NS * 1e-9
 PASS_TAPS = {0: 3, 1: 8, 2: 13}   # scan pass: its one-hot tap (-5, 0, +5 mV)
 
 LEVELS = ["spice/fm_macro.spice", "spice/fm_ctrl_cosim.spice"]
+# ngspice reads .spiceinit from its working folder: the settings that signoff gives its own decks. numdgt 15:
+# wrdata writes numdgt + 1 digits, and with 10 a read at 51 s (1.62 V, 0 C) had its time points printed
+# 1 ns apart, two of them at one time, under edges and strobes that the benches interpolate.
+SPICEINIT = ("set ng_nomodcheck\nset norefvalue\nset numdgt=15\nset ngbehavior=hsa\nset num_threads=1\n")
 WELLS = ROOT / "build" / "layout" / "fm_wells.json"
 JUNCTIONS = ROOT / "build" / "models" / "fm_junctions.spice"
 
@@ -153,6 +157,10 @@ def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, 
               # benches that measure these sources subtract the bleeder's V/1G.
               "RBLEED_RP VRP 0 1G", "RBLEED_RN VRN 0 1G", "RBLEED_EN EN 0 1G", "RBLEED_DD VDD 0 1G",
               "VBLEED VBLEED 0 {vdd/2}",
+              # Strobe guard: ngspice stepped over STB's 1 ns edge (2 to 28 ns steps at 0 C) and a column's
+              # latch took a false decision inside that step (docs/failures.md); the truncation error of
+              # this 0.2 ns RC, which loads only the controller's bridge, makes it resolve every edge.
+              "RSTBG STB STBG 1k", "CSTBG STBG 0 0.2p",
               f"VENA ENA 0 pwl(0 0 {d + 20e-9} 0 {d + 21e-9} {{vdd}})",
               f"VRST RST_N 0 pwl(0 0 {d + 100e-9} 0 {d + 101e-9} {{vdd}})",
               f"VSTART START 0 pwl(0 0 {d + START_NS * 1e-9} 0 {d + (START_NS + 1) * 1e-9} {{vdd}} "
@@ -348,8 +356,7 @@ def run(deck_text, name):
     if out.exists():
         out.unlink()
     # ngspice reads .spiceinit from its working folder: the settings that signoff gives its own decks
-    (work / ".spiceinit").write_text("set ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                                     "set ngbehavior=hsa\nset num_threads=1\n")
+    (work / ".spiceinit").write_text(SPICEINIT)
     log = work / f"{name}.log"
     cpu, code = 0.0, None
     for attempt in (1, 2):
@@ -522,8 +529,7 @@ def cell_settle(vdd, temp, name, need_gain=True):
     work = Path(env("SIGNOFF_DIR"))
     deck_path = work / f"{name}.sp"
     deck_path.write_text(text)
-    (work / ".spiceinit").write_text("set ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                                     "set ngbehavior=hsa\nset num_threads=1\n")
+    (work / ".spiceinit").write_text(SPICEINIT)
     log = work / f"{name}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:

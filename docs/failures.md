@@ -417,3 +417,51 @@ in that CI run), weak_pct 16.41. The flips bench at every corner has not been ru
 Met on the way: the 2.1 fF from each VDDR was Magic's sidewall coupling between the SK and VDDR rails, 2 um
 apart (its sidehalo is 8 um), which only the m2 guard took; the first plate sat 0.14 um from VDDC, and m2
 wider than 3 um needs 0.28 (met2.3b in Magic, m2.3ab in KLayout): fixed.
+
+## A read at half the CPU: each lever alone (F1, F2; read-cost, third attempt)
+Measured on one read deck, the tt deck of `make typical` (seed 1, 1.8 V, 27 C; commit ed2bd57), each
+variant a copy of that deck with one change, ngspice's `rusage all` appended; scratch runs, 2026-12-24
+14:55 to 16:05. CPU is ngspice's user time, from runs side by side with others, so it moves by up to 20%
+with the machine's load: the iterations, time points and matrix figures are the firmer measure.
+
+| lever, alone | CPU against today's deck | Newton iterations / time points (rejected) | kept? |
+|---|---|---|---|
+| today's deck | 256.9 s | 11763 / 1984 (127); 19002 equations; factor 69.1 s | - |
+| dummies' VX, A, B, Y tied to VSS (the nodes merged in the netlist, as the layout now draws it) | 0.93 | 11696 / 1987 (119); 18730 equations; factor 58.5 s | yes, in the layout |
+| the tied dummies' devices left out (all four terminals on VSS) | 0.84 | 11460 / 1965 | no: the kit draws mismatch in order of instance, so every later device drew another value (133 of 256 bits differed) |
+| rail-only well diodes merged per row | - | - | nothing to do: the macro decks already add the deep n-well and VDDC n-well junctions once a row (benches/macro_bench.py, array_netlist) |
+| capacitors between nets that carry no signal lumped to ground (850: dummy nodes, VDDC) | 1.01 | 11411 / 1959 | no |
+| abstol 1e-16 instead of 1e-19 | 0.97 | 11525 / 1958 | no: 3%, and it needs a macro deck at 0 C for its 10x check |
+| DOUT, MASK, ROW, VALID, BUSY kept in the event domain (not bridged) | 0.96 (beside the tied deck) | 11145 / 1827 | no: 4%, the bench would read them from Icarus |
+| device bypass | 0.88 (beside the tied deck) | 11527 / 1964 | no: it moves the settled dividers (above); switched on for the read alone by `stop`, `option` and `resume`, the co-simulation lost its time base ("output scheduled with impossible delay") |
+| gear integration | 1.42 | 16316 / 2698 (463) | no |
+| itl4 30 / xtrtol 14 / xtrtol 25 / reltol 5e-3 / vntol 1e-5 / 3 ns controller edges (each on the tied deck) | not comparable (a loaded machine); none below the tied deck's | 11696 / 1987; 11218 / 1732; 11686 / 1573; 10938 / 1721; 11529 / 1976; 11403 / 1920 | no: fewer points cost more iterations each |
+
+What the diagnostics showed (variants that are not circuits of the product): with SK held by an ideal
+source the iterations stay (12432), so SK's kicks do not set the cost; with the controller replaced by PWL
+sources of the same edges (no co-simulation) the deck still needs 5.8 iterations a point (9503 / 1642),
+so the co-simulation costs about 8% and the rest is the read's own switching (a row powers up, 16
+bitlines discharge, 16 latches decide: about 95 points a row, 20 at each controller edge); with every
+extracted coupling capacitor left out, the factor time falls from 58.5 to 23.6 s (fill-in 29.5k against
+86k non-zeros), and with every well diode left out nothing changes. A cold read (1.62 V, 0 C, tt) costs
+what a warm one does (282 s). Cause, as far as measured: a read point costs about 20 ms, 60% in the
+evaluation of 3304 BSIM4 instances of the kit's core FETs (half the equations are their internal body and
+source/drain nodes) and 25% in factoring, whose fill-in comes from the extracted couplings of the
+divider nodes; neither can be lumped or left out (G1), and the model files stay as they are. Kept: the
+tied dummies (layout). A read at half the CPU is not reached (pending read-cost).
+
+## A latch's false decision inside one time step over STB, and time points printed 1 ns apart
+Seen: while recording the guard of the read's cost (a read of the tied array against today's deck, tt
+and ss_cold, samples 1 and 2; scratch runs 2026-12-24 16:05 to 16:45), the tied deck at ss_cold sample 1
+read cell 5,13 as 1 with VX at 1.29 V, where every other run reads 0. Its bitline was at 0 V for 90 ns
+before STB, yet column 13's master node X fell from 1.62 to 0.24 V in the one time step that carried STB
+from 0.89 to 1.62 V and STBN from 0.64 to 0 V (a step of about 2 ns over STB's 1 ns edge); no device of
+the master can pull X low there (BL and Y are low), so the decision is the implicit step's, not the
+circuit's. At 0 C every one of the 16 strobes of a read had a step of 2 to 28 ns over the edge. The same
+tied deck run again with its largest step 0.7 times as long moved VX by up to 29 mV (1.33 mV at SK) at
+the start window, so at ss_cold the decks do not reproduce to the guard's 0.05 mV. Also seen: wrdata
+printed numdgt + 1 = 11 digits, so at 51 s (the 1.62 V, 0 C start) the time points came out 1 ns apart,
+two of them at one time, under the edges that check_timing, sk_strays and the read time interpolate.
+Fix: the tester puts a 1 kOhm, 0.2 pF RC on STB, whose truncation error makes ngspice resolve each edge
+(the same deck then reads cell 5,13 as 0 and all 256 bits as today's deck; 2093 time points against 1987
+at tt, about 3% more CPU); the benches write numdgt 15 into .spiceinit.
