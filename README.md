@@ -155,26 +155,33 @@ SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ## Simulation cost
 
-One thread an ngspice run; figures are ngspice's CPU (or its analysis time on an idle machine):
+One thread an ngspice run; figures are ngspice's CPU seconds, which move by up to 20% with the machine's
+load, so a comparison is made side by side.
 
-- One 16-row read of the extracted macro through fm_ctrl at tt, 1.8 V, 27 C, with its settle and start
-  check: 381 s with `set xtrtol=7` (2527 time points) and 628 s with XSPICE's own trtol of 1 (5443 time
-  points; two runs of the same deck side by side on an idle machine, 2026-12-23 04:14; both read the map of
-  `make typical`). The aim is 110 s (D8): unmet (signoff/pending, read-cost).
-- In corners (trtol 1, a loaded machine): the scan 1697 to 1804 s, a read at an extreme 628 to 740 s, and
-  1256 s at fs, 1.62 V, 0 C. A scan pass has about 230 time points a row, a read at 1.8 V about 90 and at
-  0 C about 240.
-- A cold start was Newton-bound, not time-bound: optran's 2 s steps at ss_cold, 1.62 V, 0 C failed and were
-  cut (25157 iterations for the start); at most 0.5 s a step it took 2501, and the CI read deck of that
-  condition ran in 308 s against 766 s (fs: the start 91 s of CPU; side by side, 2026-12-23).
-- The longest CI job is a flips run (a scan and four reads). In the CI run of 2026-12-24 04:11 on a clean
-  clone (reltol 2e-3 in the macro decks, 20 tau of settle before each read) the flips runs took 1918 to
-  2747 s of CPU (the most at fs sample 1, where one deck ran three times); ten of them were two waves on
-  8 cores, and fs came in the second. The model bench took 1054 and 1066 s (a Monte Carlo, the point rows
-  and a scan), uniq 1146 to 1180, readtime 1564 to 1831. The spec rows took 4832 s (80.5 minutes), the
-  planted faults 943 s (beside the spec's tail; circuit_nwell_ps2dn's fs corner ended last), and CI
-  97 min 30 s in all (23:50 the day before, without the model, flow and controller benches: 81 min 47 s).
-  At reltol 1e-3 a scan took 22 minutes (fleckmap run of 2026-12-23 22:18, stopped). `make signoff` now
-  runs the macro's configuration with -j 9, so that fs sample 1 starts with the first wave: the CI run
-  of 05:49 (commit caa1da1) took 95 min 51 s (spec rows 5062 s, faults 597 s). The aim is 30 minutes
-  (signoff/pending, ci-time).
+- **A read against today's** (issue 14, F1, F2): the deck of `make typical` (tt, 1.8 V, 27 C, seed 1,
+  with its settle and start check) took 306.4 s on this tree against 329.1 s on commit ed2bd57, both
+  started together on one machine (2026-12-24 17:20; 4 and 13 co-simulation time reversals; the same 256
+  bits): a ratio of **0.93**. Half was asked, and 110 s is the aim: unmet (signoff/pending, read-cost).
+  Each lever was measured alone on one deck (docs/failures.md, "A read at half the CPU"): the dummy
+  ring's floating nodes tied to VSS in metal (0.93, 272 fewer equations, a factor time of 58.5 against
+  69.1 s) is kept; the tied dummies' devices left out (0.84) changed every later mismatch draw; device
+  bypass (0.88) moves the settled dividers, and switched on for the read alone it broke the
+  co-simulation's time base; abstol 1e-16 (0.97), the DOUT group kept digital (0.96), lumping the 850
+  couplings between nets that carry no signal (1.01), gear, itl4, xtrtol and reltol gave nothing. A read
+  point is about 20 ms: 60% the evaluation of 3304 instances of the kit's FETs (half the 18730 equations
+  are their internal nodes), 25% the factoring, whose fill-in comes from the extracted couplings of the
+  divider nodes; 5.8 Newton iterations a point remain with the controller replaced by PWL sources.
+- **The guard** (recorded once, not a CI row; 2026-12-24 16:05 to 17:20): the tied array against today's
+  decks (same benches, commits 48fe49e and ed2bd57), reads at tt and ss_cold and scans at 1.8 V 27 C, samples
+  1 and 2. At tt the reads gave the same bits and every VX within 0.011 mV at SK. The first round failed
+  at ss_cold (one bit a sample, VX up to 1.16 mV at SK) and on one tt scan (sk_stray_mv 0.183 against
+  0.246, two weak bits): the cold decks do not reproduce to 0.05 mV even against themselves (1.33 mV at SK
+  with the largest step 0.7 times as long), and one bit was a column latch's false decision inside a
+  time step over STB (docs/failures.md). With the STB guard and 16-digit wrdata in both trees: the same
+  bits at ss_cold in both samples, VX within 0.50 and 0.40 mV at SK (above the 0.05 asked, inside the
+  decks' own 1.33), the scans' sk_stray_mv 0.2018 / 0.2093 (tt, sample 1, +3.7%) and 1.5381 / 1.4883
+  (ss_cold, sample 2, -3.2%), their SEL/STB glitch within 0.1%, the same enrollment and mask.
+- **CI**: @CIRUN@
+- Older records: a cold start was Newton-bound, not time-bound (optran at most 0.5 s a step: 2501 against
+  25157 iterations at ss_cold, 1.62 V, 0 C); XSPICE lowers trtol to 1 in a deck with A devices, and
+  `set xtrtol=7` halved a read (docs/failures.md).

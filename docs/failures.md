@@ -465,3 +465,12 @@ two of them at one time, under the edges that check_timing, sk_strays and the re
 Fix: the tester puts a 1 kOhm, 0.2 pF RC on STB, whose truncation error makes ngspice resolve each edge
 (the same deck then reads cell 5,13 as 0 and all 256 bits as today's deck; 2093 time points against 1987
 at tt, about 3% more CPU); the benches write numdgt 15 into .spiceinit.
+
+## A mismatched cell still moving at the end of a scan's wait at fs
+Seen: the margin scan through the new controller on the tied and shielded array, fs, sample 2 (scratch,
+2026-12-24 17:10): the wait check stopped the bench: cell 8,9, near its point, was 1.108 mV at SK from its
+final state at the end of the wait before the -5 mV pass (limit 1.0; sample 1 0.282 mV, every other corner
+and sample under 0.16 mV). Cause: the wait is a multiple of the one-cell t_settle of a mismatch-free
+schematic cell (3.09 s at fs), and a mismatched cell is slower; the shields added 0.13 to 0.26 fF to each
+divider node of the drawn cell. Fix: the tester waits 4 x the one-cell t_settle (macro_bench.WAIT_FACTOR),
+which costs time points only in the waits.
