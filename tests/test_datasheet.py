@@ -93,7 +93,11 @@ def test_levels_and_pending(sheet):
     assert table["dac_inl"][2] == "schematic"
     assert table["model_agreement"][2] == "model against extracted"
     assert table["power_down"][3].startswith("not measured (1 of 2 runs gave no value")
-    assert table["scan_sk_hold"][3] == "missed, pending"
+    # missed in the fixture's run: "pending" beside it only while the live list holds the row
+    assert table["wake_read"][3] == "missed, pending"
+    live = (ROOT / "signoff" / "pending").read_text()
+    want = "missed, pending" if "fleckmap:spec:scan_sk_hold " in live else "missed"
+    assert table["scan_sk_hold"][3] == want
     # every row of signoff/pending is in the pending table, under its row name or its own key
     for line in (ROOT / "signoff" / "pending").read_text().splitlines():
         if line.strip():
