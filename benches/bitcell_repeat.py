@@ -39,7 +39,7 @@ def deck(vdd, temp, point, settle, wait, out):
     lines += br.norton("EN", "en", f"{vdd * 1e-3:.6g}")
     lines += pulses("SEL", "sel", vdd, [(t, t + off) for t in t_sel])
     lines += pulses("RD", "rd", vdd, [(t + br.T_RD - br.T_SEL, t + off) for t in t_sel])
-    lines += pulses("PRE", "pre_n", vdd, [(t + br.T_RD - br.T_SEL, t + off) for t in t_sel])
+    lines += pulses("PRE", "pre_n", vdd, [(t + br.T_RD - br.T_SEL, t + off + br.CLK) for t in t_sel])
     lines += pulses("STB", "stb", vdd, [(t + br.T_STB - br.T_SEL, t + off) for t in t_sel])
     # the skew in series with each cell's own SK, as a current into 1 kOhm
     skew = (f"PWL(0 0 {t_plus:.15g} 0 {t_plus + br.EDGE:.15g} {SKEW_MV * 1e-6:.6g} {t_minus:.15g} "

@@ -10,11 +10,13 @@ import macro_bench as mb
 
 N = 16
 CLK = 50e-9
-# read timing from SEL rising (20 MHz): RD and PRE_N high at clock 4, STB at clocks 6-7, all fall at 7
+# read timing from SEL rising (20 MHz): RD and PRE_N high at clock 4, STB at clocks 6-7, SEL RD STB fall at
+# 7, PRE_N at 8 (rtl/fm_ctrl.sv)
 T_SEL = 1e-6
 T_RD = T_SEL + 4 * CLK
 T_STB = T_SEL + 6 * CLK
 T_END = T_SEL + 7 * CLK
+T_PRE = T_END + CLK
 T_Q = T_END + 50e-9
 T_STOP = T_END + 100e-9
 EDGE = 1e-9
@@ -111,7 +113,7 @@ def inputs(vdd):
     lines += norton("SELS", "sels", f"{vdd * 1e-3:.6g}")
     lines += pulse("SEL", "sel", vdd, T_SEL, T_END)
     lines += pulse("RD", "rd", vdd, T_RD, T_END)
-    lines += pulse("PRE", "pre_n", vdd, T_RD, T_END)
+    lines += pulse("PRE", "pre_n", vdd, T_RD, T_PRE)
     lines += pulse("STB", "stb", vdd, T_STB, T_END)
     return lines
 

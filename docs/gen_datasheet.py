@@ -409,7 +409,7 @@ def plot_timing(path, run_name, p, clk_ns):
     waves = [
         ("clk", None),
         ("SEL[r]", [(0, 1), (stb + 1, 0)]),
-        ("PRE_N", [(0, 0), (n_rd, 1), (stb + 1, 0)]),
+        ("PRE_N", [(0, 0), (n_rd, 1), (stb + 2, 0)]),
         ("RD (RWL)", [(n_rd, 1), (stb + 1, 0)]),
         ("STB", [(stb, 1), (stb + 1, 0)]),
         ("VALID", [(stb + 2, 1), (stb + 3, 0)]),
@@ -844,7 +844,8 @@ def generate(spec_dir, out_dir, config=CONFIG, pending_path=PENDING):
     md.append("")
     md.append(f"Read: one row every {params['ROW_CLKS']} clocks ({row_us:g} us at {1000 / clk_ns:g} MHz). "
               f"SEL[r] rises and precharge runs from clock 0; RD rises and precharge ends at clock {n_rd}; "
-              f"STB at clock {stb}; SEL, RD and STB fall and precharge restarts at clock {stb + 1}; DOUT, "
+              f"STB at clock {stb}; SEL, RD and STB fall at clock {stb + 1}; precharge restarts at clock {stb + 2}, "
+              f"once the latches are closed; DOUT, "
               f"MASK and ROW are new with a one-clock VALID at clock {stb + 2} (rtl/fm_ctrl.sv: N_RD {n_rd}, "
               f"STB_AT {stb}). The read header then discharges VDDR.")
     md.append("")

@@ -155,8 +155,10 @@ module fm_ctrl #(
             stb   <= 1'b0;
             sel   <= '0;
             rd    <= 1'b0;
-            pre_n <= 1'b0;
           end
+          // Precharge a clock after STB falls: on the same edge, the rising bitline reached the columns'
+          // masters while their slaves were still closing, and at ff, 1.98 V, 0 C three latched 0s became 1.
+          if (cyc == 6'(STB_AT + 2)) pre_n <= 1'b0;
           if (cyc == 6'(STB_AT + 2)) begin
             case (pass)
               2'd0: bits_m5[r] <= q;

@@ -124,12 +124,16 @@ module fm_ctrl_model_tb;
         rises++;
         k = 0;
       end else if (k >= 0) k++;
-      // SEL and precharge at 0, RD and end of precharge at N_RD, STB at N_RD+2, all fall at N_RD+3
+      // SEL and precharge at 0, RD and end of precharge at N_RD, STB at N_RD+2, SEL RD STB fall at N_RD+3,
+      // precharge again at N_RD+4
       if (k >= 0 && k <= STB_AT) begin
         check(sel === 16'd1 << cur_row, $sformatf("row %0d clock %0d: SEL %b", cur_row, k, sel));
         check(rd === (k >= N_RD) && pre_n === (k >= N_RD),
               $sformatf("row %0d clock %0d: RD %b PRE_N %b", cur_row, k, rd, pre_n));
         check(stb === (k == STB_AT), $sformatf("row %0d clock %0d: STB %b", cur_row, k, stb));
+      end else if (k == STB_AT + 1) begin
+        check(sel === '0 && rd === 1'b0 && pre_n === 1'b1 && stb === 1'b0,
+              $sformatf("row %0d clock %0d: SEL %b RD %b PRE_N %b STB %b", cur_row, k, sel, rd, pre_n, stb));
       end else begin
         check(sel === '0 && rd === 1'b0 && pre_n === 1'b0 && stb === 1'b0,
               $sformatf("no row: SEL %b RD %b PRE_N %b STB %b", sel, rd, pre_n, stb));

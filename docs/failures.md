@@ -474,3 +474,17 @@ and sample under 0.16 mV). Cause: the wait is a multiple of the one-cell t_settl
 schematic cell (3.09 s at fs), and a mismatched cell is slower; the shields added 0.13 to 0.26 fF to each
 divider node of the drawn cell. Fix: the tester waits 4 x the one-cell t_settle (macro_bench.WAIT_FACTOR),
 which costs time points only in the waits.
+
+## Latched 0s turned to 1 as STB fell with the precharge (ff, 1.98 V, 0 C)
+Seen: the CI run on a clean clone of commit a6c813c (2026-12-24 18:01): flip_rate 1.41% at ff_hot,
+sample 2 (limit 1%): in its 1.98 V, 0 C read, cells 3,4, 3,9 and 3,12 (VX 1.33 to 1.70 V, strong 0s)
+read 1; at sf, sample 1, cell 2,11 (VX 1.03 V) read 1 at 1.62 V, 0 C. Column 4's waveforms (the CI deck
+rerun with its nodes saved): Q fell to 0 at STB as it should, then at STB's fall the master node X went
+from 1.98 to 0.22 V within 0.29 ns and the slave, whose STBN had not yet risen, passed it on, so Q rose
+again. SEL, RD, STB and PRE_N all fell on that one clock, so the master reopened while the precharge
+started to lift the bitline and the slave was still closing: a hold race between the columns' latches
+and the precharge, which the simulation resolves either way (no device of the master pulls X low while
+the bitline is still low). Fix: fm_ctrl restarts the precharge one clock after STB falls (clock STB_AT +
+2); the controller bench checks PRE_N high in that clock; the row benches (bitcell_rows, bitcell_repeat)
+follow. The same CI deck with the new controller reads the three cells as 0 (2106 time points against
+1939); xtrtol 3 or reltol 1e-3 instead also read them as 0, at 2456 and 2318 points.
