@@ -488,3 +488,11 @@ the bitline is still low). Fix: fm_ctrl restarts the precharge one clock after S
 2); the controller bench checks PRE_N high in that clock; the row benches (bitcell_rows, bitcell_repeat)
 follow. The same CI deck with the new controller reads the three cells as 0 (2106 time points against
 1939); xtrtol 3 or reltol 1e-3 instead also read them as 0, at 2456 and 2318 points.
+
+## A cold start at fs not settled after 20 one-cell time constants
+Seen: the same CI run, flips at fs, sample 2: the 1.62 V, 0 C read stopped at its start check, a cell
+that would still move 1.074 mV at SK (limit 1.0; the run before the shields had passed there). Cause: the
+settle is counted in time constants of a mismatch-free schematic cell, and the drawn cell's divider nodes
+carry 0.13 to 0.26 fF more since the shields (and a mismatched cell is slower still). Fix: 30 one-cell time
+constants of real transient before the check window (macro_bench.PRE_TAUS); it costs points only in the
+settle, where a step reaches a tenth of the window.
