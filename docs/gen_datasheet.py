@@ -952,9 +952,10 @@ def generate(spec_dir, out_dir, config=CONFIG, pending_path=PENDING):
     stale = [r["name"] for r in pend if r["status"].startswith("met")]
     if stale:
         notes.append("pending rows met in this run: " + ", ".join(stale))
-    others = [(k, v) for k, v in pending if ":" not in k]
+    # the project's own items, and rows of its other configurations (fm_array's)
+    others = [(k, v) for k, v in pending if not k.startswith("fleckmap:")]
     if others:
-        md.append("Open items of the project (signoff/pending):")
+        md.append("Open items of the project and rows of its other configurations (signoff/pending):")
         md.append("")
         md.append(table(["item", "reason"], others))
         md.append("")

@@ -323,19 +323,10 @@ set yT(RWL) [lindex $pRWL 1]
 set yT(VSS) [lindex $pVSS 1]
 set yBLT [lindex $pBL 1]
 set xbl [lindex $pBL 0]
+# SK's vertical strap (column 0 only), clear of BL's
+set xsk [expr {$Wc - 0.82}]
+if {$xsk - $xbl < 0.7} { error "no room for the SK strap beside BL's" }
 set X [expr {($N + 2) * $Wc}]
-# SK clear of the nets that move between RD and STB (BL, RWL, Y, VDDR; benches/sk_coupling.py): bitlines
-# on m4 over a VSS m3 strip on each SK rail; a VSS m2 guard, with m1 under it, between SK and VDDR; a VSS
-# m2 plate from the row below's VSS rail to VDDC. The SK rails join in a strap in the right dummy column,
-# where no exit crosses, behind an m3 fence and under an m4 cover; a jog on m2 under a VSS m3 plate in the
-# bottom dummy row takes SK to its port between BL0's and BL1's. Magic couples edges up to 8 um apart
-# (sidehalo) unless a nearer shape or a plane between them takes the field, so the shields reach far.
-set xk [expr {$X - $Wc + 1.5}]
-set xko [expr {$Wc + $Wc - 0.82}]
-set yG [snap [expr {($yT(SK) + $yT(VDDR)) / 2.0}]]
-if {$xk + 0.3 > $X - $Wc + [lindex $pSK 0] - 0.3} { error "no room for SK's strap beside the dummy's SK pad" }
-if {$yG - $yT(SK) < 0.64 || $yT(VDDR) - $yG < 0.64} { error "no room for the guard between the SK and VDDR rails" }
-if {$xB - $xV < 1.4} { error "no room for the m1 shield between the VX and B spines" }
 # deep n-well past the outer cells (isolated p-wells 1.03 inside it), n-well 0.4 past that
 set eD [expr {max(0.4, [up [expr {1.03 - $hx}] 0.005])}]
 set eN [expr {$eD + 0.4}]
@@ -352,7 +343,6 @@ for {set j 0} {$j < $N + 2} {incr j} {
 proc rail {y x1 x2} { R m2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}] }
 proc via2 {x y} { R via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
 proc strap {x w y1 y2} { R m3 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
-proc strap4 {x w y1 y2} { R m4 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
 # via1 with its m1 and m2 pads
 proc via1 {x y} {
     R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -377,30 +367,18 @@ proc exit4 {x y} {
 
 for {set j 0} {$j < $N + 2} {incr j} {
     set y0 [expr {$j * $Hc}]
-    set dummyrow [expr {$j == 0 || $j == $N + 1}]
     # ends of the row's deep n-well and its n-well ring
     R dnwell -$eD [expr {$y0 + $dnB}] 0 [expr {$y0 + $dnT}]
     R dnwell $X [expr {$y0 + $dnB}] [expr {$X + $eD}] [expr {$y0 + $dnT}]
     R nwell -$eN $y0 0 [expr {$y0 + $nT}]
     R nwell $X $y0 [expr {$X + $eN}] [expr {$y0 + $nT}]
-    if {$dummyrow} {
-        rail [expr {$y0 + $yT(VDDC)}] -$eN [expr {$X + $eN}]
-    } else {
-        # VDDC 0.2 wide on its pads' lower edge and SK 0.14 on their upper, 0.465 apart: less C on SK
-        R m2 -$eN [expr {$y0 + $yT(VDDC) - 0.16}] [expr {$X + $eN}] [expr {$y0 + $yT(VDDC) + 0.04}]
-    }
+    set dummyrow [expr {$j == 0 || $j == $N + 1}]
+    rail [expr {$y0 + $yT(VDDC)}] -$eN [expr {$X + $eN}]
     rail [expr {$y0 + $yT(VSS)}] -$eN [expr {$X + $eN}]
     foreach t {SK VDDR VDDRB RWL} {
         set y [expr {$y0 + $yT($t)}]
         if {$dummyrow} {
             rail $y 0 $X
-        } elseif {$t eq "SK"} {
-            # SK runs on into the right dummy column up to its strap; that dummy's SK pad keeps its own piece
-            rail $y 0.1 [expr {$Wc - 0.1}]
-            R m2 [expr {$Wc + 0.1}] [expr {$y + 0.02}] [expr {$xk + 0.3}] [expr {$y + 0.16}]
-            rail $y [expr {$xk - 0.3}] [expr {$xk + 0.3}]
-            rail $y [expr {$xk + 0.6}] [expr {$X - 0.1}]
-            via2 $xk $y
         } else {
             rail $y 0.1 [expr {$Wc - 0.1}]
             rail $y [expr {$Wc + 0.1}] [expr {$X - $Wc - 0.1}]
@@ -411,29 +389,10 @@ for {set j 0} {$j < $N + 2} {incr j} {
         exit4 [expr {$Wc + 1.3}] [expr {$y0 + $yT(VDDR)}]
         exit4 [expr {$Wc + 2.3}] [expr {$y0 + $yT(VDDRB)}]
         exit4 [expr {$Wc + 1.3}] [expr {$y0 + $yT(RWL)}]
-        # SK's shields: the m3 strip from the left dummy column's strap to short of SK's strap; the m2
-        # guard and the m2 plate between the dummy columns' straps; m1 under the guard in each real cell
-        set xR [expr {$X - $Wc + $xbl + 0.3}]
-        R m3 [expr {$xbl - 0.3}] [expr {$y0 + 1.8}] [expr {$xk - 0.5}] [expr {$y0 + $yG + 0.4}]
-        rail [expr {$y0 + $yG}] [expr {$xbl - 0.3}] $xR
-        via2 $xbl [expr {$y0 + $yG}]
-        via2 [expr {$X - $Wc + $xbl}] [expr {$y0 + $yG}]
-        # a plate over 3 um wide keeps 0.28 from other m2 (m2.3b)
-        R m2 [expr {$xbl - 0.3}] [expr {$y0 + $yT(VSS) - $Hc + 0.16}] $xR [expr {$y0 + $yT(VDDC) - 0.44}]
-        for {set i 1} {$i <= $N} {incr i} {
-            set xc [expr {$i * $Wc}]
-            R m1 [expr {$xc + $xV + 0.255}] [expr {$y0 + $yG - 0.16}] [expr {$xc + $xB - 0.255}] [expr {$y0 + $yG + 0.16}]
-            via1 [expr {$xc + ($xV + $xB) / 2.0}] [expr {$y0 + $yG}]
-        }
     }
     for {set i 0} {$i < $N + 2} {incr i} {
         set x [expr {$i * $Wc + $xbl}]
         via2 $x [expr {$y0 + $yBLT}]
-        if {!$dummyrow && $i > 0 && $i < $N + 1} {
-            # BL pad up to m4
-            strap $x 0.4 [expr {$y0 + $yBLT - 0.3}] [expr {$y0 + $yBLT + 0.3}]
-            R via3 [expr {$x - 0.16}] [expr {$y0 + $yBLT - 0.16}] [expr {$x + 0.16}] [expr {$y0 + $yBLT + 0.16}]
-        }
         if {$dummyrow || $i == 0 || $i == $N + 1} {
             tie [expr {$i * $Wc}] $y0
             # tie the dummy's pads to VSS through a strap over its BL pad
@@ -441,42 +400,27 @@ for {set j 0} {$j < $N + 2} {incr j} {
             if {$dummyrow} { lappend ties VDDC }
             foreach t $ties { via2 [expr {$x + 0.1}] [expr {$y0 + $yT($t)}] }
             if {$dummyrow && $i > 0 && $i < $N + 1} { strap $x 0.6 [expr {$y0 + 0.2}] [expr {$y0 + $Hc - 0.2}] }
+        } elseif {$i == 1} {
+            via2 [expr {$Wc + $xsk}] [expr {$y0 + $yT(SK)}]
         }
     }
 }
 # dummy columns: VSS straps over the whole height
 foreach i [list 0 [expr {$N + 1}]] { strap [expr {$i * $Wc + $xbl}] 0.6 0.2 [expr {$Y - 0.2}] }
-# BL<c> on m4 over the real rows, out through the bottom dummy row beside its strap
-# 0.3 wide (m4's least) between the cells' vias for less load; 0.4 around each via for its enclosure
+# BL<c> over the real rows, out through the bottom dummy row beside its strap
+# 0.3 wide (m3's least) between the cells' vias for less load; 0.4 around each via for its enclosure
 for {set c 0} {$c < $N} {incr c} {
     set x [expr {($c + 1) * $Wc + $xbl}]
-    strap4 $x 0.3 [expr {$Hc + 0.2}] [expr {$N * $Hc + $yBLT}]
+    strap $x 0.3 [expr {$Hc + 0.2}] [expr {$Y - $Hc - 0.2}]
     for {set j 1} {$j <= $N} {incr j} {
         set yv [expr {$j * $Hc + $yBLT}]
-        strap4 $x 0.4 [expr {$yv - 0.3}] [expr {$yv + 0.3}]
+        strap $x 0.4 [expr {$yv - 0.3}] [expr {$yv + 0.3}]
     }
-    R m4 [expr {$x - 1.2}] [expr {$Hc + 0.2}] [expr {$x + 0.2}] [expr {$Hc + 0.6}]
-    strap4 [expr {$x - 1.0}] 0.4 0 [expr {$Hc + 0.6}]
+    R m3 [expr {$x - 1.2}] [expr {$Hc + 0.2}] [expr {$x + 0.2}] [expr {$Hc + 0.6}]
+    strap [expr {$x - 1.0}] 0.4 0 [expr {$Hc + 0.6}]
 }
-# SK: its strap from the top real row's rail down to the bottom dummy row, the jog on m2 to the port's
-# strap, the VSS plate over the jog, joined to the bottom dummy row's straps
-strap $xk 0.4 [expr {$yG - 0.2}] [expr {$N * $Hc + $yT(SK) + 0.2}]
-via2 $xk $yG
-rail $yG [expr {$xko - 0.3}] [expr {$xk + 0.3}]
-via2 $xko $yG
-strap $xko 0.4 0 [expr {$yG + 0.2}]
-R m3 [expr {$xko + 0.5}] [expr {$yG - 0.7}] [expr {$xk - 0.5}] [expr {$yG + 0.7}]
-# VSS fences: beside the port's strap toward BL1, between SK's strap and BL15; the m4 cover over SK's strap
-# down to the right dummy column's strap
-set yK [expr {$N * $Hc + $yG + 0.4}]
-strap [expr {$xko + 1.7}] 0.6 0.2 $yG
-strap [expr {$xk - 1.1}] 0.6 0.2 $yK
-R m4 [expr {$xk - 0.9}] 0.2 [expr {$X - $Wc + $xbl + 0.3}] $yK
-for {set j 0} {$j <= $N} {incr j} {
-    set x [expr {$X - $Wc + $xbl}]
-    set y [expr {$j * $Hc + $yG}]
-    R via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
+# SK: one strap in column 0 joins the rows' SK rails, out at the bottom
+strap [expr {$Wc + $xsk}] 0.4 0 [expr {$Y - $Hc - 0.2}]
 
 # ports on the left and bottom edges, in the order of the subckt
 set idx 1
@@ -489,10 +433,10 @@ foreach t {VDDC VDDR VDDRB RWL} {
 }
 lab VSS [expr {0.2 - $eN}] [expr {$yT(VSS) - 0.145}] metal2 $idx
 incr idx
-lab SK $xko 0.155 metal3 $idx
+lab SK [expr {$Wc + $xsk}] 0.155 metal3 $idx
 incr idx
 for {set c [expr {$N - 1}]} {$c >= 0} {incr c -1} {
-    lab BL$c [expr {($c + 1) * $Wc + $xbl - 1.0}] 0.155 metal4 $idx
+    lab BL$c [expr {($c + 1) * $Wc + $xbl - 1.0}] 0.155 metal3 $idx
     incr idx
 }
 puts "ARRAY fm_array [format %.3f [expr {$X + 2 * $eN}]] x [format %.3f $Y] um"

@@ -40,7 +40,7 @@ extraction. What is not met or not built yet is listed in signoff/pending, which
 | fm_column | xschem/fm_column.sch | bitline precharge and a master-slave latch clocked by STB |
 | fm_dac | xschem/fm_dac.sch | 16 res_high_po segments of 1 mV, middle tap at VSS, one-hot TAP onto SK, DEN opens both reference ends; MHOLD ties SK to VSS while DEN is low |
 | fm_row, fm_array, fm_macro | spice/ | the levels above, written by spice/gen_levels.py (fm_array with its ring of dummy cells, as drawn) |
-| fm_array layout | layout/ | layout/fm_array.tcl (Magic) draws fm_bitcell once and tiles it 16 x 16 in a ring of dummies whose VX, A, B and Y are tied to VSS in metal (fm_dummy in the LVS reference); bitlines on m4 over VSS m3 strips on the SK rails, VSS m2 guards and plates beside them, SK's rails joined in the right dummy column under an m4 cover, so that SK couples at most 0.03 fF to any net that moves between RD and STB (benches/sk_coupling.py); layout/run.sh runs DRC (Magic and KLayout), LVS (netgen), C extraction and measures the wells (`make layout`); picture: docs/fm_array_layout.png, docs/fm_bitcell_layout.png |
+| fm_array layout | layout/ | layout/fm_array.tcl (Magic) draws fm_bitcell once and tiles it 16 x 16 in a ring of dummies whose VX, A, B and Y are tied to VSS in metal (fm_dummy in the LVS reference); benches/sk_coupling.py prints SK's coupling to each net that moves between RD and STB from the extraction (row sk_switching_coupling, 0.03 fF: unmet, the shields that met it are not kept, docs/failures.md); layout/run.sh runs DRC (Magic and KLayout), LVS (netgen), C extraction and measures the wells (`make layout`); picture: docs/fm_array_layout.png, docs/fm_bitcell_layout.png |
 | fm_ctrl, fm_ctrl_cosim | rtl/ | read and margin-scan sequencer with a four-phase SETTLED handshake; the d_cosim wrapper (ports of at most 17 bits, the 20 MHz clock made in Icarus) |
 | fleckmap | fleckmap/ | bit maps and their measures: ones fraction, Hamming distance, flips |
 | fm_array_model | model/fm_array_model.sv | real-number model of the array, DAC and columns behind fm_macro's ports: each cell's decision point at SK is point + mean + sigma x a normal draw, shifted by the temperature and supply coefficients and the kick; a cell within its noise of the skew reads either way |
@@ -55,14 +55,13 @@ Runs named below (all 2026-12-23, UTC):
 
 - **sim**: `signoff sim signoff/fleckmap.toml BENCH --corner ... ` on the schematic cells, the run's time
   beside each figure; **crossings**: `make crossings`, 02:46 to 03:07 (docs/crossings.md).
-- **fm_array**: `signoff run signoff/fm_array.toml`, 2026-12-24 15:41 (DRC, LVS, extraction, array_bl_load,
-  sk_switching_coupling), on the tied and shielded array. The reading figures below were simulated on the
-  array before it (commit ed2bd57: dummies untied, SK's rails crossed by every bitline).
+- **fm_array**: `signoff run signoff/fm_array.toml` (DRC, LVS, extraction, array_bl_load, sk_switching_coupling)
+  on the array with its dummies tied, 2026-12-24 20:42. The shielded array of scan_sk_hold's third attempt
+  (15:41) is not kept (docs/failures.md); its figures are marked as such below.
 - CI's own figures for every row, corner and sample are in its log and in build/signoff/fleckmap/report.json;
   they are not copied here.
 
-The reading benches settle each start by 30 one-cell time constants of real transient after optran (20 until
-the CI run of 2026-12-24 18:01):
+The reading benches settle each start by 20 one-cell time constants of real transient after optran:
 optran's end had left single cells tens of mV from their states, which stopped every cold start
 (docs/failures.md). The CI run of 2026-12-24 04:11 on a clean clone (`.ci/run`, commit 5ebbf40: M1/M2 at
 W 3, BL straps 0.3 um, reltol 2e-3 in the macro decks; 97 min 30 s, SIGNOFF OPEN, spec 46 of 51 items,
@@ -108,9 +107,9 @@ Cell, header, column and DAC rows (schematic cells; limits in signoff/fleckmap.t
 | bitcell_crowbar at tt (2-4 uA) | 2.58 uA | sim 16:00 |
 | header droop / VDDR rise / RWL rise | 18.2, 23.4, 15.6 mV; 0.65, 0.83, 0.54 ns; 0.47, 0.73, 0.32 ns (tt, ss_cold, ff_hot) | crossings helper's copy of benches/header.sp with VDDRB (docs/crossings.md) |
 | column latch / threshold (ss_cold, tt) | 0.98, 0.60 ns / 43.7, 48.0 % VDD | sim 03:50, operating point by optran |
-| array_bl_load, drawn bitline (<= 45 fF) | 42.14 fF at ss_cold (41.21 to 42.14 fF at ff_hot, tt, ss_cold; BL15 the worst); SK 616 fF at tt (503 fF before the shields) | fm_array (benches/array_load.sp) |
-| sk_switching_coupling, SK to one net that moves between RD and STB (<= 0.03 fF) | 0.0175 fF (VDDR0); worst BL 0.0154, Y 0.0082, RWL 0.0027 fF; before the shields BL0 13.3, VDDR 2.10, RWL 0.092 fF; SK's wiring 529 fF (424) | fm_array (benches/sk_coupling.py) |
-| margin scan on the tied and shielded array, tt, seed 1: SK from its tap at SEL and STB (R8, <= 0.1 mV) / worst between SEL and STB / weak_pct | 0.028 mV / 1.31 mV / 16.41 % | `make margin-scan`, 2026-12-24 15:32 (777 s of CPU) |
+| array_bl_load, drawn bitline (<= 45 fF) | 43.68 fF at ss_cold (42.83 to 43.68 fF at ff_hot, tt, ss_cold); SK 503 fF at tt | fm_array (benches/array_load.sp) |
+| sk_switching_coupling, SK to one net that moves between RD and STB (<= 0.03 fF) | 13.33 fF (BL0), VDDR0 2.10, RWL0 0.092, Y 0.012 fF; SK's wiring 424 fF: unmet. The shielded array (not kept): 0.0175 fF (VDDR0), BL 0.0154 fF, SK's wiring 529 fF | fm_array (benches/sk_coupling.py) |
+| margin scans on the shielded array (not kept), every corner at 1.8 V 27 C, seeds 1 and 2: SK from its tap at SEL and STB (R8, <= 0.1 mV) / worst between SEL and STB | 0.011 to 0.028 mV / 1.31 to 1.72 mV | `python3 benches/run_read.py bench --script scan.py`, 2026-12-24 15:32 to 17:30 (777 to 870 s of CPU each) |
 | DRC (Magic full, KLayout) / LVS | 0 / 0 / match | fm_array |
 
 At the crossings (ss 1.98 V 0 C, ff 1.62 V 70 C, sf and fs at both) every block row with a figure holds

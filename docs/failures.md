@@ -472,8 +472,8 @@ Seen: the margin scan through the new controller on the tied and shielded array,
 final state at the end of the wait before the -5 mV pass (limit 1.0; sample 1 0.282 mV, every other corner
 and sample under 0.16 mV). Cause: the wait is a multiple of the one-cell t_settle of a mismatch-free
 schematic cell (3.09 s at fs), and a mismatched cell is slower; the shields added 0.13 to 0.26 fF to each
-divider node of the drawn cell. Fix: the tester waits 4 x the one-cell t_settle (macro_bench.WAIT_FACTOR),
-which costs time points only in the waits.
+divider node of the drawn cell. Fix: the tester waited 4 x the one-cell t_settle (macro_bench.WAIT_FACTOR);
+with the shields taken out again (below) it is back at 3, under which every earlier CI run had passed.
 
 ## Latched 0s turned to 1 as STB fell with the precharge (ff, 1.98 V, 0 C)
 Seen: the CI run on a clean clone of commit a6c813c (2026-12-24 18:01): flip_rate 1.41% at ff_hot,
@@ -494,5 +494,20 @@ Seen: the same CI run, flips at fs, sample 2: the 1.62 V, 0 C read stopped at it
 that would still move 1.074 mV at SK (limit 1.0; the run before the shields had passed there). Cause: the
 settle is counted in time constants of a mismatch-free schematic cell, and the drawn cell's divider nodes
 carry 0.13 to 0.26 fF more since the shields (and a mismatched cell is slower still). Fix: 30 one-cell time
-constants of real transient before the check window (macro_bench.PRE_TAUS); it costs points only in the
-settle, where a step reaches a tenth of the window.
+constants of real transient before the check window (macro_bench.PRE_TAUS); with the shields taken out again
+(below) it is back at 20, under which every earlier CI run had passed.
+
+## The shielded array made the cold settles Newton-bound: shields taken out (scan_sk_hold, third attempt)
+Seen: the CI run on a clean clone of commit a6c813c (2026-12-24 18:01), the first with the shielded array
+at every corner, passed 145 minutes and was stopped: every deck at ss, 1.62 V, 0 C of sample 1 (flips,
+readtime and wakeread share it) took 1299 to 1397 s of CPU against about 300, and the wake bench's decks
+ran for 30 and 67 minutes. The 1.62 V, 0 C read of sample 1 spent that time in optran's pseudo-transient
+(still in it after 12 minutes; with steps of at most 0.25 s it finished in 214 s, with 0.1 s in 419 s).
+The wake bench's power-down settle (sample 2, settle alone) finished in 44 s (1230 iterations) on the
+unshielded tied array and was still in optran after 7 minutes on the shielded one, at 0.5 and at 0.25 s
+steps. The two extractions hold the same devices and nets; the shields add capacitance to VSS on SK (15 to
+279 fF), the bitlines (184 to 341 fF), VDDR, VDDC and every divider node (VX 177 to 274 fF over the array).
+Cause: not found; the settle's convergence at 0 C depends on the array's capacitances in a way that the
+warm decks (margin scans at all five corners, 777 to 870 s) did not show. Fix, for now: layout/fm_array.tcl
+is back at the tied array without shields; scan_sk_hold and sk_switching_coupling stay pending with their
+figures. The shields' figures stand in the note above as the third attempt's result.
