@@ -355,7 +355,6 @@ def run(deck_text, name):
     deck_path.write_text(deck_text.replace("@OUT@", str(out)))
     if out.exists():
         out.unlink()
-    # ngspice reads .spiceinit from its working folder: the settings that signoff gives its own decks
     (work / ".spiceinit").write_text(SPICEINIT)
     log = work / f"{name}.log"
     cpu, code = 0.0, None
