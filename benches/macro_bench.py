@@ -28,8 +28,9 @@ SETTLE_TAUS = 100        # pseudo-transient settle: slow cells at 0 C still move
 # (25157 iterations for the start against 2501 with 0.5 s steps)
 OPTRAN_STEP_MAX = 0.5
 # optran's end is not a settled state for every cell: at tt one cell of 256 (seed 5) was 82 mV of VX from
-# its final state after optran's 100 one-cell tau and reached it in 11 tau of the real transient
-PRE_TAUS = 20
+# its final state after optran's 100 one-cell tau and reached it in 11 tau of the real transient; after 20 tau
+# a cell of the drawn array at fs, 1.98 V, 0 C was still 1.02 mV at SK from its state (CI deck, 2026-12-24 23:28)
+PRE_TAUS = 30
 WAIT_FACTOR = 3          # scan wait: 3 x the one-cell t_settle (mismatch makes some cells 2-3x slower)
 SETTLED_SK_MV = 1.0      # a cell near its point must be within 1 mV at SK of its final state (D5, E4)
 NEAR_MV = 10.0           # "near its point": VX within 10 mV x gain of VDDC/2

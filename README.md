@@ -61,7 +61,8 @@ Runs named below (all 2026-12-23, UTC):
 - CI's own figures for every row, corner and sample are in its log and in build/signoff/fleckmap/report.json;
   they are not copied here.
 
-The reading benches settle each start by 20 one-cell time constants of real transient after optran:
+The reading benches settle each start by 30 one-cell time constants of real transient after optran (20 until
+the CI run of 2026-12-24 22:48):
 optran's end had left single cells tens of mV from their states, which stopped every cold start
 (docs/failures.md). The CI run of 2026-12-24 04:11 on a clean clone (`.ci/run`, commit 5ebbf40: M1/M2 at
 W 3, BL straps 0.3 um, reltol 2e-3 in the macro decks; 97 min 30 s, SIGNOFF OPEN, spec 46 of 51 items,

@@ -511,3 +511,16 @@ Cause: not found; the settle's convergence at 0 C depends on the array's capacit
 warm decks (margin scans at all five corners, 777 to 870 s) did not show. Fix, for now: layout/fm_array.tcl
 is back at the tied array without shields; scan_sk_hold and sk_switching_coupling stay pending with their
 figures. The shields' figures stand in the note above as the third attempt's result.
+
+## A cold start at fs not settled after 20 one-cell time constants
+Seen: twice. The CI run of 2026-12-24 18:01 (the shielded array; fs, sample 2, 1.62 V, 0 C: 1.074 mV at
+SK; 30 tau were tried and taken back with the shields) and the CI run on a clean clone of aad1203 (22:48;
+the tied array, no shields; flips at fs, sample 1, 1.98 V, 0 C): the start check stopped the bench, cell
+12,2 would still move 1.022 mV at SK (limit 1.0), its VX 1.7794, 1.7778, 1.7761 V at 20, 21 and 22
+one-cell tau (5.17 s each). Cause: the settle is counted in time constants of a mismatch-free schematic
+cell, and a mismatched cell far from its point is slower; on top of that the macro deck's reltol of 2e-3
+leaves VX a noise of about a millivolt, which the check's geometric extrapolation reads as 0.4 to 0.6 mV
+at SK. The same CI deck rerun without its read (scratch, 23:35 to 23:50): worst 0.63 mV at SK after 30
+tau (cell 12,1; cell 12,2 moved 0.07 and 0.11 mV of VX), 0.55 mV after 40 tau (another cell): the floor
+is the noise. Fix: 30 one-cell time constants of real transient before the check window
+(macro_bench.PRE_TAUS); it costs points only in the settle, where a step is a fifth of a tau.

@@ -39,7 +39,7 @@ signoff/pending). R10 belongs to the model, a later issue.
 | D2 inverter trip drifts against VDDC/2 | -2.5 to +1.9 mV at SK over 0-70 C | bitcell_point.py reads through the inverter and column on a row | met: gain raised to 24 V/V; shift at most 1.4 mV at every corner and crossing |
 | D3 scan's weak fraction on unsettled cells | 20 ms wait against 106 ms | flips.py: wait = 3 x one-cell t_settle at its corner, printed as scan_wait_ms | done (836 ms at tt, 7.7 s at fs) |
 | D4 flip rate at tt only | ss_cold's 70% never reached CI | the lock's five corners for flip_rate, flip_zero, whole_circuit; bitcell_drift at tt, ss_cold, sf | cause at sf found: the lvt pfets M1/M2 set the half's current there (weight of their mismatch at SK 0.5 to 1.7 over temperature); M1/M2 now W 3: drift 3 sigma at sf 2.49 and 2.71 mV (was 118 and 134; `signoff sim` 16:00); with the starts settled (D5), flip_rate is met at every corner in both samples: at most 0.47% (1 flip, ff_hot sample 2), whole_circuit 256 everywhere (CI run of 23:50, clean clone) |
-| D5 operating points fall back silently | no figures at 0 C; false VX | optran in every settling bench (column included), then 20 one-cell tau of real transient with the clock stopped in every reading bench (macro_bench.PRE_TAUS); check_start fails a start that still moves over 1 mV at SK | cause found: optran's end leaves some cells tens of mV from their states (one cell at tt 82 mV of VX, CI 17:59, uniq sample 2), and the real transient settles them within 11 tau; with the 20 tau, wakeread's ss_cold decks that had stopped at 1.15 and 2.60 mV start at 0.000 mV at SK (scratch reruns 22:10); the earlier readings (a two-state cell, the transient's own error) are corrected in docs/failures.md; in the fleckmap run of 22:41 every read's start held (worst 0.848 mV at SK, fs 1.62 V 0 C); README |
+| D5 operating points fall back silently | no figures at 0 C; false VX | optran in every settling bench (column included), then 30 one-cell tau (20 until 2026-12-24) of real transient with the clock stopped in every reading bench (macro_bench.PRE_TAUS); check_start fails a start that still moves over 1 mV at SK | cause found: optran's end leaves some cells tens of mV from their states (one cell at tt 82 mV of VX, CI 17:59, uniq sample 2), and the real transient settles them within 11 tau; with the 20 tau, wakeread's ss_cold decks that had stopped at 1.15 and 2.60 mV start at 0.000 mV at SK (scratch reruns 22:10); the earlier readings (a two-state cell, the transient's own error) are corrected in docs/failures.md; in the fleckmap run of 22:41 every read's start held (worst 0.848 mV at SK, fs 1.62 V 0 C); README |
 | D6 row power-up kick | 13 mV at SK | VDDRB in fm_header, MPD per cell; bitcell_kick | met: at most 0.5 mV |
 | D7 bit set by M3/M4 | sk_gain about 370 | bitcell_mc prints var_share_m12_pct and var_share_m34_pct; one attempt with M1/M2 on pfet_01v8 (docs/failures.md) | open (pending cell-mechanism): the attempt settles in tens of seconds |
 | D8 simulation four times over budget | 202-324 s a read | cpu_s in every reading bench; README, Simulation cost | unmet (pending read-cost, ci-time); optran's steps at most 0.5 s cut a cold start from 25157 to 2501 Newton iterations (one read of the CI deck at ss_cold, 1.62 V, 0 C: 766 s of ngspice time against 308 s, side by side, 2026-12-23) |
@@ -56,7 +56,7 @@ signoff/pending). R10 belongs to the model, a later issue.
 | F1 CI within minutes of its limit | 44,000 s of ngspice CPU, CI 114 min 22 s on a clean clone against 120 | README, Simulation cost (CI's time and its longest job, run by run); pending ci-time | open: @CI@ |
 | F2 a read's cost is its read window | a tt read: 19002 equations, 5.3 Newton iterations a point, 1628 of 1772 points in the 48 us read | each lever measured alone on one deck (docs/failures.md, "A read at half the CPU"); the tied dummy ring kept; the read against today's deck side by side (README, Simulation cost); the guard recorded once (README) | open: @RATIO@; pending read-cost |
 | F3, G2 a reset leaves the dividers settling; a wait after reset loses START and can hang | RST_N in a scan's wait, START 200 ns later: rows strobed 625 ns after DEN fell, no WAIT (769 bench failures); a reset in a wait with SETTLED already high | controller bench (benches/ctrl.py, failures): RST_N in each of the scan's four waits with SETTLED high and low, then a read or a scan; START in a scan's wait; every SEL and STB against the handshake and the model's settling; tests/test_ctrl_handshake.py (SETTLED stuck high) | fixed in fm_ctrl: failures 0, reset_unknowns 0 (2026-12-24 15:10); the reading benches find the wait before each scan pass by its tap and DEN (macro_bench.pass_waits), answer a read deck's wait after reset at 0.4 us and count the scan's extra wait in its stop time; margin scans through the new controller at all five corners (scratch, 2026-12-24 16:05 to 17:10) |
-| F4, G3 the bitlines kick SK in every read | SK +25 / -10 mV at each SEL, +14 mV at each STB; 0.18 to 1.56 mV from its tap at the scan's strobes | layout/fm_array.tcl: bitlines on m4 over VSS m3 strips on the SK rails, VSS guards, SK's strap in a dummy column; fm_array's row sk_switching_coupling (benches/sk_coupling.py: SK to each net that moves between RD and STB, <= 0.03 fF on the extraction); flips' scan_sk_hold at every corner; SK's capacitance against the DAC's time constant (docs/failures.md) | in the array: worst 0.0175 fF (VDDR), BL 0.0154 fF (13.3 before); SK @SKHOLD@; SK's way to the DAC across the columns (G3) waits for the drawn periphery (issue 15) |
+| F4, G3 the bitlines kick SK in every read | SK +25 / -10 mV at each SEL, +14 mV at each STB; 0.18 to 1.56 mV from its tap at the scan's strobes | fm_array's row sk_switching_coupling (benches/sk_coupling.py: SK to each net that moves between RD and STB, <= 0.03 fF on the extraction); flips' scan_sk_hold at every corner; the third attempt drawn in layout/fm_array.tcl (bitlines on m4 over VSS m3 strips on the SK rails, VSS guards, SK's strap in a dummy column) and measured (docs/failures.md) | open: the shielded array met both (0.0175 fF; 0.011 to 0.028 mV in margin scans at every corner and sample) but made the cold settles Newton-bound, so it is not kept; today 13.3 fF (BL0) and 0.21 to 1.70 mV (pending scan_sk_hold, sk_switching_coupling); SK's way to the DAC across the columns (G3) waits for the drawn periphery |
 | F5 the datasheet names a temporary folder | its first line named /tmp/ciRun.../values.csv | docs/gen_datasheet.py names the run by the date and time of its values and the commit; tests/test_datasheet.py fails on a folder in that line | fixed |
 | F6 the reading rows are judged on schematic periphery | fm_header, fm_column, fm_dac not drawn; no GDS or LEF of the macro | the next issue (the periphery drawn and fm_macro assembled) | open |
 | G1 a capacitance threshold deletes SK's couplings; a DC guard cannot see it | 16 crossings of 0.02 to 0.05 fF a bitline on SK lumped away by a 0.1 fF threshold | no threshold (ext2spice cthresh 0); the only lumping lever (850 capacitors between nets that carry no signal) measured and not kept; abstol not changed; the guard included a scan deck's sk_stray_mv and SEL/STB glitch | done: the guard's figures in README, Simulation cost |
