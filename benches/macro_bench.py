@@ -1,9 +1,11 @@
 import bisect
+import hashlib
 import json
 import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -348,28 +350,55 @@ def default_vectors():
     return vec
 
 
+def deck_cache(work):
+    """The folder of decks already run in this signoff run, beside its spec/ (signoff empties the run's folder
+    first), or None outside a signoff run's layout (<run>/spec/<bench>/<corner>)."""
+    if work.parent.parent.name != "spec":
+        return None
+    return work.parent.parent.parent / "deck_cache"
+
+
+def deck_key(text, work):
+    """A deck's identity: its text with its run folder named alike, .spiceinit, and the contents of every
+    file that it includes (comment lines aside: signoff names the bench in its netlist's) and of its
+    controller."""
+    h = hashlib.sha256(SPICEINIT.encode())
+    h.update(text.replace(str(work), "@RUN@").encode())
+    names = re.findall(r"^\.include\s+(\S+)", text, re.M)
+    names += [str(work / n) for n in re.findall(r'sim_args=\["([^"]+)"\]', text)]
+    for name in names:
+        path = Path(name)
+        h.update(name.replace(str(work), "@RUN@").encode())
+        data = path.read_bytes() if path.is_file() else b"(no file)"
+        h.update(re.sub(rb"(?m)^\*.*\n", b"", data))
+    return h.hexdigest()
+
+
 def run(deck_text, name):
-    """Run one deck in $SIGNOFF_DIR; return the columns of its wrdata file as a dict of lists."""
+    """Run one deck in $SIGNOFF_DIR; return the columns of its wrdata file as a dict of lists. The flips
+    bench's enrollment scan is also the read-time and model benches' scan at their corner and seed: a deck
+    whose text and inputs equal one already run in this signoff run takes that run's data and log (the
+    same deck gave byte-equal data in the CI run of 2026-12-24 22:48)."""
     work = Path(env("SIGNOFF_DIR"))
     deck_path = work / f"{name}.sp"
     out = work / f"{name}.dat"
-    deck_path.write_text(deck_text.replace("@OUT@", str(out)))
+    text = deck_text.replace("@OUT@", str(out))
+    deck_path.write_text(text)
     if out.exists():
         out.unlink()
     (work / ".spiceinit").write_text(SPICEINIT)
     log = work / f"{name}.log"
-    cpu, code = 0.0, None
-    for attempt in (1, 2):
-        spent, code = run_watched(deck_path, work, log)
-        cpu += spent
-        if code is not None:
-            break
-        print(f"info: {name}: ngspice and the Icarus shim stopped in a deadlock (no CPU for "
-              f"{STALL_S} s, both threads waiting; ngspice's ivlng); attempt {attempt} of 2")
-    CPU[name] = cpu
-    print(f"info: {name}: ngspice took {cpu:.1f} s of CPU")
-    if code is None:
-        fail(f"ngspice deadlocked twice on {deck_path} (log {log})")
+    cache = deck_cache(work)
+    done = cache / deck_key(text, work) if cache else None
+    if done and (done / "origin").is_file():
+        shutil.copyfile(done / "data", out)
+        shutil.copyfile(done / "log", log)
+        CPU[name] = 0.0
+        print(f"info: {name}: the data and log of {(done / 'origin').read_text().strip()}, an equal deck with "
+              "equal inputs already run in this signoff run (no ngspice run)")
+        code = 0
+    else:
+        code = run_ngspice(deck_path, work, log, name)
     text = log.read_text(errors="replace")
     if code != 0:
         fail(f"ngspice exited {code} on {deck_path} (log {log})")
@@ -399,7 +428,40 @@ def run(deck_text, name):
         fail(f"ngspice wrote no data for {deck_path} (log {log})")
     cols = read_wrdata(out)
     cols["_meas"] = measures(text)
+    if done and not (done / "origin").is_file():
+        publish(done, out, log, f"{work.parent.name}/{work.name}/{name}")
     return cols
+
+
+def run_ngspice(deck_path, work, log, name):
+    """ngspice on one deck, run again once after a deadlock; its exit code, and CPU[name]."""
+    cpu, code = 0.0, None
+    for attempt in (1, 2):
+        spent, code = run_watched(deck_path, work, log)
+        cpu += spent
+        if code is not None:
+            break
+        print(f"info: {name}: ngspice and the Icarus shim stopped in a deadlock (no CPU for "
+              f"{STALL_S} s, both threads waiting; ngspice's ivlng); attempt {attempt} of 2")
+    CPU[name] = cpu
+    print(f"info: {name}: ngspice took {cpu:.1f} s of CPU")
+    if code is None:
+        fail(f"ngspice deadlocked twice on {deck_path} (log {log})")
+    return code
+
+
+def publish(done, out, log, origin):
+    """A deck's data and log into the run's deck cache, whole or not at all (a rename); a bench that ran the
+    same deck at the same time keeps its own copy."""
+    tmp = done.with_name(f"{done.name}.{os.getpid()}")
+    tmp.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(out, tmp / "data")
+    shutil.copyfile(log, tmp / "log")
+    (tmp / "origin").write_text(origin + "\n")
+    try:
+        tmp.rename(done)
+    except OSError:
+        shutil.rmtree(tmp, ignore_errors=True)
 
 
 # A co-simulation time reversal can leave one controller edge off its clock (10 to 16 ns late in three decks
