@@ -359,10 +359,13 @@ def deck_cache(work):
 
 
 def deck_key(text, work):
-    """A deck's identity: its text with its run folder named alike, .spiceinit, and the contents of every
-    file that it includes (comment lines aside: signoff names the bench in its netlist's) and of its
-    controller."""
+    """A deck's identity: its text before its data file is named (@OUT@), with its run folder named alike and
+    its temperature and supply as numbers (signoff writes 0.0 where a bench writes 0), .spiceinit, and the
+    contents of every file that it includes (comment lines aside: signoff names the bench in its netlist's)
+    and of its controller."""
     h = hashlib.sha256(SPICEINIT.encode())
+    text = re.sub(r"^(\.temp |\.param vdd=)(\S+)", lambda m: f"{m.group(1)}{float(m.group(2)):g}", text,
+                  flags=re.M)
     h.update(text.replace(str(work), "@RUN@").encode())
     names = re.findall(r"^\.include\s+(\S+)", text, re.M)
     names += [str(work / n) for n in re.findall(r'sim_args=\["([^"]+)"\]', text)]
@@ -376,8 +379,9 @@ def deck_key(text, work):
 
 def run(deck_text, name):
     """Run one deck in $SIGNOFF_DIR; return the columns of its wrdata file as a dict of lists. The flips
-    bench's enrollment scan is also the read-time and model benches' scan at their corner and seed: a deck
-    whose text and inputs equal one already run in this signoff run takes that run's data and log (the
+    bench's enrollment scan is also the read-time and model benches' scan at their corner and seed, and its
+    1.62 V, 0 C read at ss_cold the read-time bench's production read and the wake bench's settled read: a
+    deck whose text and inputs equal one already run in this signoff run takes that run's data and log (the
     same deck gave byte-equal data in the CI run of 2026-12-24 22:48)."""
     work = Path(env("SIGNOFF_DIR"))
     deck_path = work / f"{name}.sp"
@@ -389,7 +393,7 @@ def run(deck_text, name):
     (work / ".spiceinit").write_text(SPICEINIT)
     log = work / f"{name}.log"
     cache = deck_cache(work)
-    done = cache / deck_key(text, work) if cache else None
+    done = cache / deck_key(deck_text, work) if cache else None
     if done and (done / "origin").is_file():
         shutil.copyfile(done / "data", out)
         shutil.copyfile(done / "log", log)

@@ -12,13 +12,14 @@ import macro_bench as mb  # noqa: E402
 CASE = (ROOT / "tests" / "cases" / "deck_cache_rc.sp").read_text()
 
 
-def run_in(monkeypatch, folder, cload, capsys):
-    """run() on the RC case in folder, its load in a file that the folder holds; (VX-named measure, what it printed)."""
+def run_in(monkeypatch, folder, cload, capsys, name="rc", temp="27"):
+    """run() on the RC case in folder, its load in a file that the folder holds: the measure and what
+    run() printed."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "load.inc").write_text(f"* load of the case in {folder.name}\n.param cload={cload}\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     mb.CPU.clear()
-    cols = mb.run(CASE.replace("@INC@", str(folder / "load.inc")), "rc")
+    cols = mb.run(CASE.replace("@INC@", str(folder / "load.inc")).replace("@TEMP@", temp), name)
     return cols["_meas"]["vxa_0_0"], capsys.readouterr().out
 
 
@@ -34,6 +35,9 @@ def test_equal_deck_reused_changed_input_run(tmp_path, monkeypatch, capsys):
     # another load in the included file: another deck, simulated
     v3, out3 = run_in(monkeypatch, spec / "model" / "tt_sample_1", "2p", capsys)
     assert "ngspice took" in out3 and v3 < v1
+    # the same deck under another name, its temperature written as signoff writes it
+    v4, out4 = run_in(monkeypatch, spec / "wakeread" / "tt_sample_1", "1p", capsys, "settled_read", "27.0")
+    assert "flips/tt_sample_1/rc" in out4 and v4 == v1 and mb.CPU["settled_read"] == 0.0
 
 
 def test_no_cache_outside_a_signoff_run(tmp_path, monkeypatch, capsys):
