@@ -128,7 +128,8 @@ pytest:
 # Every configuration in signoff/. The macro's run sets CI's time, so it starts first; the small block
 # configurations run beside it, one at a time, and its log is printed when it ends. -j 9 on 8 cores: the
 # ninth flips run (fs sample 1, the longest) then starts at once instead of after the first eight; nine
-# macro decks of about 1.9 GB each stay inside the machine's 23 GB.
+# macro decks of about 1.9 GB each stay inside the machine's 23 GB. Ten take 18.6 GB alone: tried beside a
+# CI run's last deck and its faults (2026-12-25 02:13), the kernel killed macro decks for memory.
 signoff: build
 	@mkdir -p build; rc=0; \
 	signoff run -j 9 signoff/fleckmap.toml > build/signoff_fleckmap.out 2>&1 & macro=$$!; \
