@@ -126,15 +126,16 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/. The macro's run sets CI's time, so it starts first; the small block
-# configurations run beside it, one at a time, and its log is printed when it ends. -j 9 on 8 cores: the
-# ninth flips run (fs sample 1, the longest) then starts at once instead of after the first eight; nine
-# macro decks of about 1.9 GB each stay inside the machine's 23 GB. Ten take 18.6 GB alone: tried beside a
-# CI run's last deck and its faults (2026-12-25 02:13), the kernel killed macro decks for memory.
+# configurations run beside it, one at a time and one job each, and its log is printed when it ends. -j 10
+# on 8 cores: all ten flips runs start at once (at -j 9 the tenth, fs sample 2, started 43 minutes in and
+# ended the spec, CI run of 2026-12-25 00:44). Memory: ten macro decks of 1.78 to 1.86 GB and fm_array's
+# one array_load deck of 1.22 GB came to 20.3 GB of the machine's 23.5 (trial, 02:50); its three decks at
+# once would add 2.4 GB, and beside another run's decks (02:13) the kernel killed macro decks.
 signoff: build
 	@mkdir -p build; rc=0; \
-	signoff run -j 9 signoff/fleckmap.toml > build/signoff_fleckmap.out 2>&1 & macro=$$!; \
+	signoff run -j 10 signoff/fleckmap.toml > build/signoff_fleckmap.out 2>&1 & macro=$$!; \
 	for c in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '/fleckmap\.toml$$'); do \
-	  echo "== signoff run $$c"; signoff run $$c || rc=1; \
+	  echo "== signoff run -j 1 $$c"; signoff run -j 1 $$c || rc=1; \
 	done; \
 	wait $$macro || rc=1; echo "== signoff run signoff/fleckmap.toml"; cat build/signoff_fleckmap.out; exit $$rc
 

@@ -64,31 +64,33 @@ Runs named below (all 2026-12-23, UTC):
 The reading benches settle each start by 30 one-cell time constants of real transient after optran (20 until
 the CI run of 2026-12-24 22:48):
 optran's end had left single cells tens of mV from their states, which stopped every cold start
-(docs/failures.md). The CI run of 2026-12-24 04:11 on a clean clone (`.ci/run`, commit 5ebbf40: M1/M2 at
-W 3, BL straps 0.3 um, reltol 2e-3 in the macro decks; 97 min 30 s, SIGNOFF OPEN, spec 46 of 51 items,
-the three planted faults caught), flips bench:
+(docs/failures.md). The CI run on a clean clone of commit d3685c1 (`.ci/run`, started 2026-12-25 00:44; the
+tied array, the controller of issue 14, 30 tau of settle, the deck cache), flips bench:
 
-| corner, sample | weak_pct | flip_pct | valid bits (min) | SK at SEL/STB | CPU s |
+| corner, sample | weak_pct | flip_pct | valid bits (min) | SK at SEL/STB (mV) | CPU s |
 |---|---|---|---|---|---|
-| tt, 1 / 2 | 17.19 / 16.41 | 0.00 / 0.00 | 256 / 256 | 0.183 / 1.483 mV | 1930 / 1954 |
-| ss_cold, 1 / 2 | 17.19 / 15.23 | 0.00 / 0.00 | 256 / 256 | 1.126 / 1.534 mV | 2371 / 2062 |
-| ff_hot, 1 / 2 | 16.02 / 16.80 | 0.00 / 0.47 (1 flip) | 256 / 256 | 1.118 / 1.014 mV | 1918 / 1963 |
-| sf, 1 / 2 | 17.19 / 14.45 | 0.00 / 0.00 | 256 / 256 | 1.419 / 0.219 mV | 2067 / 2064 |
-| fs, 1 / 2 | 15.23 / 16.80 | 0.00 / 0.00 | 256 / 256 | 1.560 / 0.533 mV | 2747 / 2133 |
+| tt, 1 / 2 | 16.80 / 16.41 | 0.00 / 0.00 | 256 / 256 | 0.242 / 1.380 | 2272 / 2263 |
+| ss_cold, 1 / 2 | 17.19 / 15.23 | 0.00 / 0.00 | 256 / 256 | 0.921 / 1.541 | 3140 / 2399 |
+| ff_hot, 1 / 2 | 16.02 / 16.80 | 0.00 / 0.00 | 256 / 256 | 1.174 / 0.897 | 2223 / 2302 |
+| sf, 1 / 2 | 16.80 / 14.45 | 0.00 / 0.00 | 256 / 256 | 1.497 / 0.334 | 2392 / 2357 |
+| fs, 1 / 2 | 15.23 / 16.80 | 0.00 / - | 256 / 256 | 1.477 / 0.591 | 2586 / - |
 
-ss_cold sample 1's 1.98 V, 0 C read ran twice and fs sample 1's three times: their first decks had a
-controller edge off its clock (docs/failures.md). The same run: ones_fraction 52.7, 43.0, 51.2, 54.7%
-(sample 1) and 54.7, 44.1, 52.3, 47.7% (sample 2), hamming_distance 49.87 and 51.11% (uniq; limits 40-60
-and 42-58%); read_current 1.97 and 1.86 uA at tt (current; limit 150 uA); read_time 300.76 ns at ss_cold
-in both samples, no unmasked bit differing from the late strobe (readtime; sample 1's late-strobe deck
-ran twice); power_down 4.20 and 4.52 nA at ff_hot (idle, gear integration; limit 200 nA); model_agreement
-0.16 and 0.36 pp, model_ones_fraction 48.72 and 52.22% (model, model_fit); controller_bench 0,
-controller_reset 0, flow_violations 0, setup slack 4.471 ns, hold slack 0.170 ns (ctrl, flow);
-repeat_read 0 and skew_pass_moves 0 (bitcell_repeat). Unmet and pending: wake_read 125 and 151 bits
-differ 100 ms after EN (wakeread; t_wake at ss_cold is 7803 ms), scan_sk_hold (R8, 0.1 mV) at every
-corner, bitcell_offset_mean, bitcell_wake_time and bitcell_settle_time. The transistor figures are those
-of the CI run of 2026-12-23 23:50, deck for deck; power_down's 23:50 figure was a trapezoidal ringing read as current
-(docs/failures.md).
+fs sample 2 has no flip figure in that run: its fourth read (1.98 V, 0 C, run again for a controller edge
+off its clock) was killed by the kernel for memory when a trial of ten macro decks was started beside the
+run's tail (02:13; Makefile, signoff); its scan and its first two reads are in the table. The CI run
+before it (commit aad1203, 2026-12-24 22:48) stopped at fs, where the start check found cells 1.022 and
+1.037 mV at SK after 20 tau; the same decks after 30 tau gave 0.63 and 0.56 mV (docs/failures.md), and in
+the run of 00:44 every start held (worst 0.759 mV, fs sample 1, 1.62 V 0 C). The same run of 00:44:
+ones_fraction 52.7, 43.0, 51.2, 54.7% (sample 1) and 54.7, 44.1, 52.3, 47.7% (sample 2),
+hamming_distance 49.87 and 51.11% (uniq; limits 40-60 and 42-58%); read_current 1.61 and 1.78 uA at tt
+(current; limit 150 uA); read_time 300.88 and 300.85 ns at ss_cold, no unmasked bit differing from the
+late strobe (readtime, its scan and production read taken from flips' equal decks); power_down 4.19 and
+4.50 nA at ff_hot (idle; limit 200 nA); model_agreement 0.23 and 0.36 pp, model_ones_fraction 48.72 and
+52.22% (model, model_fit); controller_bench 0, controller_reset 0, flow_violations 0, setup slack 4.128
+ns, hold slack 0.178 ns (ctrl, flow); repeat_read 0 and skew_pass_moves 0 (bitcell_repeat); the three
+planted faults caught. Unmet and pending: wake_read 125 and 151 bits differ 100 ms after EN (wakeread;
+t_wake at ss_cold is 7803 ms), scan_sk_hold (R8, 0.1 mV) at every corner, bitcell_offset_mean,
+bitcell_wake_time and bitcell_settle_time.
 
 Cell, header, column and DAC rows (schematic cells; limits in signoff/fleckmap.toml):
 
@@ -160,9 +162,12 @@ One thread an ngspice run; figures are ngspice's CPU seconds, which move by up t
 load, so a comparison is made side by side.
 
 - **A read against today's** (issue 14, F1, F2): the deck of `make typical` (tt, 1.8 V, 27 C, seed 1,
-  with its settle and start check) took 306.4 s on this tree against 329.1 s on commit ed2bd57, both
-  started together on one machine (2026-12-24 17:20; 4 and 13 co-simulation time reversals; the same 256
-  bits): a ratio of **0.93**. Half was asked, and 110 s is the aim: unmet (signoff/pending, read-cost).
+  with its settle and start check) took 287.5 s on commit 0ac4c74 against 282.6 s on commit ed2bd57, both
+  started together on one machine (2026-12-25 00:37; 6 and 13 co-simulation time reversals; the same 256
+  bits): a ratio of **1.02**. Half was asked, and 110 s is the aim: unmet (signoff/pending, read-cost).
+  The tied dummy ring took 7% off (0.93 at 17:20, on the tied array before the two repairs below); the
+  precharge one clock after STB (a hold race at ff, docs/failures.md: about 9% more time points), the RC
+  guard on STB (3%) and 30 tau of settle instead of 20 put it back.
   Each lever was measured alone on one deck (docs/failures.md, "A read at half the CPU"): the dummy
   ring's floating nodes tied to VSS in metal (0.93, 272 fewer equations, a factor time of 58.5 against
   69.1 s) is kept; the tied dummies' devices left out (0.84) changed every later mismatch draw; device
@@ -172,6 +177,13 @@ load, so a comparison is made side by side.
   point is about 20 ms: 60% the evaluation of 3304 instances of the kit's FETs (half the 18730 equations
   are their internal nodes), 25% the factoring, whose fill-in comes from the extracted couplings of the
   divider nodes; 5.8 Newton iterations a point remain with the controller replaced by PWL sources.
+- **Decks run once a signoff run**: the read-time and model benches scan their sample with the flips
+  bench's own enrollment scan (same corner, seed and deck), and readtime's production read and wakeread's
+  settled read are flips' 1.62 V, 0 C read at ss_cold; a deck whose text, included files and controller
+  equal one already run in the same signoff run takes that run's data and log (macro_bench.run,
+  tests/test_deck_cache.py). The CI run of 2026-12-24 22:48 ran those four scans twice, with byte-equal
+  data: 4,116 s of CPU (readtime 1069 and 1031 s, model 1011 and 1004 s); the run of 00:44 took the scans
+  from the cache and ran the four reads twice, byte-equal again (1,521 s).
 - **The guard** (recorded once, not a CI row; 2026-12-24 16:05 to 17:20): the tied array against today's
   decks (same benches, commits 48fe49e and ed2bd57), reads at tt and ss_cold and scans at 1.8 V 27 C, samples
   1 and 2. At tt the reads gave the same bits and every VX within 0.011 mV at SK. The first round failed
@@ -182,7 +194,16 @@ load, so a comparison is made side by side.
   bits at ss_cold in both samples, VX within 0.50 and 0.40 mV at SK (above the 0.05 asked, inside the
   decks' own 1.33), the scans' sk_stray_mv 0.2018 / 0.2093 (tt, sample 1, +3.7%) and 1.5381 / 1.4883
   (ss_cold, sample 2, -3.2%), their SEL/STB glitch within 0.1%, the same enrollment and mask.
-- **CI**: @CIRUN@
+- **CI** (`.ci/run` on a clean clone, 8 cores): commit aad1203, 2026-12-24 22:48: 105 min 51 s (CI's own
+  run of it 110 min 37 s), the spec 90 min with every flips run but fs sample 2 started at once, then the
+  planted faults 14 min, which signoff runs after the spec (bitcell_point at fs, 9 to 14 minutes of cold
+  point decks in a row, is the last job of both); commit d3685c1, 2026-12-25 00:44: 122 min 17 s and SIGNOFF FAIL, both from a memory trial of ten macro decks started beside its tail (02:11 to 02:33): the kernel killed fs sample 2's fourth read, the one error, and the planted faults, caught, took 1945 s beside the trial; its spec ran 5314 s until the kill, the tenth flips run (fs sample 2) having started 43 minutes in. The longest
+  job is a flips run, 43 to 60 minutes. Since then bitcell_point and model_fit run two conditions side by
+  side, and the deck cache (above) also takes flips' 1.62 V, 0 C read at ss_cold for readtime's production
+  read and wakeread's settled read: 5,637 s of CPU a run in all; and the macro's run takes -j 10, so that
+  all ten flips runs start at once, with the block configurations at one job each beside it for memory
+  (Makefile: 20.3 GB of 23.5 in a trial of 02:50). No CI run of these last changes was made whole here.
+  Unmet: 60 minutes were asked (pending ci-time).
 - Older records: a cold start was Newton-bound, not time-bound (optran at most 0.5 s a step: 2501 against
   25157 iterations at ss_cold, 1.62 V, 0 C); XSPICE lowers trtol to 1 in a deck with A devices, and
   `set xtrtol=7` halved a read (docs/failures.md).

@@ -449,6 +449,9 @@ evaluation of 3304 BSIM4 instances of the kit's core FETs (half the equations ar
 source/drain nodes) and 25% in factoring, whose fill-in comes from the extracted couplings of the
 divider nodes; neither can be lumped or left out (G1), and the model files stay as they are. Kept: the
 tied dummies (layout). A read at half the CPU is not reached (pending read-cost).
+The read side by side again after the repairs of the same issue (commit 0ac4c74 against ed2bd57,
+2026-12-25 00:37): 287.5 against 282.6 s, a ratio of 1.02; the precharge a clock after STB (about 9% more
+time points), the RC guard on STB (3%) and the 30-tau settle took back what the tied ring gave.
 
 ## A latch's false decision inside one time step over STB, and time points printed 1 ns apart
 Seen: while recording the guard of the read's cost (a read of the tied array against today's deck, tt

@@ -53,10 +53,10 @@ signoff/pending). R10 belongs to the model, a later issue.
 
 | finding | failing case | covered by | status |
 |---|---|---|---|
-| F1 CI within minutes of its limit | 44,000 s of ngspice CPU, CI 114 min 22 s on a clean clone against 120 | README, Simulation cost (CI's time and its longest job, run by run); pending ci-time | open: @CI@ |
-| F2 a read's cost is its read window | a tt read: 19002 equations, 5.3 Newton iterations a point, 1628 of 1772 points in the 48 us read | each lever measured alone on one deck (docs/failures.md, "A read at half the CPU"); the tied dummy ring kept; the read against today's deck side by side (README, Simulation cost); the guard recorded once (README) | open: @RATIO@; pending read-cost |
+| F1 CI within minutes of its limit | 44,000 s of ngspice CPU, CI 114 min 22 s on a clean clone against 120 | README, Simulation cost (CI's time and its longest job, run by run); pending ci-time | open: 105 min 51 s on a clean clone of aad1203 (2026-12-24 22:48; CI's own run 110 min 37 s); the run of d3685c1 (00:44) spoilt by a memory trial beside its tail (README, Simulation cost); since then the deck cache (5,637 s of CPU a run), two conditions at once in bitcell_point and model_fit, and -j 10 for the macro, not yet run whole; pending ci-time |
+| F2 a read's cost is its read window | a tt read: 19002 equations, 5.3 Newton iterations a point, 1628 of 1772 points in the 48 us read | each lever measured alone on one deck (docs/failures.md, "A read at half the CPU"); the tied dummy ring kept; the read against today's deck side by side (README, Simulation cost); the guard recorded once (README) | open: a read costs 1.02 of ed2bd57's (287.5 against 282.6 s side by side, 2026-12-25 00:37; the tied ring's 0.93 spent again on two repairs and the longer settle); the scans that readtime and model shared with flips run once a signoff run; pending read-cost |
 | F3, G2 a reset leaves the dividers settling; a wait after reset loses START and can hang | RST_N in a scan's wait, START 200 ns later: rows strobed 625 ns after DEN fell, no WAIT (769 bench failures); a reset in a wait with SETTLED already high | controller bench (benches/ctrl.py, failures): RST_N in each of the scan's four waits with SETTLED high and low, then a read or a scan; START in a scan's wait; every SEL and STB against the handshake and the model's settling; tests/test_ctrl_handshake.py (SETTLED stuck high) | fixed in fm_ctrl: failures 0, reset_unknowns 0 (2026-12-24 15:10); the reading benches find the wait before each scan pass by its tap and DEN (macro_bench.pass_waits), answer a read deck's wait after reset at 0.4 us and count the scan's extra wait in its stop time; margin scans through the new controller at all five corners (scratch, 2026-12-24 16:05 to 17:10) |
 | F4, G3 the bitlines kick SK in every read | SK +25 / -10 mV at each SEL, +14 mV at each STB; 0.18 to 1.56 mV from its tap at the scan's strobes | fm_array's row sk_switching_coupling (benches/sk_coupling.py: SK to each net that moves between RD and STB, <= 0.03 fF on the extraction); flips' scan_sk_hold at every corner; the third attempt drawn in layout/fm_array.tcl (bitlines on m4 over VSS m3 strips on the SK rails, VSS guards, SK's strap in a dummy column) and measured (docs/failures.md) | open: the shielded array met both (0.0175 fF; 0.011 to 0.028 mV in margin scans at every corner and sample) but made the cold settles Newton-bound, so it is not kept; today 13.3 fF (BL0) and 0.21 to 1.70 mV (pending scan_sk_hold, sk_switching_coupling); SK's way to the DAC across the columns (G3) waits for the drawn periphery |
-| F5 the datasheet names a temporary folder | its first line named /tmp/ciRun.../values.csv | docs/gen_datasheet.py names the run by the date and time of its values and the commit; tests/test_datasheet.py fails on a folder in that line | fixed |
+| F5 the datasheet names a temporary folder | its first line named /tmp/ciRun.../values.csv | docs/gen_datasheet.py names the run by the date and time of its values and the commit; tests/test_datasheet.py fails on a folder in that line | fixed: docs/datasheet.md regenerated from the CI run of commit d3685c1 (values of 2026-12-25 02:14); its flip rows read not measured, as fs sample 2 of that run was killed for memory (README, Results) |
 | F6 the reading rows are judged on schematic periphery | fm_header, fm_column, fm_dac not drawn; no GDS or LEF of the macro | the next issue (the periphery drawn and fm_macro assembled) | open |
 | G1 a capacitance threshold deletes SK's couplings; a DC guard cannot see it | 16 crossings of 0.02 to 0.05 fF a bitline on SK lumped away by a 0.1 fF threshold | no threshold (ext2spice cthresh 0); the only lumping lever (850 capacitors between nets that carry no signal) measured and not kept; abstol not changed; the guard included a scan deck's sk_stray_mv and SEL/STB glitch | done: the guard's figures in README, Simulation cost |
