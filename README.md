@@ -194,16 +194,19 @@ load, so a comparison is made side by side.
   bits at ss_cold in both samples, VX within 0.50 and 0.40 mV at SK (above the 0.05 asked, inside the
   decks' own 1.33), the scans' sk_stray_mv 0.2018 / 0.2093 (tt, sample 1, +3.7%) and 1.5381 / 1.4883
   (ss_cold, sample 2, -3.2%), their SEL/STB glitch within 0.1%, the same enrollment and mask.
-- **CI** (`.ci/run` on a clean clone, 8 cores): commit aad1203, 2026-12-24 22:48: 105 min 51 s (CI's own
-  run of it 110 min 37 s), the spec 90 min with every flips run but fs sample 2 started at once, then the
-  planted faults 14 min, which signoff runs after the spec (bitcell_point at fs, 9 to 14 minutes of cold
-  point decks in a row, is the last job of both); commit d3685c1, 2026-12-25 00:44: 122 min 17 s and SIGNOFF FAIL, both from a memory trial of ten macro decks started beside its tail (02:11 to 02:33): the kernel killed fs sample 2's fourth read, the one error, and the planted faults, caught, took 1945 s beside the trial; its spec ran 5314 s until the kill, the tenth flips run (fs sample 2) having started 43 minutes in. The longest
-  job is a flips run, 43 to 60 minutes. Since then bitcell_point and model_fit run two conditions side by
-  side, and the deck cache (above) also takes flips' 1.62 V, 0 C read at ss_cold for readtime's production
-  read and wakeread's settled read: 5,637 s of CPU a run in all; and the macro's run takes -j 10, so that
-  all ten flips runs start at once, with the block configurations at one job each beside it for memory
-  (Makefile: 20.3 GB of 23.5 in a trial of 02:50). No CI run of these last changes was made whole here.
-  Unmet: 60 minutes were asked (pending ci-time).
+- **CI** (`.ci/run` on a clean clone, 8 cores): commit aad1203, 2026-12-24 22:48: 105 min 51 s (CI's own run
+  of it 110 min 37 s), the spec 90 min with every flips run but fs sample 2 started at once, then the planted
+  faults 14 min, which signoff runs after the spec (bitcell_point at fs, 9 to 14 minutes of cold point decks
+  in a row, is the last job of both). Commit d3685c1, 2026-12-25 00:44: 122 min 17 s and SIGNOFF FAIL, both
+  from a memory trial of ten macro decks started beside its tail (02:11 to 02:33): the kernel killed fs sample
+  2's fourth read, the one error, and the planted faults, caught, took 1945 s beside the trial; its spec ran
+  5314 s until the kill, the tenth flips run (fs sample 2) having started 43 minutes in. The longest job is a
+  flips run, 43 to 60 minutes. Since then bitcell_point and model_fit run two conditions side by side, the
+  deck cache (above) also takes flips' 1.62 V, 0 C read at ss_cold for readtime's production read and
+  wakeread's settled read (5,637 s of CPU a run in all), and the macro's run takes -j 10, so that all ten
+  flips runs start at once, with the block configurations at one job each beside it for memory (Makefile: 20.3
+  GB of 23.5 in a trial of 02:50). The run on a clean clone of commit 0c00745 (started 02:54) was not finished
+  in this session. Unmet: 60 minutes were asked (pending ci-time).
 - Older records: a cold start was Newton-bound, not time-bound (optran at most 0.5 s a step: 2501 against
   25157 iterations at ss_cold, 1.62 V, 0 C); XSPICE lowers trtol to 1 in a deck with A devices, and
   `set xtrtol=7` halved a read (docs/failures.md).
