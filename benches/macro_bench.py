@@ -364,8 +364,8 @@ def deck_key(text, work):
     contents of every file that it includes (comment lines aside: signoff names the bench in its netlist's)
     and of its controller."""
     h = hashlib.sha256(SPICEINIT.encode())
-    text = re.sub(r"^(\.temp |\.param vdd=)(\S+)", lambda m: f"{m.group(1)}{float(m.group(2)):g}", text,
-                  flags=re.M)
+    text = re.sub(r"^(\.temp |\.param vdd=)([-+]?[0-9.]+(?:[eE][-+]?\d+)?)$",
+                  lambda m: f"{m.group(1)}{float(m.group(2)):g}", text, flags=re.M)
     h.update(text.replace(str(work), "@RUN@").encode())
     names = re.findall(r"^\.include\s+(\S+)", text, re.M)
     names += [str(work / n) for n in re.findall(r'sim_args=\["([^"]+)"\]', text)]
