@@ -386,8 +386,7 @@ def run(deck_text, name):
     work = Path(env("SIGNOFF_DIR"))
     deck_path = work / f"{name}.sp"
     out = work / f"{name}.dat"
-    text = deck_text.replace("@OUT@", str(out))
-    deck_path.write_text(text)
+    deck_path.write_text(deck_text.replace("@OUT@", str(out)))
     if out.exists():
         out.unlink()
     (work / ".spiceinit").write_text(SPICEINIT)
