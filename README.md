@@ -206,7 +206,8 @@ load, so a comparison is made side by side.
   wakeread's settled read (5,637 s of CPU a run in all), and the macro's run takes -j 10, so that all ten
   flips runs start at once, with the block configurations at one job each beside it for memory (Makefile: 20.3
   GB of 23.5 in a trial of 02:50). The run on a clean clone of commit 0c00745 (started 02:54) was not finished
-  in this session. Unmet: 60 minutes were asked (pending ci-time).
+  here; CI's own run of commit aaeba8f, which holds all of these, passed in 4997 s (83 min 17 s). Unmet: 60
+  minutes were asked (pending ci-time).
 - Older records: a cold start was Newton-bound, not time-bound (optran at most 0.5 s a step: 2501 against
   25157 iterations at ss_cold, 1.62 V, 0 C); XSPICE lowers trtol to 1 in a deck with A devices, and
   `set xtrtol=7` halved a read (docs/failures.md).
