@@ -63,11 +63,11 @@ array-mc: build
 margin-scan: build
 	$(PYTHON) benches/run_read.py margin-scan --corner tt --seed 1
 
-# The array drawn in Magic: DRC, LVS, wells, pictures (layout/run.sh), then signoff's extraction, which the
-# make targets' reads simulate (signoff run makes its own).
+# The array and the periphery leaves drawn in Magic: DRC, LVS, wells, the DAC's resistors, pictures
+# (layout/run.sh), then signoff's extraction, which the make targets' reads simulate (signoff run makes its own).
 layout: netlist
 	bash layout/run.sh
-	signoff extract signoff/fleckmap.toml fm_array
+	signoff extract signoff/fleckmap.toml fm_array fm_header fm_column fm_dac
 
 # Drawing only, for a planted layout fault (tests/faults/), whose catch is signoff's own DRC and LVS.
 gds:

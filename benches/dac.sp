@@ -180,12 +180,7 @@ noise v(sk) vrp dec 20 1 1e6 1
 setplot noise2
 let nuv = onoise_total * 1e6
 echo "noise_uv = $&nuv"
-* the resistors' own share: their thermal noise, summed in power over every res_high_po of the DAC
-let nres = 0
-foreach rr xrs1.rbody xrs1.rhead xrs2.rbody xrs2.rhead xrs3.rbody xrs3.rhead xrs4.rbody xrs4.rhead xrs5.rbody xrs5.rhead xrs6.rbody xrs6.rhead xrs7.rbody xrs7.rhead xrs8.rbody xrs8.rhead xrs9.rbody xrs9.rhead xrs10.rbody xrs10.rhead xrs11.rbody xrs11.rhead xrs12.rbody xrs12.rhead xrs13.rbody xrs13.rhead xrs14.rbody xrs14.rhead xrs15.rbody xrs15.rhead xrs16.rbody xrs16.rhead xrp1.rbody xrp1.rhead xrp2.rbody xrp2.rhead xrp3.rbody xrp3.rhead xrp4.rbody xrp4.rhead xrp5.rbody xrp5.rhead xrp6.rbody xrp6.rhead xrp7.rbody xrp7.rhead xrp8.rbody xrp8.rhead xrp9.rbody xrp9.rhead xrp10.rbody xrp10.rhead xrp11.rbody xrp11.rhead xrp12.rbody xrp12.rhead xrp13.rbody xrp13.rhead xrp14.rbody xrp14.rhead xrp15.rbody xrp15.rhead xrp16.rbody xrp16.rhead xrn1.rbody xrn1.rhead xrn2.rbody xrn2.rhead xrn3.rbody xrn3.rhead xrn4.rbody xrn4.rhead xrn5.rbody xrn5.rhead xrn6.rbody xrn6.rhead xrn7.rbody xrn7.rhead xrn8.rbody xrn8.rhead xrn9.rbody xrn9.rhead xrn10.rbody xrn10.rhead xrn11.rbody xrn11.rhead xrn12.rbody xrn12.rhead xrn13.rbody xrn13.rhead xrn14.rbody xrn14.rhead xrn15.rbody xrn15.rhead xrn16.rbody xrn16.rhead xrgn.rbody xrgn.rhead
-  let nres = nres + onoise_total_r.xdut.$rr ^ 2
-end
-let nresuv = sqrt(nres) * 1e6
-echo "noise_res_uv = $&nresuv"
+* every resistor's share, for benches/dac_noise.py (the extraction renumbers the devices)
+print all > noise_totals.txt
 .endc
 .end

@@ -316,6 +316,10 @@ def level_of(spec, benches, drawn):
         return "RTL"
     if bench not in benches:
         return "layout" if figure in ("area_um2", "width_um", "height_um") else "no bench yet"
+    # a row that names its block is on that block's netlist (a bitcell row runs the schematic cell beside the
+    # drawn header); otherwise on the extraction if the bench holds any drawn block
+    if "cell" in spec:
+        return "extracted" if spec["cell"] in drawn else "schematic"
     cells = benches[bench].get("cell", [])
     cells = [cells] if isinstance(cells, str) else cells
     return "extracted" if drawn & set(cells) else "schematic"

@@ -60,11 +60,15 @@ echo "DRC $CELL Magic drc(full): $magic_count   KLayout sky130A_mr.drc: $klayout
 [ "$magic_count" = 0 ] || fail "Magic DRC: $magic_count faults (see $W/magic_drc.log)"
 [ "$klayout_count" = 0 ] || fail "KLayout DRC: $klayout_count faults (see $W/klayout.lyrdb)"
 
-# 3. LVS against the schematic's netlist
+# 3. LVS against the schematic's netlist. Magic names a drawn res_high_po of a kit width by its fixed-width
+# class (res_high_po_1p41, length only), which netgen does not equate with the schematic's W and L.
+LVSREF=$W/${CELL}_ref.spice
+sed -E 's/ sky130_fd_pr__res_high_po W=(0|1|2|5)\.(35|69|41|85|73) / sky130_fd_pr__res_high_po_\1p\2 /' "$REF" > "$LVSREF" \
+    || die "no LVS reference"
 (cd "$W" && FM_GDS=../$CELL.gds FM_TOP=$CELL FM_OUT=${CELL}_lay.spice FM_MODE=lvs FM_PORTS="$PORTS" \
     mag "$L/extract.tcl") > "$W/extract_lvs.log" 2>&1
 if [ -s "$W/${CELL}_lay.spice" ]; then
-    (cd "$W" && netgen -batch lvs "${CELL}_lay.spice $CELL" "$REF $CELL" "$SETUP" lvs.out) > "$W/netgen.log" 2>&1
+    (cd "$W" && netgen -batch lvs "${CELL}_lay.spice $CELL" "$LVSREF $CELL" "$SETUP" lvs.out) > "$W/netgen.log" 2>&1
     v=$(grep -h '^Final result' "$W/lvs.out" 2>/dev/null | tail -1)
     # netgen's final line leaves out size mismatches
     grep -q 'Property errors were found' "$W/lvs.out" 2>/dev/null && v="$v Property errors were found."

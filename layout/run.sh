@@ -92,7 +92,16 @@ else
     fail "build/layout/fm_array_ext.spice lacks the subckt fm_array with its ports in order, or its capacitors"
 fi
 
-# 5. well junctions, 6. pictures
+# 5. the periphery leaves, each alone (layout/leaf.sh), and the DAC's resistor bodies against its schematic
+for leaf in fm_header fm_column fm_dac; do
+    out=$(bash "$L/leaf.sh" "$leaf"); rc=$?
+    grep -E '^(CELL|DRC|LVS|EXT|FAIL) ' <<< "$out"
+    [ $rc = 0 ] || fail "$leaf (see $OUT/$leaf)"
+done
+"$PY" "$L/resistors.py" "$OUT/fm_dac/fm_dac_lay.spice" build/netlist/fm_dac.spice > "$OUT/resistors.log" 2>&1 \
+    && sed 's/^/RES /' "$OUT/resistors.log" || { sed 's/^/RES /' "$OUT/resistors.log"; fail "DAC resistor bodies"; }
+
+# 6. well junctions, 7. pictures
 "$PY" "$L/wells.py" "$OUT/fm_bitcell.gds" "$OUT/fm_array.gds" "$OUT/fm_wells.json" xschem/fm_bitcell.sizes.json \
     > "$OUT/wells.log" 2>&1 \
     && sed 's/^/WELL /' "$OUT/wells.log" || fail "well junctions (see $OUT/wells.log)"

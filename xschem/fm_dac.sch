@@ -922,3 +922,22 @@ C {devices/lab_pin.sym} 2180 300 0 0 {name=l402 sig_type=std_logic lab=DENB}
 C {devices/lab_pin.sym} 2220 300 2 0 {name=l403 sig_type=std_logic lab=VSS}
 T {MHOLD: SK to VSS while DEN is low, as MT8 (W=1 L=0.5): SK must not float while no tap is selected,} 2150 400 0 0 0.25 0.25 {}
 T {before the controller's first clock; off in a scan, where SK sits within 5 mV of VSS.} 2150 430 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=RD0
+W=1.41
+L=8
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 -430 2 0 {name=ld0a sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 0 -370 2 0 {name=ld0b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=ld0c sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2040 -400 0 0 {name=RD17
+W=1.41
+L=8
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2040 -430 2 0 {name=ld17a sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2040 -370 2 0 {name=ld17b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 -400 0 0 {name=ld17c sig_type=std_logic lab=VSS}
+T {RD0, RD17: dummies at both ends of the segment row, tied to VSS, so that RS1 and RS16 have the neighbours of the rest} -100 -300 0 0 0.25 0.25 {}
