@@ -7,7 +7,7 @@ XSCHEM_HOME := $(ROOT)/build/xschem_home
 SEED ?= 3
 PYTHON ?= python3
 
-.PHONY: all build netlist models rtl levels-check typical corners array-mc margin-scan check pytest signoff \
+.PHONY: all build lef netlist models rtl levels-check typical corners array-mc margin-scan check pytest signoff \
         layout gds crossings flow model-check datasheet bitcell-mc-1000 model-check-8 clean
 
 all: build
@@ -69,12 +69,21 @@ layout: netlist
 	bash layout/run.sh
 	signoff extract signoff/fleckmap.toml fm_array fm_header fm_column fm_dac
 
-# Drawing only, for a planted layout fault (tests/faults/), whose catch is signoff's own DRC and LVS.
+# Drawing only (no checks): the array, the leaves and fm_macro's GDS and LEF; also the build of a planted
+# layout fault (tests/faults/), whose catch is signoff's own DRC and LVS.
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 gds:
 	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  $(ROOT)/layout/fm_array.tcl </dev/null >draw.log 2>&1
+	cd build/layout && $(MAGIC) $(ROOT)/layout/fm_array.tcl </dev/null >draw.log 2>&1
 	@test -s build/layout/fm_array.gds || { echo "make gds: no GDS (build/layout/draw.log)"; exit 1; }
+	for c in fm_header fm_column fm_dac fm_macro; do \
+	  (cd build/layout && $(MAGIC) $(ROOT)/layout/$$c.tcl </dev/null >draw_$$c.log 2>&1); \
+	  test -s build/layout/$$c.gds || { echo "make gds: no $$c.gds (build/layout/draw_$$c.log)"; exit 1; }; \
+	done
+
+lef: gds
+	@test -s build/layout/fm_macro.lef || { echo "make lef: no build/layout/fm_macro.lef"; exit 1; }
+	@echo "build/layout/fm_macro.gds and build/layout/fm_macro.lef"
 
 # The block benches once at the crossing corners, outside CI (docs/crossings.md).
 crossings: netlist models

@@ -118,7 +118,7 @@ proc gc {k} { global g1 g2; expr {($g1($k) + $g2($k)) / 2.0} }
 
 # --- plan ------------------------------------------------------------------------------------
 set W 5.82
-set H 12.0
+set H 12.7
 # top band: only the BL strap within 4.2 of the top edge (the array's deep n-well is 0.4 above it)
 set band [expr {$H - 4.2}]
 # diffusion 0.315 from the side and bottom edges: implants (0.125 past it) keep 0.19, half of nsd.2/psd.2
@@ -337,6 +337,15 @@ mc $cx(N2.VSS) 7.455; v1 $cx(N2.VSS) 7.455; v2 $cx(N2.VSS) 7.455
 R m3 $cx(N2.VSS) 7.305 1.35 7.605
 R m3 1.05 0.26 1.35 7.605
 v2 1.2 $yV
+
+# p-tap strip over MIN1/MIN2, on MIN1's source: the VDD n-well crosses the whole row of columns, so the
+# bottom strip is no tap for these n-diffusions (LU.2 measures around the n-well)
+set yTp [expr {$yN2 + 0.42 + 0.27}]
+R psd $e $yTp [expr {$W - $e}] [expr {$yTp + 0.41}]
+R li [expr {$cx(N2.VSS) - 0.085}] [expr {$yTp + 0.04}] [expr {$W - $e - 0.08}] [expr {$yTp + 0.37}]
+for {set x [expr {$e + 0.3}]} {$x < $W - $e - 0.25} {set x [expr {$x + 0.68}]} { cut psc $x [expr {$yTp + 0.205}] }
+R li [expr {$cx(N2.VSS) - 0.085}] $yt(N2.VSS) [expr {$cx(N2.VSS) + 0.085}] [expr {$yTp + 0.37}]
+if {$yTp + 0.41 + 0.13 > $band} { error "the p-tap strip reaches into the top band" }
 
 # --- ports, in the schematic's order ---------------------------------------------------------
 lab VDD 0.2 $yD metal1 1

@@ -101,13 +101,71 @@ done
 "$PY" "$L/resistors.py" "$OUT/fm_dac/fm_dac_lay.spice" build/netlist/fm_dac.spice > "$OUT/resistors.log" 2>&1 \
     && sed 's/^/RES /' "$OUT/resistors.log" || { sed 's/^/RES /' "$OUT/resistors.log"; fail "DAC resistor bodies"; }
 
-# 6. well junctions, 7. pictures
+# 6. fm_macro: the array and the leaves placed and strapped (layout/fm_macro.tcl, which checks DRC over
+# the seam of each pair of neighbours first), then DRC, LVS and C extraction of the whole
+MPORTS=$(sed -n '/^\.subckt fm_macro /,/^[^+]/p' spice/fm_macro.spice | grep -E '^(\.subckt|\+)' \
+         | sed 's/^\.subckt fm_macro //; s/^+ //' | tr '\n' ' ' | sed 's/  */ /g; s/ *$//')
+mkdir -p "$OUT/macro"
+(cd "$OUT" && mag "$L/fm_macro.tcl") > "$OUT/macro/draw.log" 2>&1
+grep -E '^(Error|SEAM|MACRO)' "$OUT/macro/draw.log"
+if [ -s "$OUT/fm_macro.gds" ] && [ -s "$OUT/fm_macro.lef" ]; then
+    "$PY" "$L/flatten.py" "$OUT/fm_macro.gds" fm_macro "$OUT/fm_macro_flat.gds" || fail "flattening fm_macro failed"
+    (cd "$OUT/macro" && FM_GDS=../fm_macro_flat.gds FM_TOP=fm_macro mag "$L/magic_drc.tcl") > "$OUT/macro/magic_drc.log" 2>&1
+    m=$(sed -n 's/^DRC_COUNT //p' "$OUT/macro/magic_drc.log")
+    grep -q '^STYLE drc(full)' "$OUT/macro/magic_drc.log" && [ -n "$m" ] || m=none
+    klayout -b -r "$DECK" -rd input="$OUT/fm_macro.gds" -rd report="$OUT/macro/klayout.lyrdb" -rd top_cell=fm_macro \
+        -rd thr=1 -rd feol=1 -rd beol=1 -rd offgrid=1 > "$OUT/macro/klayout.log" 2>&1
+    k=$("$PY" - "$OUT/macro/klayout.lyrdb" <<'EOF2'
+import sys, xml.etree.ElementTree as ET
+try:
+    root = ET.parse(sys.argv[1]).getroot()
+except (OSError, ET.ParseError):
+    sys.exit(1)
+rules = {entry.findtext("name") for entry in root.iterfind(".//categories/category")}
+if root.findtext("top-cell") != "fm_macro" or not {"poly.1a", "m5.1", "m1_OFFGRID"} <= rules:
+    sys.exit(1)
+print(len(list(root.iterfind("items/item"))))
+EOF2
+)
+    grep -q '^release 20' "$OUT/macro/klayout.log" && [ -n "$k" ] || k=none
+    echo "DRC fm_macro Magic drc(full): $m   KLayout sky130A_mr.drc: $k"
+    [ "$m" = 0 ] || fail "fm_macro Magic DRC: $m (see $OUT/macro/magic_drc.log)"
+    [ "$k" = 0 ] || fail "fm_macro KLayout DRC: $k (see $OUT/macro/klayout.lyrdb)"
+    # LVS reference: the array's, the leaves' (the DAC's with the kit's fixed-width resistor classes), the level
+    cat "$REF" build/netlist/fm_header.spice build/netlist/fm_column.spice "$OUT/fm_dac/fm_dac_ref.spice" \
+        spice/fm_macro.spice > "$OUT/macro/fm_macro_ref.spice"
+    (cd "$OUT/macro" && FM_GDS=../fm_macro_flat.gds FM_TOP=fm_macro FM_OUT=fm_macro_lay.spice FM_MODE=lvs \
+        FM_PORTS="$MPORTS" mag "$L/extract.tcl") > "$OUT/macro/extract_lvs.log" 2>&1
+    (cd "$OUT/macro" && netgen -batch lvs "fm_macro_lay.spice fm_macro" "fm_macro_ref.spice fm_macro" "$SETUP" lvs.out) \
+        > "$OUT/macro/netgen.log" 2>&1
+    v=$(verdict "$OUT/macro/lvs.out")
+    grep -q 'Property errors were found' "$OUT/macro/lvs.out" 2>/dev/null && v="$v Property errors were found."
+    echo "LVS fm_macro: ${v:-no verdict}"
+    [ "$v" = "Final result: Circuits match uniquely." ] || fail "LVS fm_macro (see $OUT/macro/lvs.out)"
+    (cd "$OUT/macro" && FM_GDS=../fm_macro_flat.gds FM_TOP=fm_macro FM_OUT=../fm_macro_ext.spice FM_MODE=cap \
+        FM_PORTS="$MPORTS" mag "$L/extract.tcl") > "$OUT/macro/extract_cap.log" 2>&1
+    got=$(sed -n '/^\.subckt fm_macro /,/^[^+.]/p' "$OUT/fm_macro_ext.spice" 2>/dev/null | grep -E '^(\.subckt|\+)' \
+          | sed 's/^\.subckt fm_macro //; s/^+ //' | tr '\n' ' ' | sed 's/  */ /g; s/ *$//')
+    if [ "$got" = "$MPORTS" ] && grep -q '^C' "$OUT/fm_macro_ext.spice"; then
+        echo "EXT fm_macro $(grep -c '^X' "$OUT/fm_macro_ext.spice") devices, $(grep -c '^C' "$OUT/fm_macro_ext.spice") capacitors"
+    else
+        fail "build/layout/fm_macro_ext.spice lacks the subckt fm_macro with its ports in order, or its capacitors"
+    fi
+    grep -q '^MACRO fm_macro$' "$OUT/fm_macro.lef" && grep -q '^END fm_macro' "$OUT/fm_macro.lef" \
+        && echo "LEF fm_macro $(grep -c '^  PIN ' "$OUT/fm_macro.lef") pins in build/layout/fm_macro.lef" \
+        || fail "build/layout/fm_macro.lef has no MACRO fm_macro"
+else
+    fail "no fm_macro.gds and .lef: a seam failed or the drawing stopped (see $OUT/macro/draw.log)"
+fi
+
+# 7. well junctions, 8. pictures
 "$PY" "$L/wells.py" "$OUT/fm_bitcell.gds" "$OUT/fm_array.gds" "$OUT/fm_wells.json" xschem/fm_bitcell.sizes.json \
     > "$OUT/wells.log" 2>&1 \
     && sed 's/^/WELL /' "$OUT/wells.log" || fail "well junctions (see $OUT/wells.log)"
 "$PY" "$L/png.py" "$OUT/fm_bitcell.gds" fm_bitcell "$OUT/fm_bitcell.png" 500 1100 > "$OUT/png.log" 2>&1
 "$PY" "$L/png.py" "$OUT/fm_array.gds" fm_array "$OUT/fm_array.png" 700 1500 >> "$OUT/png.log" 2>&1
-for png in fm_bitcell fm_array; do
+"$PY" "$L/png.py" "$OUT/fm_macro.gds" fm_macro "$OUT/fm_macro.png" 1000 1360 >> "$OUT/png.log" 2>&1
+for png in fm_bitcell fm_array fm_macro; do
     size=$(stat -c %s "$OUT/$png.png" 2>/dev/null || echo 0)
     if [ "$size" -gt 0 ] && [ "$size" -lt 307200 ]; then echo "PNG $png.png $size bytes"; else fail "picture $png.png ($size bytes)"; fi
 done
