@@ -6,21 +6,32 @@ from collections import defaultdict
 from pathlib import Path
 
 N = 16
-# Nets that move between RD and STB of a read: (family, name pattern, how many the array holds).
+# fm_array (default) or, with --macro, the flat extraction of fm_macro, where the array's nets are xa_...
+MACRO = "--macro" in sys.argv[1:]
+CELL = "fm_macro" if MACRO else "fm_array"
+P = "xa_" if MACRO else ""
+# Nets that move between RD and STB of a read: (family, name pattern, how many the cell holds).
 SWITCHING = [
     ("BL", r"BL\d+", N),
     ("RWL", r"RWL\d+", N),
-    ("Y", r"xr\d+_xc\d+_y", N * N),
+    ("Y", P + r"xr\d+_xc\d+_y", N * N),
     # the read header's rail: its droop follows the row's outputs while they load the bitlines
     ("VDDR", r"VDDR\d+", N),
 ]
+if MACRO:
+    # the columns' strobe and precharge and the row headers' RD (G3), and the columns' inner nodes
+    SWITCHING += [("STB", r"STB", 1), ("PRE_N", r"PRE_N", 1), ("RD", r"RD", 1),
+                  ("column", r"xcol\d+_(?:x|y|z|ma|mb|mc|md|me|mf|mg|mh|stbn)", 12 * N)]
 # Reported, not judged: static from SEL to the end of the read, or the divider's own nodes (SK is M4's gate).
 OTHERS = [
     ("VDDRB", r"VDDRB\d+"),
     ("VDDC", r"VDDC\d+"),
-    ("VX", r"xr\d+_xc\d+_vx"),
-    ("A", r"xr\d+_xc\d+_a"),
-    ("B", r"xr\d+_xc\d+_b"),
+    ("VX", P + r"xr\d+_xc\d+_vx"),
+    ("A", P + r"xr\d+_xc\d+_a"),
+    ("B", P + r"xr\d+_xc\d+_b"),
+    ("SEL", r"SEL\d+"),
+    ("TAP", r"TAP\d+"),
+    ("DAC", r"xdac_\w+"),
 ]
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "meg": 1e6, "k": 1e3}
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumak])?f?", re.I)
@@ -39,10 +50,10 @@ def farads(text, line):
 
 
 def statements(text):
-    """fm_array's .subckt line and its body, continuation lines joined."""
-    block = re.search(r"^\.subckt\s+fm_array\b.*?^\.ends\b", text, re.M | re.S | re.I)
+    """The cell's .subckt line and its body, continuation lines joined."""
+    block = re.search(rf"^\.subckt\s+{CELL}\b.*?^\.ends\b", text, re.M | re.S | re.I)
     if not block:
-        fail("the netlist holds no .subckt fm_array")
+        fail(f"the netlist holds no .subckt {CELL}")
     out = []
     for line in block[0].splitlines()[:-1]:
         if not line.strip() or line.lstrip().startswith("*"):
@@ -61,8 +72,9 @@ def main():
     if not path or not Path(path).is_file():
         fail(f"SIGNOFF_NETLIST is not a file: '{path}'")
     ports, body = statements(Path(path).read_text())
-    if "sk" not in (p.lower() for p in ports):
-        fail("fm_array has no port SK")
+    # SK is a port of fm_array and an inner net of fm_macro
+    if not MACRO and "sk" not in (p.lower() for p in ports):
+        fail(f"{CELL} has no port SK")
     # net names by their lower case (SPICE ignores case), printed as written
     nets, caps = {}, []
     for line in body:

@@ -30,7 +30,7 @@ RTL = ROOT / "rtl" / "fm_ctrl.sv"
 MACRO = ROOT / "spice" / "fm_macro.spice"
 MACRO_BENCH = ROOT / "benches" / "macro_bench.py"
 DAC_DECK = ROOT / "benches" / "dac.sp"
-LAYOUT_PNG = ROOT / "docs" / "fm_array_layout.png"
+LAYOUT_PNG = ROOT / "docs" / "fm_macro_layout.png"
 RUN_HINT = "run `signoff run signoff/fleckmap.toml` (or `make check`) first"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
@@ -1009,11 +1009,13 @@ def generate(spec_dir, out_dir, config=CONFIG, pending_path=PENDING):
     if not LAYOUT_PNG.is_file():
         raise DatasheetError(f"{LAYOUT_PNG} is missing (layout/run.sh draws it: `make layout`)")
     layout_rel = Path(os.path.relpath(LAYOUT_PNG, out_dir.resolve())).as_posix()
-    md.append(f"![fm_array layout]({layout_rel})")
+    md.append(f"![fm_macro layout]({layout_rel})")
     md.append("")
     stampl = git_stamp(LAYOUT_PNG)
-    md.append("The drawn 16 x 16 array in its dummy ring (layout/fm_array.tcl, picture by layout/run.sh, "
-              "`make layout`; not made by this run" + (f"; committed {stampl} UTC" if stampl else "") + ").")
+    md.append("The drawn macro: the DAC at the left, the SEL channel, the 16 row headers, the 16 x 16 array in "
+              "its dummy ring and the 16 columns below it (layout/fm_macro.tcl, picture by layout/run.sh, "
+              "`make layout`; not made by this run" + (f"; committed {stampl} UTC" if stampl else "") + "). "
+              "Pins by side and layer: README, Macro views.")
     md.append("")
 
     # model

@@ -8,10 +8,12 @@ and +5 mV in a margin scan, run once in production test, so that the controller 
 public helper data (MASK). The binding specification is the fleckmap specification (shared project
 documents); the limits are in signoff/fleckmap.limits.toml, an equal copy of the project's lock.
 
-Status: second cut. The cell, its row header and the read path were corrected after the first cut's
-review (design review, findings D1 to D8 and E1 to E5; docs/review.md), and the 16 x 16 array is drawn
-(layout/fm_array.tcl), checked by DRC and LVS and extracted; the reading benches simulate that
-extraction. What is not met or not built yet is listed in signoff/pending, which `make check` prints.
+Status: third cut. The cell, its row header and the read path were corrected after the first cut's
+review (design review, findings D1 to D8 and E1 to E5; docs/review.md); the 16 x 16 array
+(layout/fm_array.tcl), the row header, the column and the DAC (layout/fm_header.tcl, fm_column.tcl,
+fm_dac.tcl) are drawn and assembled into fm_macro (layout/fm_macro.tcl), which is checked by DRC and LVS and
+extracted; the reading benches simulate its flat extraction. What is not met or not built yet is listed in
+signoff/pending, which `make check` prints.
 
 ## Block diagram
 
@@ -41,6 +43,8 @@ extraction. What is not met or not built yet is listed in signoff/pending, which
 | fm_dac | xschem/fm_dac.sch | 16 res_high_po segments of 1 mV, middle tap at VSS, one-hot TAP onto SK, DEN opens both reference ends; MHOLD ties SK to VSS while DEN is low |
 | fm_row, fm_array, fm_macro | spice/ | the levels above, written by spice/gen_levels.py (fm_array with its ring of dummy cells, as drawn) |
 | fm_array layout | layout/ | layout/fm_array.tcl (Magic) draws fm_bitcell once and tiles it 16 x 16 in a ring of dummies whose VX, A, B and Y are tied to VSS in metal (fm_dummy in the LVS reference); benches/sk_coupling.py prints SK's coupling to each net that moves between RD and STB from the extraction (row sk_switching_coupling, 0.03 fF: unmet, the shields that met it are not kept, docs/failures.md); layout/run.sh runs DRC (Magic and KLayout), LVS (netgen), C extraction and measures the wells (`make layout`); picture: docs/fm_array_layout.png, docs/fm_bitcell_layout.png |
+| periphery layouts | layout/ | fm_header.tcl (9.71 x 16.32 um, the row pitch), fm_column.tcl (5.82 x 12.7 um, the column pitch) and fm_dac.tcl (101.36 x 299.61 um; segments alike in one row with tied dummies, end strings alike) each draw one leaf with a keep-out frame for the deep n-well rules (no n-well within 4.2 um of the side that faces the array, 2.3 um from the others); layout/leaf.sh checks each alone (both DRC decks, LVS, C extraction); layout/resistors.py holds the DAC's drawn resistor bodies to the schematic's W and L, which LVS does not compare |
+| fm_macro layout | layout/ | layout/fm_macro.tcl places the array, 16 headers, 16 columns and the DAC by abutment and joins them by short straps; it checks Magic's full DRC over the seam of each pair of neighbours (65 windows) before it keeps the GDS and LEF; layout/run.sh then runs both DRC decks, LVS and C extraction of the whole (`make layout`); picture: docs/fm_macro_layout.png |
 | fm_ctrl, fm_ctrl_cosim | rtl/ | read and margin-scan sequencer with a four-phase SETTLED handshake; the d_cosim wrapper (ports of at most 17 bits, the 20 MHz clock made in Icarus) |
 | fleckmap | fleckmap/ | bit maps and their measures: ones fraction, Hamming distance, flips |
 | fm_array_model | model/fm_array_model.sv | real-number model of the array, DAC and columns behind fm_macro's ports: each cell's decision point at SK is point + mean + sigma x a normal draw, shifted by the temperature and supply coefficients and the kick; a cell within its noise of the skew reads either way |
@@ -147,6 +151,23 @@ corners), `make model-check` (the model bench at tt, both samples: the model's w
 transistor scan's and their difference; about 20 minutes), `make datasheet` (docs/datasheet.md and its
 plots from the last `signoff run signoff/fleckmap.toml`, by docs/gen_datasheet.py; on a clean clone it
 runs `make signoff` first), `make netlist`, `make rtl`, `make models`, `make levels-check`.
+
+## Macro views
+
+`make gds` and `make lef` write build/layout/fm_macro.gds and build/layout/fm_macro.lef (not committed;
+`make layout` also checks them). From `make layout` of 2026-12-25 05:58 (commit 70def28):
+
+| what | value |
+|---|---|
+| size | 231.63 x 314.76 um (72,908 um2), origin at the array's lower left; CLASS BLOCK |
+| top edge | SEL[15:0], EN, RD (metal3), VDD, VSS (metal3, the header stack's rails) |
+| left edge | VRP, VRN, DEN, TAP[16:0] (metal2, at 0.6 um steps, near the bottom corner) |
+| right edge | PRE_N (metal1), STB (metal2), near the bottom corner |
+| bottom edge | Q[15:0] (metal3, one at each column) |
+| layers | local interconnect and metal1 to metal4; metal4 only for the rows' VDDR, VDDRB and RWL, SK's way to the DAC and the supply buses under the DAC; metal5 free; pins on metal1 to metal3; the LEF covers every other shape with obstructions |
+| checks | DRC 0 in Magic's full rules and the kit's KLayout deck, LVS matched (3378 devices), C extraction 20283 capacitors; signoff's lef, drc and lvs pass in signoff/fm_macro.toml |
+
+![fm_macro layout](docs/fm_macro_layout.png)
 
 ## Tools
 

@@ -527,3 +527,29 @@ at SK. The same CI deck rerun without its read (scratch, 23:35 to 23:50): worst 
 tau (cell 12,1; cell 12,2 moved 0.07 and 0.11 mV of VX), 0.55 mV after 40 tau (another cell): the floor
 is the noise. Fix: 30 one-cell time constants of real transient before the check window
 (macro_bench.PRE_TAUS); it costs points only in the settle, where a step is a fifth of a tau.
+
+## The DAC's drawn resistors did not match their schematic (fm_dac, first cut of the layout)
+Seen: `layout/leaf.sh fm_dac`, netgen: no matching element for any resistor, and two resistors too many.
+Cause: Magic extracts a drawn res_high_po of a kit width by its fixed-width class (res_high_po_1p41 and
+_0p35, length only), while the schematic uses the generic res_high_po with W and L; and the segment row's
+two tied dummies were drawn but not in the schematic (netgen keeps a resistor with all three pins on VSS).
+Fix: leaf.sh compares against a copy of the schematic netlist with the kit widths renamed to their classes;
+the dummies RD0 and RD17 are in the schematic. The schematic keeps the generic model: on the extraction the
+fixed-width model gives the same steps (1.0001 / 1.0002 mV at tt) and noise (17.32 uV at SK, 16.43 from the
+resistors, `signoff sim` 2026-12-25 05:30), but the DAC bench had named its resistors' noise sources by the
+schematic's instances (xrs1.rbody ...), which the extraction renumbers: benches/dac_noise.py now sums every
+resistor inside the DAC from ngspice's noise totals.
+
+## A row of 16 columns fails the latch-up rule (fm_column, first cut)
+Seen: layout/fm_macro.tcl's seam check, and Magic's full DRC on the flat macro: LU.2 ("N-diff distance to
+P-tap must be < 15.0um") on MIN1 and MIN2 of columns 1 to 14; the column alone and three side by side were
+clean. Cause: the column's only p-tap was the strip at its bottom, below the VDD n-well that runs across
+the cell; Magic measures LU.2 around the n-well, so with 16 columns the nearest way round is more than 15
+um long. Fix: a p-tap strip over MIN1/MIN2 on MIN1's source (the column 12.7 um tall, was 12.0).
+
+## Magic wrote the DAC without its rpm implant after a DRC run (fm_macro)
+Seen: the macro's flat extraction gave 40 res_generic_po where the DAC alone gave res_high_po; netgen did
+not match. Cause: after `drc check` in the same Magic session (the seam check), `gds write` left out most
+of the DAC's rpm layer (16596 um2 of it drawn, 368 written); writing before the check keeps it all.
+Workaround: layout/fm_macro.tcl writes the GDS and LEF first, under other names, runs the seam check, and
+renames them only if no seam fails.
