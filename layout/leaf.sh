@@ -41,18 +41,7 @@ if ! grep -q '^STYLE drc(full)' "$W/magic_drc.log" || [ -z "$magic_count" ]; the
 fi
 klayout -b -r "$DECK" -rd input="$OUT/$CELL.gds" -rd report="$W/klayout.lyrdb" -rd top_cell="$CELL" \
     -rd thr=1 -rd feol=1 -rd beol=1 -rd offgrid=1 > "$W/klayout.log" 2>&1
-klayout_count=$("$PY" - "$W/klayout.lyrdb" "$CELL" <<'EOF'
-import sys, xml.etree.ElementTree as ET
-try:
-    root = ET.parse(sys.argv[1]).getroot()
-except (OSError, ET.ParseError):
-    sys.exit(1)
-rules = {entry.findtext("name") for entry in root.iterfind(".//categories/category")}
-if root.findtext("top-cell") != sys.argv[2] or not {"poly.1a", "m5.1", "m1_OFFGRID"} <= rules:
-    sys.exit(1)
-print(len(list(root.iterfind("items/item"))))
-EOF
-)
+klayout_count=$("$PY" "$L/lyrdb_count.py" "$W/klayout.lyrdb" "$CELL")
 if [ -z "$klayout_count" ] || ! grep -q '^release 20' "$W/klayout.log"; then
     fail "the KLayout deck did not finish (see $W/klayout.log)"; klayout_count=none
 fi

@@ -41,18 +41,7 @@ if ! grep -q '^STYLE drc(full)' "$OUT/drc/magic.log" || [ -z "$magic_count" ]; t
 fi
 klayout -b -r "$DECK" -rd input="$OUT/fm_array.gds" -rd report="$OUT/drc/klayout.lyrdb" -rd top_cell=fm_array \
     -rd thr=1 -rd feol=1 -rd beol=1 -rd offgrid=1 > "$OUT/drc/klayout.log" 2>&1
-klayout_count=$("$PY" - "$OUT/drc/klayout.lyrdb" <<'EOF'
-import sys, xml.etree.ElementTree as ET
-try:
-    root = ET.parse(sys.argv[1]).getroot()
-except (OSError, ET.ParseError):
-    sys.exit(1)
-rules = {entry.findtext("name") for entry in root.iterfind(".//categories/category")}
-if root.findtext("top-cell") != "fm_array" or not {"poly.1a", "m5.1", "m1_OFFGRID"} <= rules:
-    sys.exit(1)
-print(len(list(root.iterfind("items/item"))))
-EOF
-)
+klayout_count=$("$PY" "$L/lyrdb_count.py" "$OUT/drc/klayout.lyrdb" fm_array)
 if [ -z "$klayout_count" ] || ! grep -q '^release 20' "$OUT/drc/klayout.log"; then
     fail "the KLayout deck did not finish (see $OUT/drc/klayout.log)"; klayout_count=none
 fi
@@ -115,18 +104,7 @@ if [ -s "$OUT/fm_macro.gds" ] && [ -s "$OUT/fm_macro.lef" ]; then
     grep -q '^STYLE drc(full)' "$OUT/macro/magic_drc.log" && [ -n "$m" ] || m=none
     klayout -b -r "$DECK" -rd input="$OUT/fm_macro.gds" -rd report="$OUT/macro/klayout.lyrdb" -rd top_cell=fm_macro \
         -rd thr=1 -rd feol=1 -rd beol=1 -rd offgrid=1 > "$OUT/macro/klayout.log" 2>&1
-    k=$("$PY" - "$OUT/macro/klayout.lyrdb" <<'EOF2'
-import sys, xml.etree.ElementTree as ET
-try:
-    root = ET.parse(sys.argv[1]).getroot()
-except (OSError, ET.ParseError):
-    sys.exit(1)
-rules = {entry.findtext("name") for entry in root.iterfind(".//categories/category")}
-if root.findtext("top-cell") != "fm_macro" or not {"poly.1a", "m5.1", "m1_OFFGRID"} <= rules:
-    sys.exit(1)
-print(len(list(root.iterfind("items/item"))))
-EOF2
-)
+    k=$("$PY" "$L/lyrdb_count.py" "$OUT/macro/klayout.lyrdb" fm_macro)
     grep -q '^release 20' "$OUT/macro/klayout.log" && [ -n "$k" ] || k=none
     echo "DRC fm_macro Magic drc(full): $m   KLayout sky130A_mr.drc: $k"
     [ "$m" = 0 ] || fail "fm_macro Magic DRC: $m (see $OUT/macro/magic_drc.log)"
