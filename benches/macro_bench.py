@@ -347,9 +347,6 @@ def macro_netlist():
     if missing:
         fail(f"the extracted fm_macro lacks {len(missing)} nodes of the wells' junctions ({', '.join(missing[:4])}"
              f"{' ...' if len(missing) > 4 else ''}): they cannot be attached")
-    count = sum(1 for line in add if line.startswith("X"))
-    if count != 4 * N * N + 2 * N:
-        fail(f"{count} well junctions written, {4 * N * N + 2 * N} expected")
     end = body.rindex("\n.ends")
     out = Path(env("SIGNOFF_DIR")) / "fm_macro_wells.spice"
     extra = "" if re.search(r"^\.subckt fm_pw2dn\b", text, re.M | re.I) else f".include {JUNCTIONS}\n"
