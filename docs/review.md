@@ -60,5 +60,5 @@ signoff/pending). R10 belongs to the model, a later issue.
 | F5 the datasheet names a temporary folder | its first line named /tmp/ciRun.../values.csv | docs/gen_datasheet.py names the run by the date and time of its values and the commit; tests/test_datasheet.py fails on a folder in that line | fixed: docs/datasheet.md regenerated from the CI run of commit d3685c1 (values of 2026-12-25 02:14); its flip rows read not measured, as fs sample 2 of that run was killed for memory (README, Results) |
 | F6 the reading rows are judged on schematic periphery | fm_header, fm_column, fm_dac not drawn; no GDS or LEF of the macro | layout/fm_header.tcl, fm_column.tcl, fm_dac.tcl (each checked alone by layout/leaf.sh) and layout/fm_macro.tcl; `make layout` runs DRC, LVS and C extraction of fm_macro and writes its LEF; signoff/fleckmap.toml lists fm_macro with its layout, so the reading benches simulate its flat extraction | done for the drawing (make layout of 2026-12-25 05:58: DRC 0 in both decks, LVS matched, 3378 devices and 20283 capacitors); the reading rows on the extraction wait for the CI run that README names |
 | G4 deep n-well spacing forbids abutment | the header's n-wells 4.5 um from the rows' deep n-wells; the DAC's isolated p-well needs its own deep n-well | a keep-out frame in each leaf: no n-well within 4.2 um of the side that faces the array (its deep n-wells start 0.4 um inside), n-well and deep n-well 2.3 um from every other edge that faces another cell, pins strapped to the frame's edge; layout/fm_macro.tcl checks Magic's full DRC over each pair of neighbours' seam (65 windows) before it keeps the macro's GDS and LEF | done: 0 faults over the seams, and 0 in both decks on the whole macro (2026-12-25 05:58); the seam check found LU.2 on a row of 16 columns (docs/failures.md) |
-| G5 the extracted macro is flat; the benches expect its hierarchy | a flat fm_macro drops the 4 x 256 + 2 x 16 junctions or is shadowed by the hand-written level; LVS does not compare resistor bodies | benches/macro_bench.macro_netlist: the junctions attached by their flat names (xa_xr<r>_xc<c>_a, VDDC<r>), the bench fails unless every node is there and all 1056 are written, and fails on a second fm_macro definition; spice/fm_macro.spice is only the schematic of LVS; layout/resistors.py holds each drawn resistor body's W and L to the schematic (a segment drawn at L 8.4 fails, scratch test) | done in the benches; the planted faults of this finding are not built (pending dac-segment-fault, periphery-slip-fault) |
+| G5 the extracted macro is flat; the benches expect its hierarchy | a flat fm_macro drops the 4 x 256 + 2 x 16 junctions or is shadowed by the hand-written level; LVS does not compare resistor bodies | benches/macro_bench.macro_netlist: the junctions attached by their flat names (xa_xr<r>_xc<c>_a, VDDC<r>), the bench fails unless every node of the 1056 junctions is there, and fails on a second fm_macro definition; spice/fm_macro.spice is only the schematic of LVS; layout/resistors.py holds each drawn resistor body's W and L to the schematic (a segment drawn at L 8.4 fails, scratch test) | done in the benches; the planted faults of this finding are not built (pending dac-segment-fault, periphery-slip-fault) |
 | G1 a capacitance threshold deletes SK's couplings; a DC guard cannot see it | 16 crossings of 0.02 to 0.05 fF a bitline on SK lumped away by a 0.1 fF threshold | no threshold (ext2spice cthresh 0); the only lumping lever (850 capacitors between nets that carry no signal) measured and not kept; abstol not changed; the guard included a scan deck's sk_stray_mv and SEL/STB glitch | done: the guard's figures in README, Simulation cost |
