@@ -42,7 +42,7 @@ TSETTLE_READ = 0.4e-6
 RESET_WAIT = TSETTLE_READ + 10 * CLK_NS * 1e-9
 PASS_TAPS = {0: 3, 1: 8, 2: 13}   # scan pass: its one-hot tap (-5, 0, +5 mV)
 
-LEVELS = ["spice/fm_ctrl_cosim.spice"]
+LEVELS = ["spice/fm_macro.spice", "spice/fm_ctrl_cosim.spice"]
 # ngspice reads .spiceinit from its working folder: the settings that signoff gives its own decks. numdgt 15:
 # wrdata writes numdgt + 1 digits, and with 10 a read at 51 s (1.62 V, 0 C) had its time points printed
 # 1 ns apart, two of them at one time, under edges and strobes that the benches interpolate.
@@ -139,7 +139,7 @@ def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, 
     tmax: the largest analog step (the tester's timer reaches the analog side only at a time point);
     reltol: ngspice's relative tolerance (the reads' 2e-3, idle's 1e-3); method: ngspice's integration
     method (idle's gear: trap rings after a step and its current samples alternate in sign)."""
-    netlist = macro_netlist()
+    netlist = array_netlist()
     vdd_src = "{vdd}"
     d = pre + check if en_on is None else 1e-6 + en_on
     tstop += d
@@ -293,27 +293,24 @@ def read_settled(name, vdd=None, temp=None, seed=None, late=False, save=None, en
 
 def cells():
     """(row, column, VX node) of every cell of the extracted array (signoff's names: x1/n becomes x1_n)."""
-    return [(r, c, f"xm.xa_xr{r}_xc{c}_vx") for r in range(N) for c in range(N)]
+    return [(r, c, f"xm.xa.xr{r}_xc{c}_vx") for r in range(N) for c in range(N)]
 
 
-def macro_netlist():
-    """signoff's netlist with fm_macro extracted flat from its layout and the drawn cells' well junctions
-    added inside it (Magic extracts none), by their flat names (xa_xr<r>_xc<c>_a): per cell the n-wells at A
-    and B against the substrate and the isolated p-wells against the row's deep n-well, per row the deep
-    n-well and the VDDC n-well against the substrate, with areas and perimeters measured on the layout
-    (build/layout/fm_wells.json, `make layout`). The dummies' own wells are left out: they hang on VDDC<r>
-    and VSS, not on a divider node. Fails when fm_macro is not the extracted one, when it is defined twice,
-    or when a node of a junction is missing."""
+def array_netlist():
+    """signoff's netlist with the array extracted from its layout and the drawn cells' well junctions added
+    inside fm_array (Magic extracts none): per cell the n-wells at A and B against the substrate and the
+    isolated p-wells against the row's deep n-well, per row the deep n-well and the VDDC n-well against the
+    substrate, with areas and perimeters measured on the layout (build/layout/fm_wells.json, `make
+    layout`). The dummies' own wells are left out: they hang on VDDC<r> and VSS, not on a divider node.
+    Fails when the array is not the extracted one."""
     text = Path(env("SIGNOFF_NETLIST")).read_text()
-    found = list(re.finditer(r"^\.subckt fm_macro\b.*?^\.ends\b", text, re.M | re.S | re.I))
-    if len(found) != 1:
-        fail(f"signoff's netlist defines fm_macro {len(found)} times (one, extracted, is expected)")
-    for level in LEVELS:
-        if re.search(r"^\.subckt fm_macro\b", (ROOT / level).read_text(), re.M | re.I):
-            fail(f"{level} defines fm_macro a second time")
-    match = found[0]
-    if "extracted by Magic" not in text[max(0, match.start() - 200):match.start()]:
-        fail("signoff's netlist holds no fm_macro extracted from the layout (list fm_macro, with its layout, "
+    # fm_macro comes from spice/fm_macro.spice (LEVELS) alone: a second definition would shadow it
+    if re.search(r"^\.subckt fm_macro\b", text, re.M | re.I):
+        fail("signoff's netlist defines fm_macro as well as spice/fm_macro.spice: list the blocks, not fm_macro, "
+             "in the bench's cells")
+    match = re.search(r"^\.subckt fm_array\b.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not match or "extracted by Magic" not in text[max(0, match.start() - 200):match.start()]:
+        fail("signoff's netlist holds no fm_array extracted from the layout (list fm_array, with its layout, "
              "in the bench's cells)")
     if not WELLS.is_file():
         fail(f"{WELLS} is missing: run 'make layout'")
@@ -322,14 +319,14 @@ def macro_netlist():
     if len(rows_dnw) != N + 2 or len(rows_nw) != N + 2:
         fail(f"{WELLS}: expected {N + 2} well strips (16 rows and the two dummy rows)")
     body = text[match.start():match.end()]
-    nodes = {n.lower() for n in re.findall(r"\S+", re.sub(r"\n\+", " ", body))}
+    for name in ("xr0_xc0_a", "xr0_xc0_b", f"xr{N - 1}_xc{N - 1}_a"):
+        if not re.search(rf"\s{name}\s", body):
+            fail(f"the extracted fm_array has no node {name}: the wells cannot be attached")
     nw = "sky130_fd_pr__model__parasitic__diode_pd2nw"
     add = ["* well junctions of the drawn cells, added by benches/macro_bench.py from build/layout/fm_wells.json"]
-    missing = []
     for r in range(N):
         for c in range(N):
-            a, b = f"xa_xr{r}_xc{c}_a", f"xa_xr{r}_xc{c}_b"
-            missing += [n for n in (a, b) if n not in nodes]
+            a, b = f"xr{r}_xc{c}_a", f"xr{r}_xc{c}_b"
             add += [f"XWN1_{r}_{c} VSS {a} {nw} area={w['DW1_nwell_A']['area']} perim={w['DW1_nwell_A']['perim']}",
                     f"XWN2_{r}_{c} VSS {b} {nw} area={w['DW2_nwell_B']['area']} perim={w['DW2_nwell_B']['perim']}",
                     f"XWP1_{r}_{c} {a} VDDC{r} fm_pw2dn area={w['DW3_pwell_A']['area']} "
@@ -338,17 +335,11 @@ def macro_netlist():
                     f"perim={w['DW4_pwell_B']['perim']}"]
         # strip 0 and strip N + 1 are the dummy rows, at VSS
         d, n = rows_dnw[r + 1], rows_nw[r + 1]
-        missing += [] if f"vddc{r}" in nodes else [f"vddc{r}"]
         add += [f"XWD_{r} VSS VDDC{r} sky130_fd_pr__model__parasitic__diode_ps2dn area={d['area']} "
                 f"perim={d['perim']}",
                 f"XWV_{r} VSS VDDC{r} {nw} area={n['area_beyond_dnwell']} perim={n['perim']}"]
-    if "vss" not in nodes:
-        missing.append("vss")
-    if missing:
-        fail(f"the extracted fm_macro lacks {len(missing)} nodes of the wells' junctions ({', '.join(missing[:4])}"
-             f"{' ...' if len(missing) > 4 else ''}): they cannot be attached")
     end = body.rindex("\n.ends")
-    out = Path(env("SIGNOFF_DIR")) / "fm_macro_wells.spice"
+    out = Path(env("SIGNOFF_DIR")) / "fm_array_wells.spice"
     extra = "" if re.search(r"^\.subckt fm_pw2dn\b", text, re.M | re.I) else f".include {JUNCTIONS}\n"
     out.write_text(extra + text[:match.start()] + body[:end] + "\n" + "\n".join(add) + body[end:]
                    + text[match.end():])

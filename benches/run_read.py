@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 CELLS = ["fm_bitcell"]
 # the drawn blocks, as signoff extracts them (`make layout`)
-DRAWN = ["fm_header", "fm_column", "fm_dac", "fm_array", "fm_macro"]
+DRAWN = ["fm_header", "fm_column", "fm_dac", "fm_array"]
 RESCAP = {"low": "low", "high": "high", None: "typical"}
 
 

@@ -12,8 +12,9 @@ Status: third cut. The cell, its row header and the read path were corrected aft
 review (design review, findings D1 to D8 and E1 to E5; docs/review.md); the 16 x 16 array
 (layout/fm_array.tcl), the row header, the column and the DAC (layout/fm_header.tcl, fm_column.tcl,
 fm_dac.tcl) are drawn and assembled into fm_macro (layout/fm_macro.tcl), which is checked by DRC and LVS and
-extracted; the reading benches simulate its flat extraction. What is not met or not built yet is listed in
-signoff/pending, which `make check` prints.
+extracted. The reading benches simulate the extracted array and the extracted leaves under the hand-written
+fm_macro level, not yet the macro's flat extraction (pending reading-rows-flat). What is not met or not
+built yet is listed in signoff/pending, which `make check` prints.
 
 ## Block diagram
 
@@ -165,7 +166,7 @@ runs `make signoff` first), `make netlist`, `make rtl`, `make models`, `make lev
 | right edge | PRE_N (metal1), STB (metal2), near the bottom corner |
 | bottom edge | Q[15:0] (metal3, one at each column) |
 | layers | local interconnect and metal1 to metal4; metal4 only for the rows' VDDR, VDDRB and RWL, SK's way to the DAC and the supply buses under the DAC; metal5 free; pins on metal1 to metal3; the LEF covers every other shape with obstructions |
-| checks | DRC 0 in Magic's full rules and the kit's KLayout deck, LVS matched (3378 devices), C extraction 20283 capacitors; signoff's lef, drc and lvs pass in signoff/fm_macro.toml |
+| checks | DRC 0 in Magic's full rules and the kit's KLayout deck, LVS matched (3378 devices), C extraction 20283 capacitors; signoff's lef, drc and lvs pass in signoff/fm_macro.toml (`signoff run`, 2026-12-25 06:19) |
 
 ![fm_macro layout](docs/fm_macro_layout.png)
 

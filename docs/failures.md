@@ -553,3 +553,15 @@ not match. Cause: after `drc check` in the same Magic session (the seam check), 
 of the DAC's rpm layer (16596 um2 of it drawn, 368 written); writing before the check keeps it all.
 Workaround: layout/fm_macro.tcl writes the GDS and LEF first, under other names, runs the seam check, and
 renames them only if no seam fails.
+
+## The reading benches on the macro's flat extraction: fs sample 1's scan stuck in optran (G5)
+Seen: the CI run on a clean clone of commit 07dacc8 (2026-12-25 06:23): the flips bench's enrollment scan
+at fs, sample 1 (1.8 V, 27 C), was still in its pseudo-transient operating point after 39 minutes (29
+minutes of CPU), while the other nine samples' scans took 19 to 21 minutes, as fs sample 1's did in the
+run of aad1203 (19). The run was stopped. The same benches had read the flat macro at tt (319.6 s of CPU
+against 287.5 s on the array's extraction, other bits: ones 53.91% against 52.73%, seed 1). Cause, not
+yet shown: the flat extraction lists the devices in another order, so each sample's mismatch draws differ,
+and this draw leaves optran Newton-bound. Fix for now: the reading benches simulate the extracted array
+and leaves under the hand-written fm_macro level again (pending reading-rows-flat); that read at tt gives the
+old ones fraction again (52.73%, 279.7 s of CPU, 07:08), so the extracted leaves alone move no draw of the
+array. The flat variant is macro_bench.macro_netlist of commit f0d2f60.
