@@ -67,7 +67,7 @@ margin-scan: build
 # (layout/run.sh), then signoff's extraction, which the make targets' reads simulate (signoff run makes its own).
 layout: netlist
 	bash layout/run.sh
-	signoff extract signoff/fleckmap.toml fm_array fm_header fm_column fm_dac
+	signoff extract signoff/fleckmap.toml fm_array
 
 # Drawing only (no checks): the array, the leaves and fm_macro's GDS and LEF; also the build of a planted
 # layout fault (tests/faults/), whose catch is signoff's own DRC and LVS.

@@ -9,9 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-CELLS = ["fm_bitcell"]
-# the drawn blocks, as signoff extracts them (`make layout`)
-DRAWN = ["fm_header", "fm_column", "fm_dac", "fm_array"]
+CELLS = ["fm_bitcell", "fm_header", "fm_column", "fm_dac"]
+ARRAY = ROOT / "build" / "extracted" / "fm_array.spice"
 RESCAP = {"low": "low", "high": "high", None: "typical"}
 
 
@@ -57,11 +56,9 @@ def run_bench(script, corner, seed, folder):
             sys.exit(f"{path} is missing: run 'make netlist'")
         netlists.append(path.read_text())
     netlists.append((ROOT / "build" / "models" / "fm_junctions.spice").read_text())
-    for cell in DRAWN:
-        path = ROOT / "build" / "extracted" / f"{cell}.spice"
-        if not path.is_file():
-            sys.exit(f"{path} is missing: run 'make layout'")
-        netlists.append(path.read_text())
+    if not ARRAY.is_file():
+        sys.exit(f"{ARRAY} is missing: run 'make layout'")
+    netlists.append(ARRAY.read_text())
     (folder / "cells.spice").write_text("".join(netlists))
     env = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
                SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),

@@ -90,8 +90,8 @@ def test_levels_and_pending(sheet):
     assert table["flip_rate"][2] == "extracted"
     assert table["read_time"][2] == "extracted"
     assert table["bitcell_offset_sigma"][2] == "schematic"
-    # the DAC is drawn; a bitcell row runs the schematic cell, with the drawn header
-    assert table["dac_inl"][2] == "extracted"
+    # this configuration simulates the leaves' schematics (their drawn extractions are judged in their own)
+    assert table["dac_inl"][2] == "schematic"
     assert table["model_agreement"][2] == "model against extracted"
     assert table["power_down"][3].startswith("not measured (1 of 2 runs gave no value")
     # missed in the fixture's run: "pending" beside it only while the live list holds the row

@@ -12,9 +12,10 @@ Status: third cut. The cell, its row header and the read path were corrected aft
 review (design review, findings D1 to D8 and E1 to E5; docs/review.md); the 16 x 16 array
 (layout/fm_array.tcl), the row header, the column and the DAC (layout/fm_header.tcl, fm_column.tcl,
 fm_dac.tcl) are drawn and assembled into fm_macro (layout/fm_macro.tcl), which is checked by DRC and LVS and
-extracted. The reading benches simulate the extracted array and the extracted leaves under the hand-written
-fm_macro level, not yet the macro's flat extraction (pending reading-rows-flat). What is not met or not
-built yet is listed in signoff/pending, which `make check` prints.
+extracted. Each leaf's bench simulates its extraction in its own configuration (signoff/fm_header.toml,
+fm_column.toml, fm_dac.toml); the reading benches still simulate the extracted array under the hand-written
+fm_macro level with the leaves' schematics (pending reading-rows-flat). What is not met or not built yet is
+listed in signoff/pending, which `make check` prints.
 
 ## Block diagram
 
