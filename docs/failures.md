@@ -562,6 +562,16 @@ run of aad1203 (19). The run was stopped. The same benches had read the flat mac
 against 287.5 s on the array's extraction, other bits: ones 53.91% against 52.73%, seed 1). Cause, not
 yet shown: the flat extraction lists the devices in another order, so each sample's mismatch draws differ,
 and this draw leaves optran Newton-bound. Fix for now: the reading benches simulate the extracted array
-and leaves under the hand-written fm_macro level again (pending reading-rows-flat); that read at tt gives the
-old ones fraction again (52.73%, 279.7 s of CPU, 07:08), so the extracted leaves alone move no draw of the
-array. The flat variant is macro_bench.macro_netlist of commit f0d2f60.
+and leaves under the hand-written fm_macro level (pending reading-rows-flat); that read at tt gives the old
+ones fraction again (52.73%, 279.7 s of CPU, 07:08), so the extracted leaves alone move no draw of the array.
+The flat variant is macro_bench.macro_netlist of commit f0d2f60.
+
+## The extracted leaves under the hand-written level: a scan's wait check missed at fs (G5)
+Seen: the CI run on a clean clone of commit e1509fc (2026-12-25 07:14): flips at fs, sample 2, stopped on its
+enrollment scan's wait check: a cell near its point (pass 1, row 15, column 11) was 1.364 mV at SK from its
+final state at the end of a wait (limit 1.0). The scan had run twice: the first deck's STB of row 1 came
+317.9 ns after SEL (300 expected), so it ran again with its largest step 0.7 times as long. The same sample
+passed in the runs with the leaves' schematics. Cause: not found; the wait is 3 x the one-cell t_settle of a
+schematic cell (9278 ms at fs, 1.8 V, 27 C), and the extracted header and DAC load VDDC, VDDR and SK a little
+more. The run was stopped. Fix for now: the reading benches simulate the leaves' schematics, as in the landed
+runs; each leaf's own bench simulates its extraction in its own configuration.
