@@ -231,10 +231,9 @@ load, so a comparison is made side by side.
   GB of 23.5 in a trial of 02:50). The run on a clean clone of commit 0c00745 (started 02:54) was not finished
   here; CI's own run of commit aaeba8f, which holds all of these, passed in 4997 s (83 min 17 s). Unmet: 60
   minutes were asked (pending ci-time). The run on a clean clone of commit 68f45b9 (the drawn periphery and
-  macro checked in `make layout` and in their own configurations; started 2026-12-25 08:20) had every
-  configuration but fleckmap's done (fm_header, fm_column and fm_dac PASS, fm_array and fm_macro OPEN) and
-  every spec bench of fleckmap's but uniq's sample 2 done with no bench failed 67 minutes in; it was not
-  finished in this session. Two earlier runs of this session were stopped (pending reading-rows-flat).
+  macro checked in `make layout` and in their own configurations; 2026-12-25 08:20): `make check` exited 0
+  after 74 min 57 s; fleckmap's spec 3957 s, its planted faults 400 s. Two earlier runs of this session
+  were stopped (pending reading-rows-flat).
 - Older records: a cold start was Newton-bound, not time-bound (optran at most 0.5 s a step: 2501 against
   25157 iterations at ss_cold, 1.62 V, 0 C); XSPICE lowers trtol to 1 in a deck with A devices, and
   `set xtrtol=7` halved a read (docs/failures.md).
