@@ -29,6 +29,7 @@ PENDING = ROOT / "signoff" / "pending"
 RTL = ROOT / "rtl" / "fm_ctrl.sv"
 MACRO = ROOT / "spice" / "fm_macro.spice"
 MACRO_BENCH = ROOT / "benches" / "macro_bench.py"
+IDLE_BENCH = ROOT / "benches" / "idle.py"
 DAC_DECK = ROOT / "benches" / "dac.sp"
 LAYOUT_PNG = ROOT / "docs" / "fm_macro_layout.png"
 RUN_HINT = "run `signoff run signoff/fleckmap.toml` (or `make check`) first"
@@ -862,7 +863,7 @@ def generate(spec_dir, out_dir, config=CONFIG, pending_path=PENDING):
               f"{params['TAP_MID'] + params['SCAN_MV']} (-{params['SCAN_MV']}, 0, +{params['SCAN_MV']} mV). "
               "TAP and DEN change only while no row is selected; after each change WAIT rises and nothing is "
               "read until SETTLED goes low and then high again (the SoC's or tester's timer, at least "
-              "t_settle):")
+              f"{mbc['WAIT_FACTOR']:g} x t_settle, the wait of the benches):")
     md.append("")
     md.append("```\n"
               f"RST_N       DEN=0 TAP=0   WAIT..SETTLED  (after each reset)\n"
@@ -895,6 +896,10 @@ def generate(spec_dir, out_dir, config=CONFIG, pending_path=PENDING):
                 wake_rows.append((label, ", ".join(r["spec"].get("corners", [])), "not measured",
                                   f"{r['limit']} {r['unit']}", ""))
     md.append(table(["figure", "corner", "value", "aim", "status"], wake_rows))
+    md.append("")
+    md.append("These figures hold at the corners listed. At fs, 1.62 V, 0 C the dividers settle more slowly "
+              "than at ss_cold, and a read made 7.8 s after EN fails there (unmasked bits differ from "
+              "enrollment), so the SoC must wait longer.")
     md.append("")
     logged = []
     for where, folder in bench_runs(spec_dir, "bitcell_wake"):
@@ -945,6 +950,11 @@ def generate(spec_dir, out_dir, config=CONFIG, pending_path=PENDING):
                     [(r["name"], r["spec"].get("about", ""), r["set_by"], r["limit"],
                       r["worst"].text if r["worst"] else "not measured", r["unit"], r["where"], r["level"],
                       r["status"] + (", pending" if r["pending"] else ""), r["log"]) for r in rows]))
+    md.append("")
+    idle = source_constants(IDLE_BENCH, ["RAILS_MS", "WINDOW_MS"])
+    md.append(f"power_down is the settled current: the idle bench's two windows of {idle['WINDOW_MS']:g} ms "
+              f"start {idle['RAILS_MS']:g} ms after EN falls, and the bench fails if a row's core rail "
+              "(VDDC) is then above a tenth of VDD; while those rails discharge, the current is lower.")
     md.append("")
     pend = [r for r in rows if r["pending"]]
     if pend:

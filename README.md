@@ -90,8 +90,8 @@ the run of 00:44 every start held (worst 0.759 mV, fs sample 1, 1.62 V 0 C). The
 ones_fraction 52.7, 43.0, 51.2, 54.7% (sample 1) and 54.7, 44.1, 52.3, 47.7% (sample 2),
 hamming_distance 49.87 and 51.11% (uniq; limits 40-60 and 42-58%); read_current 1.61 and 1.78 uA at tt
 (current; limit 150 uA); read_time 300.88 and 300.85 ns at ss_cold, no unmasked bit differing from the
-late strobe (readtime, its scan and production read taken from flips' equal decks); power_down 4.19 and
-4.50 nA at ff_hot (idle; limit 200 nA); model_agreement 0.23 and 0.36 pp, model_ones_fraction 48.72 and
+late strobe (readtime, its scan and production read taken from flips' equal decks); power_down 4.74 and
+4.62 nA at ff_hot (idle, 10 to 20 ms after EN falls, from signoff sim 2026-12-25 18:53; limit 200 nA); model_agreement 0.23 and 0.36 pp, model_ones_fraction 48.72 and
 52.22% (model, model_fit); controller_bench 0, controller_reset 0, flow_violations 0, setup slack 4.128
 ns, hold slack 0.178 ns (ctrl, flow); repeat_read 0 and skew_pass_moves 0 (bitcell_repeat); the three
 planted faults caught. Unmet and pending: wake_read 125 and 151 bits differ 100 ms after EN (wakeread;
@@ -232,7 +232,8 @@ load, so a comparison is made side by side.
   here; CI's own run of commit aaeba8f, which holds all of these, passed in 4997 s (83 min 17 s). Unmet: 60
   minutes were asked (pending ci-time). The run on a clean clone of commit 68f45b9 (the drawn periphery and
   macro checked in `make layout` and in their own configurations; 2026-12-25 08:20): `make check` exited 0
-  after 74 min 57 s; fleckmap's spec 3957 s, its planted faults 400 s. Two earlier runs of this session
+  after 74 min 57 s; fleckmap's spec 3957 s, its planted faults 400 s. CI's own run of commit 8fad560 (the
+  same with three documents changed) passed in 5663 s (94 min 23 s). Two earlier runs of this session
   were stopped (pending reading-rows-flat).
 - Older records: a cold start was Newton-bound, not time-bound (optran at most 0.5 s a step: 2501 against
   25157 iterations at ss_cold, 1.62 V, 0 C); XSPICE lowers trtol to 1 in a deck with A devices, and

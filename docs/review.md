@@ -18,7 +18,7 @@ signoff/pending). R10 belongs to the model, a later issue.
 | R9 the simulation budget had no count | every reading bench prints cpu_s and each deck's CPU; README, Simulation cost | unmet: a read at tt costs 221 s or more (pending read-cost) |
 | R10 the model row's sampling noise | benches/model.py: the model's weak fraction is its mean over 64 model arrays, the transistors' the scan of the sample's seed (model_agreement); `make model-check-8` runs 8 seeds (docs/model_check.md) | met: 0.16 to 4.81 pp over 8 seeds at tt (signoff sim 2026-12-24 03:29 to 04:04); the model 1.2 pp below the scans on average, 1.4 standard errors |
 | R11 header droop against leakage | benches/header.sp: droop_mv at every corner (ss_cold the worst), off_na at ff_hot | bench done; met in the header helper runs (droop 23.6 mV at ss_cold, off 0.030 nA at ff_hot) |
-| R12 the idle bench had no power-down state | benches/idle.py: one read, EN low, two windows within 5%, fails on a mid-rail Q or bitline or a transient operating point | bench done; gear integration since 2026-12-24 (docs/failures.md); the fault that skips the first read is not built (signoff/pending r12-skip-read-fault) |
+| R12 the idle bench had no power-down state | benches/idle.py: one read, EN low, two windows within 5% once the rows' core rails have discharged (10 to 20 ms after EN falls), fails on a core rail still up, a mid-rail Q or bitline or a transient operating point | bench done; gear integration since 2026-12-24 (docs/failures.md); the fault that skips the first read is not built (signoff/pending r12-skip-read-fault) |
 | R13 ngspice defaults exceed the cell current | gmin = abstol = 1e-19 in signoff/fleckmap.toml; benches/bitcell_mc.py prints gmin_shift_pct (both 10x lower, 6 rows) | met: 0.0045 and 0.0022 % at tt |
 | R14 powering a row kicks VX | VDDRB once per row in fm_header, MPD of MP's kind in each cell; benches/bitcell_point.py prints kick_mv (switched minus static point) | met: 0.3 mV at tt, 0.4 to 0.5 mV elsewhere |
 
@@ -62,3 +62,4 @@ signoff/pending). R10 belongs to the model, a later issue.
 | G4 deep n-well spacing forbids abutment | the header's n-wells 4.5 um from the rows' deep n-wells; the DAC's isolated p-well needs its own deep n-well | a keep-out frame in each leaf: no n-well within 4.2 um of the side that faces the array (its deep n-wells start 0.4 um inside), n-well and deep n-well 2.3 um from every other edge that faces another cell, pins strapped to the frame's edge; layout/fm_macro.tcl checks Magic's full DRC over each pair of neighbours' seam (65 windows) before it keeps the macro's GDS and LEF | done: 0 faults over the seams, and 0 in both decks on the whole macro (2026-12-25 05:58); the seam check found LU.2 on a row of 16 columns (docs/failures.md) |
 | G5 the extracted macro is flat; the benches expect its hierarchy | a flat fm_macro drops the 4 x 256 + 2 x 16 junctions or is shadowed by the hand-written level; LVS does not compare resistor bodies | fm_header, fm_column, fm_dac and fm_macro each in a configuration of its own with its layout (the leaves' benches on their extractions; the macro's DRC, LVS, LEF and SK's couplings); macro_bench.array_netlist fails on a second fm_macro definition; layout/resistors.py holds each drawn resistor body's W and L to the schematic (in `make layout`), and the planted fault of a segment drawn 0.8 um long is caught by dac_step_max (signoff/fm_dac.toml) | open: two tries at the reading benches on drawn periphery stopped CI runs (the flat extraction: fs sample 1's scan in optran past 39 minutes, run of 06:23; the extracted leaves under the hand-written level: fs sample 2's scan wait check 1.364 mV, run of 07:14), so they run on the leaves' schematics (pending reading-rows-flat, docs/failures.md) |
 | G1 a capacitance threshold deletes SK's couplings; a DC guard cannot see it | 16 crossings of 0.02 to 0.05 fF a bitline on SK lumped away by a 0.1 fF threshold | no threshold (ext2spice cthresh 0); the only lumping lever (850 capacitors between nets that carry no signal) measured and not kept; abstol not changed; the guard included a scan deck's sk_stray_mv and SEL/STB glitch | done: the guard's figures in README, Simulation cost |
+| issue 21 waits, power_down | fs 1.62 V 0 C fails 7.8 s after EN; t_settle alone leaves a cell unsettled; power_down taken before VDDC discharged | datasheet words; idle windows 10-20 ms after EN | done: 4.74 nA (signoff sim 2026-12-25 18:53) |
