@@ -106,7 +106,7 @@ def main():
     params = fit()
     for k, v in params.items():
         print(f"info: model parameter {k} {v:.6g}")
-    weak, ones = run_model(params, Path("model_run"))
+    weak, ones = run_model(params, Path(mb.env("SIGNOFF_DIR")) / "model_run")  # its own run folder
     print(f"info: model, {ARRAYS} arrays (seeds {SEED0} to {SEED0 + ARRAYS - 1}): weak % at margins "
           + ", ".join(f"+-{m} mV {weak[m]:.2f}" for m in MARGINS) + f"; ones {ones:.2f} %")
     for m in MARGINS:
