@@ -83,7 +83,9 @@ tied array, the controller of issue 14, 30 tau of settle, the deck cache), flips
 
 fs sample 2 has no flip figure in that run: its fourth read (1.98 V, 0 C, run again for a controller edge
 off its clock) was killed by the kernel for memory when a trial of ten macro decks was started beside the
-run's tail (02:13; Makefile, signoff); its scan and its first two reads are in the table. The CI run
+run's tail (02:13; Makefile, signoff); its scan and its first two reads are in the table. In the run on
+a clean clone of commit 9a438f2 (2026-12-25 19:09; docs/datasheet.md is generated from it) flip_rate is 0%
+and whole_circuit 256 in all ten samples, fs sample 2 included. The CI run
 before it (commit aad1203, 2026-12-24 22:48) stopped at fs, where the start check found cells 1.022 and
 1.037 mV at SK after 20 tau; the same decks after 30 tau gave 0.63 and 0.56 mV (docs/failures.md), and in
 the run of 00:44 every start held (worst 0.759 mV, fs sample 1, 1.62 V 0 C). The same run of 00:44:
@@ -232,9 +234,13 @@ load, so a comparison is made side by side.
   here; CI's own run of commit aaeba8f, which holds all of these, passed in 4997 s (83 min 17 s). Unmet: 60
   minutes were asked (pending ci-time). The run on a clean clone of commit 68f45b9 (the drawn periphery and
   macro checked in `make layout` and in their own configurations; 2026-12-25 08:20): `make check` exited 0
-  after 74 min 57 s; fleckmap's spec 3957 s, its planted faults 400 s. CI's own run of commit 8fad560 (the
-  same with three documents changed) passed in 5663 s (94 min 23 s). Two earlier runs of this session
-  were stopped (pending reading-rows-flat).
+  after 74 min 57 s; fleckmap's spec 3957 s, its planted faults 400 s; two earlier runs of that session were
+  stopped (pending reading-rows-flat). CI's own run of commit 8fad560 (the same with three documents changed)
+  passed in 5663 s (94 min 23 s). A clean clone of commit 9a438f2 (2026-12-25 19:09) ran 156 min 7 s on a
+  machine where a read at tt took 580 s of CPU (uniq, instance seed 1), about twice the 287.5 s above: fleckmap's spec 8051 s,
+  its planted faults 935 s, all caught, and SIGNOFF FAIL only because the flow bench passed its 20-minute
+  time-out beside the flips runs (docs/failures.md; alone it took 15 min 8 s there and gave 0 violations,
+  slacks 4.1277 and 0.1775 ns, signoff sim 21:47).
 - Older records: a cold start was Newton-bound, not time-bound (optran at most 0.5 s a step: 2501 against
   25157 iterations at ss_cold, 1.62 V, 0 C); XSPICE lowers trtol to 1 in a deck with A devices, and
   `set xtrtol=7` halved a read (docs/failures.md).

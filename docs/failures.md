@@ -575,3 +575,10 @@ passed in the runs with the leaves' schematics. Cause: not found; the wait is 3 
 schematic cell (9278 ms at fs, 1.8 V, 27 C), and the extracted header and DAC load VDDC, VDDR and SK a little
 more. The run was stopped. Fix for now: the reading benches simulate the leaves' schematics, as in the landed
 runs; each leaf's own bench simulates its extraction in its own configuration.
+
+## The flow bench timed out beside the flips runs
+Seen: the CI run on a clean clone of commit 9a438f2 (2026-12-25 19:09, on a machine where a tt read of
+the macro took 580 s of CPU against 287.5 s before): `bash flow/run.sh` was stopped by signoff after its
+20 minutes, in detailed routing, and the three flow rows gave no value (SIGNOFF FAIL). Cause: the flow
+took 15 min 8 s alone on that machine (signoff sim 21:47; 6 min 9 s before) and ran beside ten ngspice
+runs on eight cores. Fix: the flow bench's time-out is 60 minutes (signoff/fleckmap.toml).

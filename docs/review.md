@@ -57,7 +57,7 @@ signoff/pending). R10 belongs to the model, a later issue.
 | F2 a read's cost is its read window | a tt read: 19002 equations, 5.3 Newton iterations a point, 1628 of 1772 points in the 48 us read | each lever measured alone on one deck (docs/failures.md, "A read at half the CPU"); the tied dummy ring kept; the read against today's deck side by side (README, Simulation cost); the guard recorded once (README) | open: a read costs 1.02 of ed2bd57's (287.5 against 282.6 s side by side, 2026-12-25 00:37; the tied ring's 0.93 spent again on two repairs and the longer settle); the scans that readtime and model shared with flips run once a signoff run; pending read-cost |
 | F3, G2 a reset leaves the dividers settling; a wait after reset loses START and can hang | RST_N in a scan's wait, START 200 ns later: rows strobed 625 ns after DEN fell, no WAIT (769 bench failures); a reset in a wait with SETTLED already high | controller bench (benches/ctrl.py, failures): RST_N in each of the scan's four waits with SETTLED high and low, then a read or a scan; START in a scan's wait; every SEL and STB against the handshake and the model's settling; tests/test_ctrl_handshake.py (SETTLED stuck high) | fixed in fm_ctrl: failures 0, reset_unknowns 0 (2026-12-24 15:10); the reading benches find the wait before each scan pass by its tap and DEN (macro_bench.pass_waits), answer a read deck's wait after reset at 0.4 us and count the scan's extra wait in its stop time; margin scans through the new controller at all five corners (scratch, 2026-12-24 16:05 to 17:10) |
 | F4, G3 the bitlines kick SK in every read | SK +25 / -10 mV at each SEL, +14 mV at each STB; 0.18 to 1.56 mV from its tap at the scan's strobes | fm_array's row sk_switching_coupling (benches/sk_coupling.py: SK to each net that moves between RD and STB, <= 0.03 fF on the extraction); flips' scan_sk_hold at every corner; the third attempt drawn in layout/fm_array.tcl (bitlines on m4 over VSS m3 strips on the SK rails, VSS guards, SK's strap in a dummy column) and measured (docs/failures.md) | open: the shielded array met both (0.0175 fF; 0.011 to 0.028 mV in margin scans at every corner and sample) but made the cold settles Newton-bound, so it is not kept; today 13.3 fF (BL0) and 0.21 to 1.70 mV (pending scan_sk_hold, sk_switching_coupling); on the whole macro SK's worst coupling is still BL0, 13.48 fF against 13.33 on the array alone (the 0.15 fF more where SK crosses BL0 on metal4 in column 0's top band), STB 0.003, PRE_N 0.004 and the columns' inner nodes 0.007 fF (sk_coupling_macro, pending) |
-| F5 the datasheet names a temporary folder | its first line named /tmp/ciRun.../values.csv | docs/gen_datasheet.py names the run by the date and time of its values and the commit; tests/test_datasheet.py fails on a folder in that line | fixed: docs/datasheet.md regenerated from the CI run of commit d3685c1 (values of 2026-12-25 02:14); its flip rows read not measured, as fs sample 2 of that run was killed for memory (README, Results) |
+| F5 the datasheet names a temporary folder | its first line named /tmp/ciRun.../values.csv | docs/gen_datasheet.py names the run by the date and time of its values and the commit; tests/test_datasheet.py fails on a folder in that line | fixed: docs/datasheet.md regenerated from the run on a clean clone of commit 9a438f2 (values of 2026-12-25 21:29); its flow rows read not measured, as that run's flow bench passed its 20-minute time-out (docs/failures.md) |
 | F6 the reading rows are judged on schematic periphery | fm_header, fm_column, fm_dac not drawn; no GDS or LEF of the macro | layout/fm_header.tcl, fm_column.tcl, fm_dac.tcl (each checked alone by layout/leaf.sh) and layout/fm_macro.tcl; `make layout` runs DRC, LVS and C extraction of fm_macro and writes its LEF; each leaf's bench simulates its extraction in its own configuration (signoff/fm_header.toml, fm_column.toml, fm_dac.toml) and signoff/fm_macro.toml judges the macro's DRC, LVS and LEF | done for the drawing (make layout of 2026-12-25 05:58: DRC 0 in both decks, LVS matched, 3378 devices and 20283 capacitors); the reading benches still run on the leaves' schematics (G5, pending reading-rows-flat) |
 | G4 deep n-well spacing forbids abutment | the header's n-wells 4.5 um from the rows' deep n-wells; the DAC's isolated p-well needs its own deep n-well | a keep-out frame in each leaf: no n-well within 4.2 um of the side that faces the array (its deep n-wells start 0.4 um inside), n-well and deep n-well 2.3 um from every other edge that faces another cell, pins strapped to the frame's edge; layout/fm_macro.tcl checks Magic's full DRC over each pair of neighbours' seam (65 windows) before it keeps the macro's GDS and LEF | done: 0 faults over the seams, and 0 in both decks on the whole macro (2026-12-25 05:58); the seam check found LU.2 on a row of 16 columns (docs/failures.md) |
 | G5 the extracted macro is flat; the benches expect its hierarchy | a flat fm_macro drops the 4 x 256 + 2 x 16 junctions or is shadowed by the hand-written level; LVS does not compare resistor bodies | fm_header, fm_column, fm_dac and fm_macro each in a configuration of its own with its layout (the leaves' benches on their extractions; the macro's DRC, LVS, LEF and SK's couplings); macro_bench.array_netlist fails on a second fm_macro definition; layout/resistors.py holds each drawn resistor body's W and L to the schematic (in `make layout`), and the planted fault of a segment drawn 0.8 um long is caught by dac_step_max (signoff/fm_dac.toml) | open: two tries at the reading benches on drawn periphery stopped CI runs (the flat extraction: fs sample 1's scan in optran past 39 minutes, run of 06:23; the extracted leaves under the hand-written level: fs sample 2's scan wait check 1.364 mV, run of 07:14), so they run on the leaves' schematics (pending reading-rows-flat, docs/failures.md) |
