@@ -91,10 +91,12 @@ RL_bl15 BL15 vmid 1G
 I_bl15 0 BL15 PWL(0 0 6e-07 0 6.001e-07 1u 6.2e-07 1u 6.201e-07 0)
 RL_sk SK 0 1G
 I_sk 0 SK PWL(0 0 8e-07 0 8.001e-07 1u 8.2e-07 1u 8.201e-07 0)
+* largest step 20 ns: the nodes are flat between the pulses, whose edges are breakpoints (2 ns gave the same
+* figures to 0.001 fF at tt, at 1.6 times the CPU: scratch runs of 2026-12-26)
 .control
 set num_threads=1
 optran 0 0 0 1m 0.1 0
-tran 0.1n 0.85u 0 2n
+tran 0.1n 0.85u 0 20n
 meas tran bl0_a find v(BL0) at=1.99e-07
 meas tran bl0_b find v(BL0) at=2.21e-07
 let c_bl0 = 1e-6 * 20e-9 / (bl0_b - bl0_a) * 1e15

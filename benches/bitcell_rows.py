@@ -1,6 +1,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -40,21 +41,45 @@ def cond_name(vdd, temp):
     return f"{vdd:g}V_{temp:g}C"
 
 
+SPICEINIT = "set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nset num_threads=1\n"
+
+
 def run(text, name):
-    """Run one deck in $SIGNOFF_DIR; return its log. Fails on any ngspice error."""
+    """Run one deck in $SIGNOFF_DIR; return its log. Fails on any ngspice error. A deck equal to one that
+    another bench of this signoff run has run or is running (the model benches fit at the Monte Carlo's and
+    bitcell_point's own conditions) takes that run's log (macro_bench's deck cache; its key takes this
+    .spiceinit from the deck's text)."""
     work = Path(mb.env("SIGNOFF_DIR"))
     deck = work / f"{name}.sp"
     deck.write_text(text)
     with _lock:
-        (work / ".spiceinit").write_text("set ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                                         "set ngbehavior=hsa\nset num_threads=1\n")
+        mb.replace_text(work / ".spiceinit", SPICEINIT)
     log = work / f"{name}.log"
-    with open(log, "w") as handle:
-        proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=work, stdout=handle,
-                                stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(proc.pid, 0)
-    with _lock:
-        CPU[name] = usage.ru_utime + usage.ru_stime
+    cache = mb.deck_cache(work)
+    done = cache / mb.deck_key(SPICEINIT + text, work) if cache else None
+    if done and not (done / "origin").is_file():
+        mb.claim(done)
+    try:
+        return checked_run(text, name, work, deck, log, done)
+    finally:
+        if done:
+            mb.release(done)
+
+
+def checked_run(text, name, work, deck, log, done):
+    if done and (done / "origin").is_file():
+        shutil.copyfile(done / "log", log)
+        status, origin = 0, (done / "origin").read_text().strip()
+        with _lock:
+            CPU[name] = 0.0
+        print(f"info: {name}: the log of {origin}, an equal deck already run in this signoff run (no ngspice run)")
+    else:
+        with open(log, "w") as handle:
+            proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=work, env=mb.NGSPICE_ENV, stdout=handle,
+                                    stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(proc.pid, 0)
+        with _lock:
+            CPU[name] = usage.ru_utime + usage.ru_stime
     out = log.read_text(errors="replace")
     if os.waitstatus_to_exitcode(status) != 0:
         fail(f"ngspice exited {os.waitstatus_to_exitcode(status)} on {deck} (log {log})")
@@ -66,6 +91,8 @@ def run(text, name):
     # operating point prints the same note, so each analysis must show optran's own success
     if "optran" in text and "Transient op finished successfully" not in out:
         fail(f"no settled operating point on {deck} (log {log})")
+    if done and not (done / "origin").is_file():
+        mb.publish(done, None, log, f"{work.parent.name}/{work.name}/{name}")
     return out
 
 

@@ -3,8 +3,8 @@ import sys
 
 import macro_bench as mb
 
-SAVE = ["v(VDD)", "v(VRP)", "v(VRN)", "v(DEN)", "i(VDD)", "i(VRP)", "i(VRN)", "v(STB)"]
-SAVE += [f"v(SEL{r})" for r in range(mb.N)]
+# The read is the plain deck of uniq's instance with this sample's seed (seed s of sample 1), which saves the
+# supply and reference currents: an equal deck, so one run serves both benches (macro_bench.run).
 
 
 def mean_between(times, vals, t0, t1):
@@ -23,7 +23,7 @@ def mean_between(times, vals, t0, t1):
 def main():
     vdd = float(mb.env("SIGNOFF_VDD"))
     period = mb.ROW_CLKS * mb.CLK_NS * 1e-9
-    rd = mb.read_settled("continuous_reads", save=SAVE)
+    rd = mb.read_settled("continuous_reads")
     cols = rd.cols
     t0 = mb.edges(cols, "v(sel0)", 0.5 * vdd)[0]
     t1 = t0 + mb.N * period
@@ -33,8 +33,8 @@ def main():
         mb.fail("DEN rose during a normal read: the DAC is not off")
     # the 1 GOhm bleeders of the deck are subtracted
     supply = [-i - v / 1e9 for i, v in zip(cols["i(vdd)"], cols["v(vdd)"])]
-    refs = [abs(-ip - vp / 1e9) + abs(-in_ - vn / 1e9) for ip, vp, in_, vn in
-            zip(cols["i(vrp)"], cols["v(vrp)"], cols["i(vrn)"], cols["v(vrn)"])]
+    # VRP and VRN are ideal sources at +-VREF, each with its 1 GOhm bleeder
+    refs = [abs(-ip - mb.VREF / 1e9) + abs(-in_ + mb.VREF / 1e9) for ip, in_ in zip(cols["i(vrp)"], cols["i(vrn)"])]
     total = [a + b for a, b in zip(supply, refs)]
     mean = mean_between(cols["time"], total, t0, t1)
     print(f"info: from VDD {1e6 * mean_between(cols['time'], supply, t0, t1):.3f} uA, from the references "

@@ -8,6 +8,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -47,6 +48,9 @@ LEVELS = ["spice/fm_macro.spice", "spice/fm_ctrl_cosim.spice"]
 # wrdata writes numdgt + 1 digits, and with 10 a read at 51 s (1.62 V, 0 C) had its time points printed
 # 1 ns apart, two of them at one time, under edges and strobes that the benches interpolate.
 SPICEINIT = ("set ng_nomodcheck\nset norefvalue\nset numdgt=15\nset ngbehavior=hsa\nset num_threads=1\n")
+# glibc's malloc asks for transparent huge pages: the same arithmetic, about 11% less CPU on a read deck
+# (fewer TLB misses over the per-instance mismatch models; pre-start deck, 71.4 against 63.3 s, same data)
+NGSPICE_ENV = dict(os.environ, GLIBC_TUNABLES="glibc.malloc.hugetlb=1")
 WELLS = ROOT / "build" / "layout" / "fm_wells.json"
 JUNCTIONS = ROOT / "build" / "models" / "fm_junctions.spice"
 
@@ -91,8 +95,13 @@ def header(vdd=None, temp=None, seed=None):
 
 
 def no_mismatch(text):
-    """The same header without mismatch (the one-cell settle is a mismatch-free cell)."""
-    return re.sub(r"^\.param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0", text, flags=re.M)
+    """The same header without mismatch (the one-cell settle is a mismatch-free cell). Its seed is set to 1:
+    the kit multiplies every random draw by MC_MM_SWITCH or MC_PR_SWITCH, both 0 here, so the seed has no
+    effect, and a mismatch-free deck of any sample is then the same deck (run())."""
+    text = re.sub(r"^\.param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0", text, flags=re.M)
+    if re.search(r"^\.param MC_PR_SWITCH=0", text, re.M):
+        text = re.sub(r"\bseed=\d+", "seed=1", text)
+    return text
 
 
 def has_mismatch():
@@ -106,9 +115,10 @@ def vvp(late=False):
     if not path.is_file():
         fail(f"{path} is missing: run 'make rtl' first")
     link = Path(env("SIGNOFF_DIR")) / path.name
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(path)
+    if not (link.is_symlink() and os.readlink(link) == str(path)):
+        tmp = link.with_name(f"{link.name}.{os.getpid()}.{threading.get_ident()}")
+        tmp.symlink_to(path)
+        tmp.replace(link)
     return path.name
 
 
@@ -301,8 +311,9 @@ def array_netlist():
     inside fm_array (Magic extracts none): per cell the n-wells at A and B against the substrate and the
     isolated p-wells against the row's deep n-well, per row the deep n-well and the VDDC n-well against the
     substrate, with areas and perimeters measured on the layout (build/layout/fm_wells.json, `make
-    layout`). The dummies' own wells are left out: they hang on VDDC<r> and VSS, not on a divider node.
-    Fails when the array is not the extracted one."""
+    layout`). The dummies' own wells are left out: they hang on VDDC<r> and VSS, not on a divider node, and so
+    are the tied dummies' devices whose four terminals are all on VSS (null_devices()). Fails when the array is
+    not the extracted one."""
     text = Path(env("SIGNOFF_NETLIST")).read_text()
     # fm_macro comes from spice/fm_macro.spice (LEVELS) alone: a second definition would shadow it
     if re.search(r"^\.subckt fm_macro\b", text, re.M | re.I):
@@ -322,6 +333,7 @@ def array_netlist():
     for name in ("xr0_xc0_a", "xr0_xc0_b", f"xr{N - 1}_xc{N - 1}_a"):
         if not re.search(rf"\s{name}\s", body):
             fail(f"the extracted fm_array has no node {name}: the wells cannot be attached")
+    body = null_devices(body)
     nw = "sky130_fd_pr__model__parasitic__diode_pd2nw"
     add = ["* well junctions of the drawn cells, added by benches/macro_bench.py from build/layout/fm_wells.json"]
     for r in range(N):
@@ -341,9 +353,44 @@ def array_netlist():
     end = body.rindex("\n.ends")
     out = Path(env("SIGNOFF_DIR")) / "fm_array_wells.spice"
     extra = "" if re.search(r"^\.subckt fm_pw2dn\b", text, re.M | re.I) else f".include {JUNCTIONS}\n"
-    out.write_text(extra + text[:match.start()] + body[:end] + "\n" + "\n".join(add) + body[end:]
-                   + text[match.end():])
+    replace_text(out, extra + text[:match.start()] + body[:end] + "\n" + "\n".join(add) + body[end:]
+                 + text[match.end():])
     return out
+
+
+def replace_text(path, text):
+    """Write a file that a deck includes whole or not at all, and only when it changes: benches run decks
+    side by side in one folder (uniq), and ngspice may be reading it."""
+    if path.is_file() and path.read_text() == text:
+        return
+    tmp = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+    tmp.write_text(text)
+    tmp.replace(path)
+
+
+NULLED = []
+
+
+def null_devices(body):
+    """fm_array's extracted body without the FETs whose drain, gate, source and body are all VSS (the dummy
+    ring's tied devices): they carry no current and every capacitance of theirs lies between VSS and VSS, and
+    they cost about a sixth of a read's CPU. The kit draws each device's mismatch in netlist order, so the
+    kept devices draw other values than with these in (docs/failures.md)."""
+    lines = body.split("\n")
+    if any(line.startswith("+") for line in lines):
+        fail("the extracted fm_array has continuation lines: its devices cannot be read one a line")
+    kept, null = [], 0
+    for line in lines:
+        f = line.split()
+        if (len(f) >= 6 and f[0][:1] in "Xx" and re.match(r"sky130_fd_pr__[np]fet", f[5])
+                and all(net == "VSS" for net in f[1:5])):
+            null += 1
+        else:
+            kept.append(line)
+    if not NULLED:
+        print(f"info: {null} FETs of the extracted array with all four terminals on VSS left out (tied dummies)")
+    NULLED.append(null)
+    return "\n".join(kept)
 
 
 def default_vectors():
@@ -370,6 +417,8 @@ def deck_key(text, work):
     h = hashlib.sha256(SPICEINIT.encode())
     text = re.sub(r"^(\.temp |\.param vdd=)([-+]?[0-9.]+(?:[eE][-+]?\d+)?)$",
                   lambda m: f"{m.group(1)}{float(m.group(2)):g}", text, flags=re.M)
+    # comment lines aside: the header's title names the sample, and a read of another sample's seed is equal
+    text = re.sub(r"(?m)^\*.*\n", "", text)
     h.update(text.replace(str(work), "@RUN@").encode())
     names = re.findall(r"^\.include\s+(\S+)", text, re.M)
     names += [str(work / n) for n in re.findall(r'sim_args=\["([^"]+)"\]', text)]
@@ -379,6 +428,12 @@ def deck_key(text, work):
         data = path.read_bytes() if path.is_file() else b"(no file)"
         h.update(re.sub(rb"(?m)^\*.*\n", b"", data))
     return h.hexdigest()
+
+
+def write_spiceinit(work):
+    """.spiceinit in the run folder, written only when it differs: a bench that runs decks side by side
+    (uniq) must not truncate it while another ngspice reads it."""
+    replace_text(work / ".spiceinit", SPICEINIT)
 
 
 def run(deck_text, name):
@@ -393,10 +448,22 @@ def run(deck_text, name):
     deck_path.write_text(deck_text.replace("@OUT@", str(out)))
     if out.exists():
         out.unlink()
-    (work / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(work)
     log = work / f"{name}.log"
     cache = deck_cache(work)
     done = cache / deck_key(deck_text, work) if cache else None
+    if done and not (done / "origin").is_file():
+        claim(done)
+    try:
+        return checked_run(deck_text, name, work, deck_path, out, log, done)
+    finally:
+        if done:
+            release(done)
+
+
+def checked_run(deck_text, name, work, deck_path, out, log, done):
+    """run() once its claim is held: the cache's data or a fresh ngspice run, the log's checks, the data's
+    columns, and the cache entry published."""
     if done and (done / "origin").is_file():
         shutil.copyfile(done / "data", out)
         shutil.copyfile(done / "log", log)
@@ -457,12 +524,54 @@ def run_ngspice(deck_path, work, log, name):
     return code
 
 
+CLAIM_POLL_S = 15
+
+
+def claim(done):
+    """Wait while another bench of this signoff run runs an equal deck: each deck in run holds a claim beside
+    its cache entry (a folder with the bench's pid), and the data is published when that run has passed its
+    checks. Returns once the data is there, or once this bench holds the claim (no other holder, or its
+    process ended without publishing)."""
+    lock = done.with_name(f"{done.name}.running")
+    while not (done / "origin").is_file():
+        try:
+            lock.mkdir(parents=True)
+        except FileExistsError:
+            try:
+                pid = int((lock / "pid").read_text())
+            except (OSError, ValueError):
+                pid = None
+            gone = False
+            if pid is None:
+                try:
+                    gone = time.time() - lock.stat().st_mtime > 60
+                except OSError:
+                    continue
+            elif pid != os.getpid():
+                try:
+                    os.kill(pid, 0)
+                except ProcessLookupError:
+                    gone = True
+            if gone:
+                shutil.rmtree(lock, ignore_errors=True)
+            else:
+                time.sleep(CLAIM_POLL_S)
+            continue
+        (lock / "pid").write_text(str(os.getpid()))
+        return
+
+
+def release(done):
+    shutil.rmtree(done.with_name(f"{done.name}.running"), ignore_errors=True)
+
+
 def publish(done, out, log, origin):
-    """A deck's data and log into the run's deck cache, whole or not at all (a rename); a bench that ran the
-    same deck at the same time keeps its own copy."""
-    tmp = done.with_name(f"{done.name}.{os.getpid()}")
+    """A deck's data (none for a deck that prints its figures) and log into the run's deck cache, whole or not
+    at all (a rename); a bench that ran the same deck at the same time keeps its own copy."""
+    tmp = done.with_name(f"{done.name}.{os.getpid()}.{threading.get_ident()}")
     tmp.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(out, tmp / "data")
+    if out is not None:
+        shutil.copyfile(out, tmp / "data")
     shutil.copyfile(log, tmp / "log")
     (tmp / "origin").write_text(origin + "\n")
     try:
@@ -503,7 +612,7 @@ def run_watched(deck_path, work, log):
     """ngspice on deck_path: (CPU seconds, exit code), or (CPU seconds, None) after STALL_S seconds in which
     it used no CPU at all (the co-simulation's deadlock); it is then killed."""
     with open(log, "w") as handle:
-        proc = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=work, stdout=handle,
+        proc = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=work, env=NGSPICE_ENV, stdout=handle,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         last, since = None, time.monotonic()
         while True:
@@ -598,11 +707,11 @@ def cell_settle(vdd, temp, name, need_gain=True):
     work = Path(env("SIGNOFF_DIR"))
     deck_path = work / f"{name}.sp"
     deck_path.write_text(text)
-    (work / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(work)
     log = work / f"{name}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
-        res = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=work, stdout=handle,
+        res = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=work, env=NGSPICE_ENV, stdout=handle,
                              stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     CPU[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

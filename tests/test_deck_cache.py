@@ -1,5 +1,9 @@
+import os
 import shutil
+import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -47,3 +51,57 @@ def test_no_cache_outside_a_signoff_run(tmp_path, monkeypatch, capsys):
     _, out2 = run_in(monkeypatch, tmp_path / "typical_tt_seed1", "1p", capsys)
     assert "ngspice took" in out1 and "ngspice took" in out2
     assert mb.deck_cache(tmp_path / "typical_tt_seed1") is None
+
+
+def test_title_lines_aside(tmp_path):
+    # a sample's header title differs between samples; a read of the same seed is the same deck
+    work = tmp_path / "spec" / "current" / "tt_sample_2"
+    work.mkdir(parents=True)
+    a = "* tt sample 1\n.option seed=2\nR1 a 0 1k\n.end\n"
+    b = "* tt sample 2\n.option seed=2\nR1 a 0 1k\n.end\n"
+    c = "* tt sample 2\n.option seed=1\nR1 a 0 1k\n.end\n"
+    assert mb.deck_key(a, work) == mb.deck_key(b, work) != mb.deck_key(c, work)
+
+
+def test_twin_deck_waited_for(tmp_path, monkeypatch):
+    # a claim held by a live process is waited for until its data is published; one whose process has
+    # ended is taken over
+    monkeypatch.setattr(mb, "CLAIM_POLL_S", 0.05)
+    done = tmp_path / "deck_cache" / "key"
+    lock = done.with_name("key.running")
+    holder = subprocess.Popen(["sleep", "30"])
+    try:
+        lock.mkdir(parents=True)
+        (lock / "pid").write_text(str(holder.pid))
+        data, log = tmp_path / "d", tmp_path / "l"
+        data.write_text("x")
+        log.write_text("y")
+        timer = threading.Timer(0.5, lambda: (mb.publish(done, data, log, "flips/tt_sample_1/rc"),
+                                              mb.release(done)))
+        timer.start()
+        t0 = time.monotonic()
+        mb.claim(done)
+        assert time.monotonic() - t0 >= 0.4 and (done / "origin").is_file() and not lock.exists()
+    finally:
+        holder.kill()
+        holder.wait()
+    other = tmp_path / "deck_cache" / "key2"
+    lock2 = other.with_name("key2.running")
+    lock2.mkdir()
+    (lock2 / "pid").write_text(str(holder.pid))
+    mb.claim(other)
+    assert (lock2 / "pid").read_text() == str(os.getpid())
+
+
+def test_tied_devices_left_out():
+    body = "\n".join([
+        ".subckt fm_array VSS SK BL0",
+        "X1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=2",
+        "X2 VSS SK VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.25",
+        "X3 VSS VSS VSS VSS sky130_fd_pr__pfet_01v8_lvt ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.35",
+        "X4 BL0 VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15",
+        "C1 VSS SK 0.1f",
+        ".ends"])
+    kept = mb.null_devices(body).split("\n")
+    assert [line.split()[0] for line in kept] == [".subckt", "X2", "X4", "C1", ".ends"]
+    assert mb.NULLED[-1] == 2
