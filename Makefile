@@ -143,7 +143,8 @@ pytest:
 # on 8 cores: all ten flips runs start at once (at -j 9 the tenth, fs sample 2, started 43 minutes in and
 # ended the spec, CI run of 2026-12-25 00:44). Memory: ten macro decks of 1.78 to 1.86 GB and fm_array's
 # one array_load deck of 1.22 GB came to 20.3 GB of the machine's 23.5 (trial, 02:50); its three decks at
-# once would add 2.4 GB, and beside another run's decks (02:13) the kernel killed macro decks.
+# once would add 2.4 GB, and beside another run's decks (02:13) the kernel killed macro decks. With the
+# tied dummy FETs left out a read deck holds 1.65 GB (scratch run, 2026-12-26 00:58).
 signoff: build
 	@mkdir -p build; rc=0; \
 	signoff run -j 10 signoff/fleckmap.toml > build/signoff_fleckmap.out 2>&1 & macro=$$!; \

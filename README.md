@@ -189,19 +189,29 @@ load, so a comparison is made side by side.
 - **A read against today's** (issue 14, F1, F2): the deck of `make typical` (tt, 1.8 V, 27 C, seed 1,
   with its settle and start check) took 287.5 s on commit 0ac4c74 against 282.6 s on commit ed2bd57, both
   started together on one machine (2026-12-25 00:37; 6 and 13 co-simulation time reversals; the same 256
-  bits): a ratio of **1.02**. Half was asked, and 110 s is the aim: unmet (signoff/pending, read-cost).
+  bits): a ratio of **1.02**. Half was asked, and 110 s is the aim: unmet (signoff/pending, read-cost;
+  0.86 since the tied dummy FETs are out, below).
   The tied dummy ring took 7% off (0.93 at 17:20, on the tied array before the two repairs below); the
   precharge one clock after STB (a hold race at ff, docs/failures.md: about 9% more time points), the RC
   guard on STB (3%) and 30 tau of settle instead of 20 put it back.
   Each lever was measured alone on one deck (docs/failures.md, "A read at half the CPU"): the dummy
   ring's floating nodes tied to VSS in metal (0.93, 272 fewer equations, a factor time of 58.5 against
-  69.1 s) is kept; the tied dummies' devices left out (0.84) changed every later mismatch draw; device
+  69.1 s) is kept; the tied dummies' devices left out (0.84) changed every later mismatch draw, and are
+  left out since 2026-12-26 for CI's time (below); device
   bypass (0.88) moves the settled dividers, and switched on for the read alone it broke the
   co-simulation's time base; abstol 1e-16 (0.97), the DOUT group kept digital (0.96), lumping the 850
   couplings between nets that carry no signal (1.01), gear, itl4, xtrtol and reltol gave nothing. A read
   point is about 20 ms: 60% the evaluation of 3304 instances of the kit's FETs (half the 18730 equations
   are their internal nodes), 25% the factoring, whose fill-in comes from the extracted couplings of the
   divider nodes; 5.8 Newton iterations a point remain with the controller replaced by PWL sources.
+- **Memory-bound decks** (docs/failures.md, "CI past its 120 minutes on a slower machine"; scratch runs of
+  2026-12-26 00:25 to 01:10): a macro deck's CPU grows with the decks beside it (one pre-start deck 61.4 s
+  alone, 68.1 s each four at a time, 90.5 s each eight at a time): each FET instance carries its own
+  mismatch model, 1.87 GB a deck. glibc's transparent huge pages (GLIBC_TUNABLES, Makefile and
+  macro_bench.NGSPICE_ENV) give the same data at 90.5 against 106.5 s eight at a time; leaving out the 448
+  tied dummy FETs whose four terminals are all on VSS (macro_bench.null_devices) brings it to 68.9 s; a
+  whole read of that deck with both took 379.5 s of CPU against 440.9 s, the two side by side alone on the
+  machine (0.86; 03:19).
 - **Decks run once a signoff run**: the read-time and model benches scan their sample with the flips
   bench's own enrollment scan (same corner, seed and deck), and readtime's production read and wakeread's
   settled read are flips' 1.62 V, 0 C read at ss_cold; a deck whose text, included files and controller
@@ -240,7 +250,13 @@ load, so a comparison is made side by side.
   machine where a read at tt took 580 s of CPU (uniq, instance seed 1), about twice the 287.5 s above: fleckmap's spec 8051 s,
   its planted faults 935 s, all caught, and SIGNOFF FAIL only because the flow bench passed its 20-minute
   time-out beside the flips runs (docs/failures.md; alone it took 15 min 8 s there and gave 0 violations,
-  slacks 4.1277 and 0.1775 ns, signoff sim 21:47).
+  slacks 4.1277 and 0.1775 ns, signoff sim 21:47). CI's own run of commit 48d4c65 did not finish in its 120
+  minutes. With huge pages, the null dummy FETs left out, equal decks waited for across benches (current's
+  read is uniq's; model_fit, bitcell_mc and bitcell_point share row decks), uniq two reads at a time and
+  bitcell_point five conditions at a time, a clean clone of commit 1b0ad9b (2026-12-26 01:13) ran 115 min
+  11 s here: the spec 5876 s (its benches 41,800 s of CPU against 58,400, the ten flips runs 60 to 75
+  minutes), the planted faults 783 s; SIGNOFF FAIL on model_agreement alone (5.105 pp at tt sample 2 with
+  the new draws; now pending).
 - Older records: a cold start was Newton-bound, not time-bound (optran at most 0.5 s a step: 2501 against
   25157 iterations at ss_cold, 1.62 V, 0 C); XSPICE lowers trtol to 1 in a deck with A devices, and
   `set xtrtol=7` halved a read (docs/failures.md).

@@ -428,7 +428,7 @@ with the machine's load: the iterations, time points and matrix figures are the 
 |---|---|---|---|
 | today's deck | 256.9 s | 11763 / 1984 (127); 19002 equations; factor 69.1 s | - |
 | dummies' VX, A, B, Y tied to VSS (the nodes merged in the netlist, as the layout now draws it) | 0.93 | 11696 / 1987 (119); 18730 equations; factor 58.5 s | yes, in the layout |
-| the tied dummies' devices left out (all four terminals on VSS) | 0.84 | 11460 / 1965 | no: the kit draws mismatch in order of instance, so every later device drew another value (133 of 256 bits differed) |
+| the tied dummies' devices left out (all four terminals on VSS) | 0.84 | 11460 / 1965 | not then: the kit draws mismatch in order of instance, so every later device drew another value (133 of 256 bits differed); kept since 2026-12-26 for CI's time ("CI past its 120 minutes on a slower machine") |
 | rail-only well diodes merged per row | - | - | nothing to do: the macro decks already add the deep n-well and VDDC n-well junctions once a row (benches/macro_bench.py, array_netlist) |
 | capacitors between nets that carry no signal lumped to ground (850: dummy nodes, VDDC) | 1.01 | 11411 / 1959 | no |
 | abstol 1e-16 instead of 1e-19 | 0.97 | 11525 / 1958 | no: 3%, and it needs a macro deck at 0 C for its 10x check |
@@ -582,3 +582,25 @@ the macro took 580 s of CPU against 287.5 s before): `bash flow/run.sh` was stop
 20 minutes, in detailed routing, and the three flow rows gave no value (SIGNOFF FAIL). Cause: the flow
 took 15 min 8 s alone on that machine (signoff sim 21:47; 6 min 9 s before) and ran beside ten ngspice
 runs on eight cores. Fix: the flow bench's time-out is 60 minutes (signoff/fleckmap.toml).
+
+## CI past its 120 minutes on a slower machine
+Seen: CI's own run of commit 48d4c65 did not finish within its 7200 s, and a clean clone of commit 9a438f2
+ran 156 min 7 s here (2026-12-25 19:09). Cause: the machine, not the work: one pre-start deck of a read
+(flips, tt sample 1, 1.98 V, 70 C, cut before the clock starts) took 61.4 s of CPU alone and 90.5 s each
+with eight side by side (68.1 s with four), so eight cores did the work of 5.4; the decks are bound by
+memory (1.87 GB each: the kit gives each FET instance its own mismatch model). The spec's benches took
+58,400 s of CPU in that run. Fix: (1) glibc's malloc takes transparent huge pages (GLIBC_TUNABLES in the
+Makefile and in the benches' ngspice runs): the same data, 90.5 s each eight at a time against 106.5 s
+without; (2) the 448 FETs of the tied dummy ring whose four terminals are all on VSS are left out of the
+macro decks (macro_bench.null_devices): they carry no current and all their capacitances lie between VSS
+and VSS; 68.9 s each eight at a time; (3) a bench waits for an equal deck that another bench of the run is
+running and takes its data (macro_bench.claim): current's read is uniq's deck of the same seed, and
+model_fit, bitcell_mc and bitcell_point share their mismatch-free and Monte Carlo row decks; (4) uniq reads
+two instances at a time, bitcell_point and model_fit run five conditions at a time; (5) array_load's
+largest step is 20 ns (the same figures, 180 against 293 s of CPU at tt). Scratch runs of 2026-12-26
+00:25 to 01:10. The CI run on a clean clone of commit 1b0ad9b (2026-12-26 01:13): 115 min 11 s, the spec's
+benches 41,800 s of CPU (flips 29,600 against 42,500), the spec 5876 s, the planted faults 783 s.
+Left as found: (2) gives every kept device another mismatch draw (the kit draws them in netlist order),
+and with the new draws model_agreement missed at tt sample 2 (5.105 pp against 5; pending); the last job
+of the spec was readtime at ss_cold sample 1, whose late-strobe deck ran three times (row 6's SEL fall 18.5
+ns late at scales 1 and 0.7), and the planted faults' bitcell_point at fs and ss_cold took 13 minutes after it.
