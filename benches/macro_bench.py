@@ -528,7 +528,7 @@ CLAIM_POLL_S = 15
 
 
 def claim(done):
-    """Wait while another bench of this signoff run runs an equal deck: each deck in run holds a claim beside
+    """Wait while another bench of this signoff run runs an equal deck: a deck being run holds a claim beside
     its cache entry (a folder with the bench's pid), and the data is published when that run has passed its
     checks. Returns once the data is there, or once this bench holds the claim (no other holder, or its
     process ended without publishing)."""
