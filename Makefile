@@ -148,12 +148,15 @@ pytest:
 signoff: build
 	@mkdir -p build; rc=0; \
 	signoff run -j 10 signoff/fleckmap.toml > build/signoff_fleckmap.out 2>&1 & macro=$$!; \
+	$(if $(WITH_PYTEST),echo "== pytest (beside the macro's run)"; $(PYTHON) -m pytest -q tests || rc=1;) \
 	for c in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '/fleckmap\.toml$$'); do \
 	  echo "== signoff run -j 1 $$c"; signoff run -j 1 $$c || rc=1; \
 	done; \
 	wait $$macro || rc=1; echo "== signoff run signoff/fleckmap.toml"; cat build/signoff_fleckmap.out; exit $$rc
 
-check: build pytest signoff
+# pytest runs beside the macro's sign-off, before the small configurations (77 s of CI's time otherwise)
+check: build
+	@$(MAKE) --no-print-directory signoff WITH_PYTEST=1
 	$(PYTHON) docs/gen_datasheet.py build/signoff/fleckmap/spec --out build/datasheet
 	@echo "== signoff/pending (open items, printed by make check)"; cat signoff/pending
 

@@ -3,8 +3,9 @@ import sys
 
 import macro_bench as mb
 
-# The read is the plain deck of uniq's instance with this sample's seed (seed s of sample 1), which saves the
-# supply and reference currents: an equal deck, so one run serves both benches (macro_bench.run).
+# The read is a plain read of this sample's seed at ngspice's own charge tolerance, not uniq's deck: the mean
+# supply current is a small difference of large charges, and chgtol 1e-13 gave 2.92 against 1.81 uA on the
+# same read (docs/failures.md, "CI past its 120 minutes again").
 
 
 def mean_between(times, vals, t0, t1):
@@ -23,7 +24,7 @@ def mean_between(times, vals, t0, t1):
 def main():
     vdd = float(mb.env("SIGNOFF_VDD"))
     period = mb.ROW_CLKS * mb.CLK_NS * 1e-9
-    rd = mb.read_settled("continuous_reads")
+    rd = mb.read_settled("continuous_reads", chgtol=1e-14)
     cols = rd.cols
     t0 = mb.edges(cols, "v(sel0)", 0.5 * vdd)[0]
     t1 = t0 + mb.N * period

@@ -31,7 +31,8 @@ def enroll_scan():
     head = mb.header(vdd=vdd, temp=temp)
     cols, scan = mb.run_timed(lambda scale: mb.deck(head, True, scan_tstop(wait, scale * tmax), "@OUT@",
                                                     tsettle=wait, settle=settle, check=check, pre=pre,
-                                                    tmax=scale * tmax, control=mb.wait_checks(4, span, vdd)),
+                                                    tmax=scale * tmax, control=mb.wait_checks(4, span, vdd),
+                                                    chgtol=mb.chgtol_for(scale)),
                               "enroll_scan", vdd, passes=3)
     mb.check_start(cols, check, gain, "enrollment scan", pre)
     mb.check_waits(cols, 3, gain, vdd)

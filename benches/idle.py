@@ -18,9 +18,10 @@ def main():
     t_rails, t_win = RAILS_MS * 1e-3, WINDOW_MS * 1e-3
     vdd = float(mb.env("SIGNOFF_VDD"))
     t_off = mb.read_tstop()
-    # gear: trap rang after EN's edge, its current samples alternating -52 and +39 nA at ff_hot
+    # gear: trap rang after EN's edge, its current samples alternating -52 and +39 nA at ff_hot; ngspice's
+    # own charge tolerance, as the deck of every earlier power_down figure
     rd = mb.read_settled("power_down", save=SAVE, en_off=t_off, tstop=t_off + t_rails + 2 * t_win,
-                         method="gear")
+                         method="gear", chgtol=1e-14)
     cols = rd.cols
     t_off += rd.t0
     mid = []

@@ -42,6 +42,12 @@ NEAR_MV = 10.0           # "near its point": VX within 10 mV x gain of VDDC/2
 TSETTLE_READ = 0.4e-6
 RESET_WAIT = TSETTLE_READ + 10 * CLK_NS * 1e-9
 PASS_TAPS = {0: 3, 1: 8, 2: 13}   # scan pass: its one-hot tap (-5, 0, +5 mV)
+# Charge tolerance of the macro decks, 10x ngspice's 1e-14 C. With abstol at 1e-19, the truncation error
+# of a charge under it is judged against this floor, and the array's charges are fF: the floor set the
+# 0.4 ns steps after each controller edge. 1e-13 takes 16 to 18% of a read's and a scan's Newton iterations
+# with the same bits and scan mask, the start within 0.014 mV of VX (tt and ss 0 C); 3e-13 and 1e-12 moved
+# a cold start by 3.1 to 3.3 mV of VX (docs/failures.md, "CI past its 120 minutes again").
+CHGTOL = 1e-13
 
 LEVELS = ["spice/fm_macro.spice", "spice/fm_ctrl_cosim.spice"]
 # ngspice reads .spiceinit from its working folder: the settings that signoff gives its own decks. numdgt 15:
@@ -136,7 +142,8 @@ def macro_lines():
 
 
 def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, en_off=None,
-         en_on=None, settle=None, check=0.0, pre=0.0, tmax=1e-3, control=(), reltol=2e-3, method="trap"):
+         en_on=None, settle=None, check=0.0, pre=0.0, tmax=1e-3, control=(), reltol=2e-3, method="trap",
+         chgtol=None):
     """A whole-macro deck: reset, START at START_NS after `pre` + `check` (a scan if scan), run to tstop
     after them, write `out`. settle: (step, final) of the pseudo-transient operating point that settles the
     dividers first (ngspice's plain operating point converges to false states here, docs/failures.md);
@@ -147,8 +154,9 @@ def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, 
     starts low, rises at 1 us, and the controller's clock, reset and START come en_on later: the SoC waits
     en_on after EN before it reads.
     tmax: the largest analog step (the tester's timer reaches the analog side only at a time point);
-    reltol: ngspice's relative tolerance (the reads' 2e-3, idle's 1e-3); method: ngspice's integration
-    method (idle's gear: trap rings after a step and its current samples alternate in sign)."""
+    reltol: ngspice's relative tolerance (2e-3); method: ngspice's integration method (idle's gear: trap
+    rings after a step and its current samples alternate in sign); chgtol: ngspice's charge tolerance
+    (CHGTOL unless given; idle and current keep ngspice's own 1e-14)."""
     netlist = array_netlist()
     vdd_src = "{vdd}"
     d = pre + check if en_on is None else 1e-6 + en_on
@@ -184,12 +192,14 @@ def deck(head, scan, tstop, out, late=False, tsettle=None, extra=(), save=None, 
     vectors = save or default_vectors()
     # KLU: about 15x faster than Sparse on the macro's transient. reltol 2e-3: a VX tolerance of 2 mV is
     # 0.08 mV at SK; against 1e-3 it cuts a read's Newton iterations by a quarter, with the same bits and
-    # VX within 0.72 mV at the start window (one tt deck, docs/failures.md); idle.py keeps 1e-3.
+    # VX within 0.72 mV at the start window (one tt deck, docs/failures.md).
     # bypass=0: with bypass, settled dividers ended up to 20 mV off (docs/failures.md); it costs 13% of a
     # read. gmin and abstol stay as signoff sets them.
     # xtrtol=7: XSPICE lowers trtol to 1 when a deck has A devices; SPICE's 7 halves a read's time and
     # read the same map at tt (docs/failures.md); check_timing still holds every controller edge.
-    lines += [f".option klu bypass=0 reltol={reltol:g} method={method}", ".control", "set num_threads=1",
+    chgtol = CHGTOL if chgtol is None else chgtol
+    lines += [f".option klu bypass=0 reltol={reltol:g} method={method} chgtol={chgtol:g}", ".control",
+              "set num_threads=1",
               "set xtrtol=7", "set wr_singlescale",
               "set wr_vecnames"]
     if settle:
@@ -281,7 +291,7 @@ def read_tstop():
 
 
 def read_settled(name, vdd=None, temp=None, seed=None, late=False, save=None, en_off=None, tstop=None,
-                 reltol=2e-3, method="trap"):
+                 reltol=2e-3, method="trap", chgtol=None):
     """One normal read of the 16 rows through fm_ctrl from a settled start at the corner (or at vdd, temp,
     seed): the one-cell settle at the same condition sets the pseudo-transient settle and the check window,
     and the start is checked (check_start). Returns the Read, after check_timing (run_timed)."""
@@ -294,7 +304,7 @@ def read_settled(name, vdd=None, temp=None, seed=None, late=False, save=None, en
     def make(scale):
         return deck(head, False, tstop or read_tstop(), "@OUT@", late=late, settle=settle, check=check,
                     pre=pre, save=save, en_off=en_off, tmax=scale * max(1e-3, check / 10),
-                    reltol=reltol, method=method)
+                    reltol=reltol, method=method, chgtol=chgtol_for(scale) if chgtol is None else chgtol)
     cols, rd = run_timed(make, name, vdd, stb_at=STB_LATE if late else STB_PRODUCTION)
     check_start(cols, check, gain, name, pre)
     rd.t0 = pre + check
@@ -582,8 +592,17 @@ def publish(done, out, log, origin):
 
 # A co-simulation time reversal can leave one controller edge off its clock (10 to 16 ns late in three decks
 # of about 45 in one fleckmap run, docs/failures.md); such a deck runs again with its largest step 0.7, then
-# 0.5 times as long, which gives other step sequences, and the bench fails if an edge is off every time.
+# 0.5 times as long, and the bench fails if an edge is off every time. The largest step hardly moves the
+# read's own steps (a late edge at ss_cold stayed within 0.01 ns of 18.5 ns late at 1 and 0.7), so a retry
+# also takes ngspice's own charge tolerance, whose steps over the edges are other ones (chgtol_for()).
 RETRY_TMAX = (0.7, 0.5)
+CHGTOL_RETRY = 1e-14
+
+
+def chgtol_for(scale):
+    """The charge tolerance of a deck run at this scale of its largest step: CHGTOL first, CHGTOL_RETRY for
+    every retry of run_timed()."""
+    return CHGTOL if scale == 1.0 else CHGTOL_RETRY
 
 
 def run_timed(make, name, vdd, stb_at=STB_PRODUCTION, passes=1):

@@ -18,7 +18,8 @@ def main():
     settle, _ = mb.settle_args(tau)
     head = mb.header()
     _, woken = mb.run_timed(lambda scale: mb.deck(head, False, mb.read_tstop(), "@OUT@", en_on=T_WAKE,
-                                                  settle=settle, tmax=scale * 1e-3), "wake_read", vdd)
+                                                  settle=settle, tmax=scale * 1e-3,
+                                                  chgtol=mb.chgtol_for(scale)), "wake_read", vdd)
     wrong = sum(woken.dout[r][c] is None or woken.dout[r][c] != settled[r][c]
                 for r in range(mb.N) for c in range(mb.N))
     print(f"map {1e3 * T_WAKE:g} ms after EN rises (x: unresolved):")

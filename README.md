@@ -212,6 +212,14 @@ load, so a comparison is made side by side.
   tied dummy FETs whose four terminals are all on VSS (macro_bench.null_devices) brings it to 68.9 s; a
   whole read of that deck with both took 379.5 s of CPU against 440.9 s, the two side by side alone on the
   machine (0.86; 03:19).
+- **The charge floor** (docs/failures.md, "CI past its 120 minutes again"; scratch runs of 2026-12-26 05:40
+  to 07:00 on the CI run's own decks): a read's Newton iterations sit in the rows' active 500 ns, where
+  ngspice's chgtol floor (1e-14 C) held the array's fF charges to 0.4 ns steps after every controller edge.
+  The macro decks take chgtol 1e-13 (macro_bench.CHGTOL; idle, current and every retry keep 1e-14): 0.82 of a
+  tt read's iterations, 0.84 of a cold read's and 0.83 of a scan's, the same bits and scan mask, the start
+  within 0.014 mV of VX; 3e-13 and 1e-12 moved a cold start by about 3 mV of VX and are not kept. The read current is a small
+  difference of large charges (2.92 against 1.81 uA at 1e-13 on the same tt read), so current reads its own
+  deck at 1e-14.
 - **Decks run once a signoff run**: the read-time and model benches scan their sample with the flips
   bench's own enrollment scan (same corner, seed and deck), and readtime's production read and wakeread's
   settled read are flips' 1.62 V, 0 C read at ss_cold; a deck whose text, included files and controller

@@ -604,3 +604,40 @@ Left as found: (2) gives every kept device another mismatch draw (the kit draws 
 and with the new draws model_agreement missed at tt sample 2 (5.105 pp against 5; pending); the last job
 of the spec was readtime at ss_cold sample 1, whose late-strobe deck ran three times (row 6's SEL fall 18.5
 ns late at scales 1 and 0.7), and the planted faults' bitcell_point at fs and ss_cold took 13 minutes after it.
+
+## CI past its 120 minutes again: the charge floor set a read's steps
+Seen: CI's own run of commit 938e33c did not finish within its 7200 s; it was still in the macro's spec
+(a clean clone of 1b0ad9b had taken 115 min 11 s here). Cause: the spec is bound by CPU (about 46,600
+core-seconds in its 98 minutes on 8 cores in that run: the benches' 41,800, the flow's two cores, the small
+configurations), and a read's Newton iterations sit in the rows' active 500 ns: after each of the six
+controller edges of a row ngspice took steps of about 0.4 ns for several ns, at 5.3 iterations each
+(rusage of one CI deck cut after two rows). With abstol at 1e-19, the truncation test of a charge under
+ngspice's chgtol (1e-14 C) is held to that floor, and the array's charges are fF. Measured on the CI run's
+own decks with one option changed (rusage; scratch runs 2026-12-26 05:40 to 07:00; the decks reproduce
+that run's data to the byte):
+
+| option | read, tt, 1.98 V 70 C: iterations, points | its start / end VX against reltol 1e-3 | read, ss, 1.62 V 0 C: iterations, start VX against today's | scan, tt: iterations, SK stray, Q of 48 rows |
+|---|---|---|---|---|
+| today's (chgtol 1e-14) | 13351, 2405 | 0.016 / 0.335 mV | 13314, - | 41570, 0.261 mV, - |
+| chgtol 1e-13 (kept) | 10999, 1825 (0.82) | 0.014 / 0.893 mV | 11212 (0.84), 0.000 mV | 34593 (0.83), 0.330 mV, the same |
+| chgtol 3e-13 | 9827, 1593 | - | 9707, 3.316 mV | - |
+| chgtol 1e-12 | 8887, 1392 | 0.015 / 2.617 mV | 8597, 3.084 mV | 28930, 0.457 mV, the same |
+| reltol 1e-3 (reference) | 16633, 3116 | - | - | 48678, 0.244 mV, the same |
+| chgtol 1e-15 (reference) | - | - | - | 48893, 0.720 mV (row 7's STB 4.2 ns late), the same |
+
+Every variant read the tt deck's 256 bits as today's; at ss, 1.62 V, 0 C (sample 1), where today's deck
+has row 6's SEL fall 18.5 ns late and CI took its first retry, the 1e-13 deck holds every edge and differs
+from that retry only in 4 masked bits (today's deck, with its late edge, differs from the retry in three bits of row 6 and one masked bit). Other options
+on the two-row cut: xmu 0.49 (trapezoidal damping) 0.92 of the iterations, reltol 3e-3 0.93, itl4 30 1.00,
+vntol 1e-3 0.98, gear 1.19; abstol 1e-9 0.87 (far above a divider's current, not tried further). Also seen:
+the mean supply current over a read moves with the tolerances: tt, 1.98 V, 70 C: 3.30 uA today, 3.56 at
+chgtol 1e-13, 2.63 at reltol 1e-3; uniq's seed-1 read at tt (current's deck until now): 1.81 uA today,
+2.92 at 1e-13 (signoff sim of uniq and current, 07:02). A row's net charge from VDD (2.2 to 9.3 pC today,
+5.3 to 10.1 at 1e-13) is the small sum of slots of -0.8 to +3.2 pC, so read_current (against 150 uA)
+carries a spread of tens of percent. Fix: chgtol 1e-13 in the macro decks (macro_bench.CHGTOL); idle
+keeps 1e-14 for its power-down current, and current reads its own deck at 1e-14 instead of uniq's (the
+deck its figure came from before); a retry of run_timed runs at 1e-14 as well, since the largest step hardly moves a
+read's own steps (readtime's late-strobe deck at ss_cold, sample 1, kept row 6's SEL fall 18.5 ns late at
+0.7: 2868.534 and 2868.543 ns). 3e-13 and 1e-12 are not kept: they
+moved the cold start by 3.1 to 3.3 mV of VX (G1's guard is 0.05 mV) and the scan's SK stray to 0.457 mV.
+pytest now runs beside the macro's sign-off (77 s).
