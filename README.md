@@ -264,7 +264,13 @@ load, so a comparison is made side by side.
   bitcell_point five conditions at a time, a clean clone of commit 1b0ad9b (2026-12-26 01:13) ran 115 min
   11 s here: the spec 5876 s (its benches 41,800 s of CPU against 58,400, the ten flips runs 60 to 75
   minutes), the planted faults 783 s; SIGNOFF FAIL on model_agreement alone (5.105 pp at tt sample 2 with
-  the new draws; now pending).
+  the new draws; now pending). With chgtol 1e-13 in the macro decks and pytest beside the sign-off, a clean
+  clone of commit 767a8c1 (2026-12-26 07:33) ran 111 min 40 s: the spec 5545 s (its benches 39,300 s of
+  CPU; the ten flips runs 60 to 71 minutes), the planted faults 710 s, SIGNOFF OPEN. The reads took 15 to 18%
+  less CPU than in the run of 1b0ad9b and readtime needed no retry, but the machine was slower for the same
+  iterations that morning (the scans took 11% more CPU for 17% fewer iterations). One unmasked flip in that
+  run (sf sample 2, 1.98 V, 0 C, cell 2,12; flip_rate 0.49% against 1) is the 1e-13 deck's latch decision:
+  at 1e-14 and at reltol 1e-3 the cell reads 0 with its bitline at 0.022 V at STB (pending chgtol-false-flip).
 - Older records: a cold start was Newton-bound, not time-bound (optran at most 0.5 s a step: 2501 against
   25157 iterations at ss_cold, 1.62 V, 0 C); XSPICE lowers trtol to 1 in a deck with A devices, and
   `set xtrtol=7` halved a read (docs/failures.md).

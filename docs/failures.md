@@ -641,3 +641,11 @@ read's own steps (readtime's late-strobe deck at ss_cold, sample 1, kept row 6's
 0.7: 2868.534 and 2868.543 ns). 3e-13 and 1e-12 are not kept: they
 moved the cold start by 3.1 to 3.3 mV of VX (G1's guard is 0.05 mV) and the scan's SK stray to 0.457 mV.
 pytest now runs beside the macro's sign-off (77 s).
+The CI run on a clean clone of commit 767a8c1 (2026-12-26 07:33): 111 min 40 s, the spec 5545 s, the
+planted faults 710 s, SIGNOFF OPEN; readtime ran no retry (419 and 400 s against 1471 and 501), the reads
+took 15 to 18% less CPU, the scans 11% more for 17% fewer iterations (the machine was slower for the same
+work that morning). Left as found: at sf, sample 2, the 1.98 V, 0 C read latched cell 2,12 as 1 (enrolled
+0, unmasked; VX 1.153 V at the start, the same as in the run of 1b0ad9b, which read 0): flip_rate 0.49%
+(limit 1, met) and the stretch row flip_zero missed. The same deck at chgtol 1e-14, and at reltol 1e-3 with
+1e-14 (scratch runs 09:27 to 09:37), read it as 0, with bitline 12 at 0.022 V at STB: the 1 is the 1e-13
+deck's latch decision, not the cell's, so that flip is the tolerance's (pending chgtol-false-flip).
