@@ -45,8 +45,10 @@ PASS_TAPS = {0: 3, 1: 8, 2: 13}   # scan pass: its one-hot tap (-5, 0, +5 mV)
 # Charge tolerance of the macro decks, 10x ngspice's 1e-14 C. With abstol at 1e-19, the truncation error
 # of a charge under it is judged against this floor, and the array's charges are fF: the floor set the
 # 0.4 ns steps after each controller edge. 1e-13 takes 16 to 18% of a read's and a scan's Newton iterations
-# with the same bits and scan mask, the start within 0.014 mV of VX (tt and ss 0 C); 3e-13 and 1e-12 moved
-# a cold start by 3.1 to 3.3 mV of VX (docs/failures.md, "CI past its 120 minutes again").
+# with the same bits and scan mask on the decks measured, the start within 0.014 mV of VX (tt and ss 0 C);
+# 3e-13 and 1e-12 moved a cold start by 3.1 to 3.3 mV of VX (docs/failures.md, "CI past its 120 minutes
+# again"). Hazard: in CI one latch at sf, 1.98 V, 0 C decided 1 where 1e-14 reads 0 (pending
+# chgtol-false-flip).
 CHGTOL = 1e-13
 
 LEVELS = ["spice/fm_macro.spice", "spice/fm_ctrl_cosim.spice"]

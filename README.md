@@ -216,7 +216,7 @@ load, so a comparison is made side by side.
   to 07:00 on the CI run's own decks): a read's Newton iterations sit in the rows' active 500 ns, where
   ngspice's chgtol floor (1e-14 C) held the array's fF charges to 0.4 ns steps after every controller edge.
   The macro decks take chgtol 1e-13 (macro_bench.CHGTOL; idle, current and every retry keep 1e-14): 0.82 of a
-  tt read's iterations, 0.84 of a cold read's and 0.83 of a scan's, the same bits and scan mask, the start
+  tt read's iterations, 0.84 of a cold read's and 0.83 of a scan's, the same bits and scan mask on those decks, the start
   within 0.014 mV of VX; 3e-13 and 1e-12 moved a cold start by about 3 mV of VX and are not kept. The read current is a small
   difference of large charges (2.92 against 1.81 uA at 1e-13 on the same tt read), so current reads its own
   deck at 1e-14.
