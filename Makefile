@@ -112,11 +112,11 @@ bitcell-mc-1000: netlist models
 	  { echo "make bitcell-mc-1000: no figures in $$log"; exit 1; }; done; \
 	echo "signoff sim exited $$rc (1: a row outside its limits, judged above)"
 
-# R10: the model bench over 8 seeds at tt (8 transistor scans; about 15 minutes of CPU each); its record is
-# docs/model_check.md.
+# R10: the model bench over 8 seeds at tt, all at once (a fit and a transistor scan each, about 25 minutes of
+# CPU); its record is docs/model_check.md.
 model-check-8: build
 	@rm -rf build/model-check-8
-	@rc=0; signoff sim signoff/fleckmap.toml model --corner tt --samples 8 -j 4 --out build/model-check-8 \
+	@rc=0; signoff sim signoff/fleckmap.toml model --corner tt --samples 8 -j 8 --out build/model-check-8 \
 	  || rc=$$?; \
 	for s in 1 2 3 4 5 6 7 8; do log=build/model-check-8/spec/model/tt_sample_$$s/command.log; \
 	  echo "sample $$s:"; grep -E '^(model_weak_pct|scan_weak_pct|weak_error_pp) = ' $$log || \

@@ -15,25 +15,32 @@ def scan_tstop(wait, tmax):
     return mb.START_NS * 1e-9 + 4 * (wait + tmax + 1e-6) + 3 * mb.N * mb.ROW_CLKS * mb.CLK_NS * 1e-9 + 2e-6
 
 
-def enroll_scan():
-    """The margin scan at enrollment (1.8 V, 27 C) from a settled start, its waits from a one-cell settle at
-    the same condition: DOUT, MASK (None if unresolved), the valid bits of each pass and SK's worst distance
-    from its tap."""
+def scan_setup():
+    """The margin scan's deck at enrollment (1.8 V, 27 C) from a settled start, its waits from a one-cell
+    settle at the same condition: (make, check, gain, pre, vdd, wait), make(scale) the deck's text at a scale
+    of its largest step (run_timed)."""
     vdd, temp = ENROLL
     tau, tset, gain = mb.cell_settle(vdd, temp, "settle_enroll")
     wait = mb.WAIT_FACTOR * tset
     tmax = wait / 50
-    print(f"info: scan wait {1e3 * wait:.2f} ms ({mb.WAIT_FACTOR} x the one-cell t_settle)")
-    print(f"scan_wait_ms = {1e3 * wait:.3f}")
     settle, check = mb.settle_args(tau)
     pre = mb.PRE_TAUS * tau
     span = min(2 * tau, wait / 4)
     head = mb.header(vdd=vdd, temp=temp)
-    cols, scan = mb.run_timed(lambda scale: mb.deck(head, True, scan_tstop(wait, scale * tmax), "@OUT@",
-                                                    tsettle=wait, settle=settle, check=check, pre=pre,
-                                                    tmax=scale * tmax, control=mb.wait_checks(4, span, vdd),
-                                                    chgtol=mb.chgtol_for(scale)),
-                              "enroll_scan", vdd, passes=3)
+    def make(scale):
+        return mb.deck(head, True, scan_tstop(wait, scale * tmax), "@OUT@", tsettle=wait, settle=settle,
+                       check=check, pre=pre, tmax=scale * tmax, control=mb.wait_checks(4, span, vdd),
+                       chgtol=mb.chgtol_for(scale))
+    return make, check, gain, pre, vdd, wait
+
+
+def enroll_scan():
+    """The margin scan at enrollment (scan_setup()): DOUT, MASK (None if unresolved), the valid bits of each
+    pass and SK's worst distance from its tap."""
+    make, check, gain, pre, vdd, wait = scan_setup()
+    print(f"info: scan wait {1e3 * wait:.2f} ms ({mb.WAIT_FACTOR} x the one-cell t_settle)")
+    print(f"scan_wait_ms = {1e3 * wait:.3f}")
+    cols, scan = mb.run_timed(make, "enroll_scan", vdd, passes=3)
     mb.check_start(cols, check, gain, "enrollment scan", pre)
     mb.check_waits(cols, 3, gain, vdd)
     stray, glitch = scan.sk_strays(SCAN_TAPS_MV)

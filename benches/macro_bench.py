@@ -318,6 +318,67 @@ def cells():
     return [(r, c, f"xm.xa.xr{r}_xc{c}_vx") for r in range(N) for c in range(N)]
 
 
+# A divider device of a cell by its gate: M1 and M2 are the PMOS pair with their gates at A and B, M3 the
+# NMOS with its gate at VX, M4 the NMOS with its gate on SK (xschem/fm_bitcell.sch).
+DIVIDER_GATES = {"m1": ("pfet_01v8_lvt", "a"), "m2": ("pfet_01v8_lvt", "b"), "m3": ("nfet_01v8_lvt", "vx"),
+                 "m4": ("nfet_01v8_lvt", "sk")}
+
+
+def divider_devices(netlist):
+    """{(row, column): {"m1".."m4": (instance, model)}} of the extracted fm_array in `netlist` (a file that
+    array_netlist() wrote), found by the gate and one other terminal of each device."""
+    found = {}
+    body = re.search(r"^\.subckt fm_array\b.*?^\.ends\b", Path(netlist).read_text(), re.M | re.S | re.I)
+    if not body:
+        fail(f"{netlist} holds no fm_array")
+    for m in re.finditer(r"^(X\S+) (\S+) (\S+) (\S+) \S+ sky130_fd_pr__(\w+) ", body.group(0), re.M):
+        name, d, g, s, model = m.groups()
+        cell = {re.match(r"xr(\d+)_xc(\d+)_", t).groups() for t in (d, g, s) if re.match(r"xr\d+_xc\d+_", t)}
+        if len(cell) != 1:
+            continue
+        r, c = map(int, cell.pop())
+        for dev, (kind, gate) in DIVIDER_GATES.items():
+            want = "SK" if gate == "sk" else f"xr{r}_xc{c}_{gate}"
+            if model == kind and g == want:
+                if dev in found.setdefault((r, c), {}):
+                    fail(f"{netlist}: two devices of cell {r},{c} look like its {dev.upper()}")
+                found[(r, c)][dev] = (name.lower(), model)
+    if len(found) != N * N or any(len(v) != 4 for v in found.values()):
+        fail(f"{netlist}: M1 to M4 not found in each of the {N * N} cells")
+    return found
+
+
+def cell_draws(deck_text, name):
+    """The kit's mismatch draws of a whole-macro deck: {(row, column): {"m1".."m4": delvto in mV}} of every
+    cell's divider devices. ngspice reads the deck's circuit, which draws every device's mismatch in netlist
+    order, and prints the draws without running an analysis."""
+    work = Path(env("SIGNOFF_DIR"))
+    circuit = deck_text[:deck_text.index("\n.control")]
+    devices = divider_devices(work / "fm_array_wells.spice")
+    keys, lines = [], []
+    for (r, c), devs in sorted(devices.items()):
+        for dev in sorted(devs):
+            inst, model = devs[dev]
+            keys.append((r, c, dev))
+            lines.append(f"print @m.xm.xa.{inst}.msky130_fd_pr__{model}[delvto]")
+    deck_path, log = work / f"{name}.sp", work / f"{name}.log"
+    deck_path.write_text(circuit + "\n.control\nset num_threads=1\n" + "\n".join(lines) + "\nquit\n.endc\n.end\n")
+    write_spiceinit(work)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        res = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=work, env=NGSPICE_ENV, stdout=handle,
+                             stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    vals = re.findall(r"^@m\.xm\.xa\.\S+\[delvto\] = ([-+0-9.eE]+)$", log.read_text(errors="replace"), re.M)
+    if res.returncode != 0 or len(vals) != len(keys):
+        fail(f"{name}: {len(vals)} of {len(keys)} delvto draws printed (log {log})")
+    draws = {}
+    for (r, c, dev), v in zip(keys, vals):
+        draws.setdefault((r, c), {})[dev] = 1e3 * float(v)
+    return draws
+
+
 def array_netlist():
     """signoff's netlist with the array extracted from its layout and the drawn cells' well junctions added
     inside fm_array (Magic extracts none): per cell the n-wells at A and B against the substrate and the

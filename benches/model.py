@@ -20,21 +20,56 @@ MARGINS = range(1, 9)
 SCAN_MV = 5
 # bit 1 above the decision point (bitcell_rows.point_of)
 ONE_BELOW = 0
+DEVICES = ("m1", "m2", "m3", "m4")
+
+
+def solve(a, b):
+    """x with a x = b (Gaussian elimination, partial pivoting)."""
+    n = len(b)
+    m = [list(row) + [v] for row, v in zip(a, b)]
+    for i in range(n):
+        p = max(range(i, n), key=lambda k: abs(m[k][i]))
+        if abs(m[p][i]) < 1e-12:
+            mb.fail("the offset law's normal equations are singular")
+        m[i], m[p] = m[p], m[i]
+        for k in range(i + 1, n):
+            f = m[k][i] / m[i][i]
+            m[k] = [x - f * y for x, y in zip(m[k], m[i])]
+    x = [0.0] * n
+    for i in reversed(range(n)):
+        x[i] = (m[i][n] - sum(m[i][k] * x[k] for k in range(i + 1, n))) / m[i][i]
+    return x
+
+
+def offset_law(offsets, draws):
+    """Least squares of the Monte Carlo's offsets (mV at SK) on each cell's M1-M4 delvto draws (mV):
+    (c0, [c1, c2, c3, c4], residual sigma)."""
+    rows = [[1.0] + [1e3 * draws[i // br.N][(i % br.N, d)] for d in DEVICES] for i in range(len(offsets))]
+    a = [[sum(r[j] * r[k] for r in rows) for k in range(5)] for j in range(5)]
+    b = [sum(r[j] * y for r, y in zip(rows, offsets)) for j in range(5)]
+    c = solve(a, b)
+    res = [y - sum(cj * x for cj, x in zip(c, r)) for r, y in zip(rows, offsets)]
+    return c[0], c[1:], statistics.pstdev(res)
 
 
 def fit():
-    """The model's parameters from this corner's block simulations at enrollment: the Monte Carlo's offsets,
-    the mismatch-free point (static and switched) and its coefficients over the four extremes."""
+    """The model's parameters from this corner's block simulations at enrollment: the Monte Carlo's offsets
+    and the law that gives them from each cell's threshold draws, the mismatch-free point (static and
+    switched) and its coefficients over the four extremes."""
     vdd, temp = br.ENROLL
     step, final, tau, _ = br.settle_for(vdd, temp)
     settle = (step, final)
     level = br.flip_level(vdd, temp, settle, "mc_level")
-    offsets, _, _, passes = br.solve_rows(vdd, temp, bitcell_mc.ROWS, settle, level, "mc_base")
+    offsets, _, draws, passes = br.solve_rows(vdd, temp, bitcell_mc.ROWS, settle, level, "mc_base")
     mu, sg = statistics.mean(offsets), statistics.pstdev(offsets)
     if sg < 1:
         mb.fail(f"offset sigma {sg:.3f} mV: no mismatch acted")
     print(f"info: Monte Carlo: {len(offsets)} cells ({passes} passes), mean {mu:+.3f} mV, sigma {sg:.3f} mV "
           f"at SK; static point of the mismatch-free cell {level['point']:+.2f} mV")
+    c0, law, rms = offset_law(offsets, draws)
+    print(f"info: offset law over the Monte Carlo's cells: {c0:+.3f} mV "
+          + " ".join(f"{k:+.4f} x {d.upper()}" for k, d in zip(law, DEVICES))
+          + f" (mV of delvto), residual {rms:.3f} mV rms against the offsets' {sg:.3f}")
     conds = [br.ENROLL] + br.EXTREMES
     res = br.each(lambda c: bitcell_point.condition(c, mismatch=False), conds)
     enroll = res[0]
@@ -59,11 +94,13 @@ def fit():
     return {
         "mean_mv": mu - level["point"], "sigma_mv": sg, "point_mv": level["point"], "tc_mv_per_c": tc,
         "vc_mv_per_v": vc, "kick_mv": kick, "noise_mv": noise, "step_mv": 1.0, "one_below": ONE_BELOW,
-        "t_settle_ns": tset * 1e9, "vdd": vdd, "temp": temp}
+        "t_settle_ns": tset * 1e9, "vdd": vdd, "temp": temp, "law_c0_mv": c0,
+        **{f"law_{d}": k for d, k in zip(DEVICES, law)}}
 
 
-def run_model(params, folder):
-    """The fine DAC sweep of ARRAYS model arrays: {margin: mean weak %}, mean ones %."""
+def run_model(params, folder, draws=None):
+    """The fine DAC sweep of ARRAYS model arrays, or of the one array whose cells' delvto draws are given
+    ({(row, column): {device: mV}}): {margin: mean weak %}, mean ones %."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             mb.fail(f"{tool} is missing: the model cannot run")
@@ -76,12 +113,20 @@ def run_model(params, folder):
                            text=True)
     if build.returncode:
         mb.fail(f"the model does not build: {build.stderr.strip()}")
+    args = [f"+arrays={ARRAYS}", f"+seed0={SEED0}"]
+    name = "sweep"
+    if draws is not None:
+        dfile = folder / "draws.txt"
+        lines = ["# row column and M1-M4 delvto in mV: the kit's draws of the transistor scan's deck"]
+        lines += [f"{r} {c} " + " ".join(f"{draws[(r, c)][d]:.6g}" for d in DEVICES) for r, c in sorted(draws)]
+        dfile.write_text("\n".join(lines) + "\n")
+        args, name = [f"+draws={dfile}"], "seed_array"
     try:
-        res = subprocess.run(["vvp", "-n", str(vvp), f"+params={pfile}", f"+arrays={ARRAYS}",
-                              f"+seed0={SEED0}"], capture_output=True, text=True, timeout=1800)
+        res = subprocess.run(["vvp", "-n", str(vvp), f"+params={pfile}", *args], capture_output=True, text=True,
+                             timeout=1800)
     except subprocess.TimeoutExpired:
         mb.fail("the model's sweep ran out of time")
-    (folder / "sweep.log").write_text(res.stdout + res.stderr)
+    (folder / f"{name}.log").write_text(res.stdout + res.stderr)
     if res.returncode:
         mb.fail(f"the model's sweep failed: {res.stderr.strip()[-400:]}")
     weak = {}
@@ -115,15 +160,20 @@ def main():
     if fit_only:
         print(f"cpu_s = {br.cpu_total():.1f}")
         return
-    _, mask, _, _ = flips.enroll_scan()
-    if mask is None:
-        mb.fail("an unresolved bit in the transistor scan's MASK: no weak fraction")
+    enroll, mask, _, _ = flips.enroll_scan()
+    if mask is None or enroll is None:
+        mb.fail("an unresolved bit in the transistor scan's DOUT or MASK: no weak fraction")
     tr = 100.0 * sum(map(sum, mask)) / (mb.N * mb.N)
-    print(f"info: weak fraction at +-{SCAN_MV} mV: model {weak[SCAN_MV]:.2f} %, transistor scan {tr:.2f} % "
-          "(this sample's seed, 1.8 V 27 C)")
-    print(f"model_weak_pct = {weak[SCAN_MV]:.4f}")
+    # the model's array of the same seed: the scan deck's own threshold draws through the offset law
+    draws = mb.cell_draws(flips.scan_setup()[0](1.0), "draws_enroll")
+    own, own_ones = run_model(params, Path(mb.env("SIGNOFF_DIR")) / "model_run", draws)
+    ones_tr = 100.0 * sum(map(sum, enroll)) / (mb.N * mb.N)
+    print(f"info: weak fraction at +-{SCAN_MV} mV: the model's array of this sample's seed {own[SCAN_MV]:.2f} % "
+          f"(ones {own_ones:.2f} %), transistor scan {tr:.2f} % (ones {ones_tr:.2f} %), 1.8 V 27 C; the mean "
+          f"of the model's {ARRAYS} drawn arrays {weak[SCAN_MV]:.2f} %")
+    print(f"model_weak_pct = {own[SCAN_MV]:.4f}")
     print(f"scan_weak_pct = {tr:.4f}")
-    print(f"weak_error_pp = {abs(weak[SCAN_MV] - tr):.4f}")
+    print(f"weak_error_pp = {abs(own[SCAN_MV] - tr):.4f}")
     print(f"cpu_s = {br.cpu_total():.1f}")
 
 

@@ -16,11 +16,13 @@ module fm_array_model (
 );
   localparam int N = 16;
   localparam int TAP_MID = 8;
-  localparam int N_KEYS = 12;
+  localparam int N_KEYS = 17;
 
   // Parameter file: +params=FILE, lines "key value"
   real   mean_mv, sigma_mv, point_mv, tc_mv_per_c, vc_mv_per_v, kick_mv, noise_mv, step_mv;
   real   t_settle_ns, p_vdd, p_temp;
+  // Offset law: d = law_c0 + sum of law_k x delvto of Mk (mV at SK per mV)
+  real   law_c0_mv, law_k [4];
   int    one_below;
   int    seed;
   bit    loaded = 1'b0;
@@ -68,6 +70,38 @@ module fm_array_model (
         d_mv[r][c] = point_mv + mean_mv + sigma_mv * gauss();
   endtask
 
+  // The seed's own array: each cell's M1-M4 delvto from +draws=FILE, lines "row col m1 m2 m3 m4" in mV,
+  // through the offset law
+  task automatic load_draws(input string file);
+    string line;
+    int    fd, n, r, c, lineno, count;
+    real   v [4];
+    bit    seen [N][N];
+    fd = $fopen(file, "r");
+    if (fd == 0) $fatal(1, "fm_array_model: cannot open draws file %s", file);
+    foreach (seen[i, j]) seen[i][j] = 1'b0;
+    lineno = 0;
+    count = 0;
+    while (1) begin
+      line = "";
+      if ($fgets(line, fd) == 0) break;
+      lineno++;
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      n = $sscanf(line, "%d %d %f %f %f %f", r, c, v[0], v[1], v[2], v[3]);
+      if (n != 6) $fatal(1, "fm_array_model: %s line %0d not parsed as 'row col m1 m2 m3 m4'", file, lineno);
+      if (r < 0 || r >= N || c < 0 || c >= N) $fatal(1, "fm_array_model: %s line %0d: no cell %0d,%0d", file, lineno, r, c);
+      if (seen[r][c]) $fatal(1, "fm_array_model: %s line %0d: cell %0d,%0d given twice", file, lineno, r, c);
+      seen[r][c] = 1'b1;
+      count++;
+      d_mv[r][c] = law_c0_mv;
+      for (int k = 0; k < 4; k++) d_mv[r][c] += law_k[k] * v[k];
+    end
+    $fclose(fd);
+    if (count != N * N) $fatal(1, "fm_array_model: %s gives %0d cells, expected %0d", file, count, N * N);
+    seed      = 0;                            // a given array has no model seed
+    rng_noise = mix64(~64'(0));
+  endtask
+
   // Decision point at a read: condition shift and the row's power-up kick
   function automatic real read_point_mv(input int r, input int c);
     return d_mv[r][c] + tc_mv_per_c * (p_temp - 27.0) + vc_mv_per_v * (p_vdd - 1.8) + kick_mv;
@@ -81,7 +115,8 @@ module fm_array_model (
   task automatic read_params();
     string file, line, key, extra;
     string names [N_KEYS] = '{"mean_mv", "sigma_mv", "point_mv", "tc_mv_per_c", "vc_mv_per_v", "kick_mv",
-                              "noise_mv", "step_mv", "one_below", "t_settle_ns", "vdd", "temp"};
+                              "noise_mv", "step_mv", "one_below", "t_settle_ns", "vdd", "temp",
+                              "law_c0_mv", "law_m1", "law_m2", "law_m3", "law_m4"};
     real   vals [N_KEYS];
     bit    seen [N_KEYS];
     int    fd, n, i, k, lineno;
@@ -123,6 +158,8 @@ module fm_array_model (
     t_settle_ns = vals[9];
     p_vdd       = vals[10];
     p_temp      = vals[11];
+    law_c0_mv   = vals[12];
+    for (k = 0; k < 4; k++) law_k[k] = vals[13 + k];
     if (vals[8] != 0.0 && vals[8] != 1.0) $fatal(1, "fm_array_model: one_below must be 0 or 1");
     one_below = (vals[8] == 1.0);
     if (sigma_mv < 0.0 || noise_mv < 0.0 || step_mv <= 0.0 || t_settle_ns < 0.0 || p_vdd <= 0.0)

@@ -1,4 +1,4 @@
-// Fine DAC sweep of fm_array_model: weak fraction at every margin from 1 to 8 mV, mean over arrays.
+// Fine DAC sweep of fm_array_model: weak fraction at margins of 1 to 8 mV, over drawn arrays or one given array.
 `timescale 1ns / 1ps
 module fm_model_sweep_tb;
   localparam real T = 50.0;          // 20 MHz clock
@@ -47,8 +47,12 @@ module fm_model_sweep_tb;
   initial begin
     int n_weak, n_ones;
     logic [15:0] b;
+    string draws;
+    bit given;
     if (!$value$plusargs("arrays=%d", arrays)) arrays = 64;
     if (!$value$plusargs("seed0=%d", seed0)) seed0 = 1;
+    given = $value$plusargs("draws=%s", draws);
+    if (given) arrays = 1;                      // the one array of the draws file
     if (arrays < 1) $fatal(1, "fm_model_sweep_tb: +arrays must be at least 1");
     wait (u_model.loaded);
     vdd = u_model.p_vdd;
@@ -56,7 +60,8 @@ module fm_model_sweep_tb;
     for (int m = 1; m <= M_MAX; m++) weak_sum[m] = 0.0;
     ones_sum = 0.0;
     for (int a = 0; a < arrays; a++) begin
-      u_model.draw(seed0 + a);
+      if (given) u_model.load_draws(draws);
+      else u_model.draw(seed0 + a);
       for (int k = -M_MAX; k <= M_MAX; k++) begin
         set_skew(k);
         for (int r = 0; r < N; r++) begin
@@ -78,7 +83,8 @@ module fm_model_sweep_tb;
     end
     den = 1'b0;
     tap = 17'd1 << 8;
-    $display("info: %0d arrays, seeds %0d to %0d, parameters from the model's +params", arrays, seed0, seed0 + arrays - 1);
+    if (given) $display("info: one array, its cells' delvto from %s through the offset law", draws);
+    else $display("info: %0d arrays, seeds %0d to %0d, parameters from the model's +params", arrays, seed0, seed0 + arrays - 1);
     for (int m = 1; m <= M_MAX; m++) $display("weak_pct_m%0d = %.2f", m, weak_sum[m] / arrays);
     $display("ones_pct = %.2f", ones_sum / arrays);
     $finish;

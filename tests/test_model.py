@@ -66,3 +66,42 @@ def test_bad_parameter_file_fails(sweep, case, says):
     assert res.returncode != 0, res.stdout
     assert says in res.stdout + res.stderr
     assert not fig, "a refused parameter file printed figures"
+
+
+def write_draws(path, cells):
+    path.write_text("".join(f"{r} {c} 0 0 0 {m4:g}\n" for r, c, m4 in cells))
+    return path
+
+
+def run_draws(vvp, draws):
+    res = subprocess.run(["vvp", "-n", str(vvp), f"+params={CASES / 'model_params_tt.txt'}", f"+draws={draws}"],
+                         capture_output=True, text=True, timeout=300)
+    figures = {k: float(v) for k, v in re.findall(r"^(\w+) = (-?[\d.]+)$", res.stdout, re.M)}
+    return res, figures
+
+
+def test_given_draws(sweep, tmp_path):
+    # the law d = M4's delvto: points 2.2 mV x (column - 7.5), so columns 6 to 9 lie inside +-5 mV, columns
+    # 5 to 10 inside +-6 mV, and columns 0 to 7 read 1 at the middle tap
+    draws = write_draws(tmp_path / "draws.txt", [(r, c, 2.2 * (c - 7.5)) for r in range(16) for c in range(16)])
+    res, fig = run_draws(sweep, draws)
+    assert res.returncode == 0, res.stdout + res.stderr
+    assert fig["weak_pct_m5"] == 25.0, res.stdout
+    assert fig["weak_pct_m6"] == 37.5, res.stdout
+    assert fig["ones_pct"] == 50.0, res.stdout
+
+
+@pytest.mark.parametrize("case, says", [
+    ("short", "gives 255 cells"),
+    ("twice", "given twice"),
+    ("words", "not parsed"),
+])
+def test_bad_draws_file_fails(sweep, tmp_path, case, says):
+    cells = [(r, c, 10.0) for r in range(16) for c in range(16)]
+    draws = write_draws(tmp_path / "draws.txt", cells[:-1] if case != "twice" else cells[:-1] + [cells[0]])
+    if case == "words":
+        draws.write_text(draws.read_text() + "15 15 0 0 0 ten\n")
+    res, fig = run_draws(sweep, draws)
+    assert res.returncode != 0, res.stdout
+    assert says in res.stdout + res.stderr
+    assert not fig, "a refused draws file printed figures"

@@ -49,8 +49,8 @@ listed in signoff/pending, which `make check` prints.
 | fm_macro layout | layout/ | layout/fm_macro.tcl places the array, 16 headers, 16 columns and the DAC by abutment and joins them by short straps; it checks Magic's full DRC over the seam of each pair of neighbours (65 windows) before it keeps the GDS and LEF; layout/run.sh then runs both DRC decks, LVS and C extraction of the whole (`make layout`); picture: docs/fm_macro_layout.png |
 | fm_ctrl, fm_ctrl_cosim | rtl/ | read and margin-scan sequencer with a four-phase SETTLED handshake; the d_cosim wrapper (ports of at most 17 bits, the 20 MHz clock made in Icarus) |
 | fleckmap | fleckmap/ | bit maps and their measures: ones fraction, Hamming distance, flips |
-| fm_array_model | model/fm_array_model.sv | real-number model of the array, DAC and columns behind fm_macro's ports: each cell's decision point at SK is point + mean + sigma x a normal draw, shifted by the temperature and supply coefficients and the kick; a cell within its noise of the skew reads either way |
-| benches/model.py | benches/, tb/fm_model_sweep_tb.sv | fits the model from this run's block simulations (Monte Carlo of 208 cells, the mismatch-free point at enrollment and the four extremes), runs 64 model arrays through the fine sweep (+-1 to +-8 mV), and compares the weak fraction at +-5 mV with the transistor scan of the same seed |
+| fm_array_model | model/fm_array_model.sv | real-number model of the array, DAC and columns behind fm_macro's ports: each cell's decision point at SK is point + mean + sigma x a normal draw, or, for the array of a given seed (+draws), the offset law c0 + c1..c4 x the delvto of M1..M4 on that array's own draws; shifted by the temperature and supply coefficients and the kick; a cell within its noise of the skew reads either way |
+| benches/model.py | benches/, tb/fm_model_sweep_tb.sv | fits the model from this run's block simulations (Monte Carlo of 208 cells and the offset law of their M1-M4 threshold draws, the mismatch-free point at enrollment and the four extremes), runs 64 model arrays through the fine sweep (+-1 to +-8 mV), and compares the weak fraction at +-5 mV of the model's array of the same seed (the kit's draws of the transistor scan's deck, which ngspice prints without an analysis) with that scan |
 | controller bench, reset test | tb/fm_ctrl_model_tb.sv, tb/fm_ctrl_reset_tb.sv, benches/ctrl.py | fm_ctrl around the model: reads, the scan with its SETTLED timer, SETTLED held high, RST_N in a scan and in each of its waits (SETTLED high and low, START 200 ns after), START in a wait; every strobe after an answered wait; DOUT and MASK against the model's points; outputs known in and after reset |
 | datasheet | docs/gen_datasheet.py | docs/datasheet.md and its plots from a signoff run (`make datasheet`) |
 | flow | flow/run.sh, flow/config.mk, flow/constraint.sdc | fm_ctrl through the kit's stock OpenROAD flow on sky130hd, then OpenSTA at the slow and the fast Liberty with a 5% derate (`make flow`); the flow's `make lvs` fails as installed and is left out |
@@ -131,7 +131,7 @@ extracted array for the scan):
 
 | row (limit) | figure | run |
 |---|---|---|
-| model_agreement, model minus transistor weak fraction at +-5 mV (<= 5 pp) | 0.16, 0.36 pp (model 17.03 and 16.77 %, scan 17.19 and 16.41 %) | sim of model, 03:12 to 03:27 (784 and 803 s of CPU) |
+| model_agreement, weak fraction at +-5 mV of the model's array of the seed minus the transistor scan's (<= 5 pp) | 0.00, 0.40 pp (model 19.53 and 22.27 %, scan 19.53 and 21.88 %; the mean of 64 drawn model arrays 17.03 and 16.77 %) | `make model-check-8`, 2026-12-26 12:18 to 12:32 (687 and 726 s of CPU; 0.00 to 1.17 pp over its 8 seeds, docs/model_check.md) |
 | model_ones_fraction, the model's 64 arrays (40 to 60 %) | 48.72, 52.22 % | sim of model_fit, 03:08; the planted M4 fault moves it to about 79 % (offset mean -23 mV) |
 | model weak fraction at +-1 to +-8 mV | 3.2, 6.6, 10.0, 13.4, 17.0, 20.5, 23.6, 26.9 % (sample 1) | as above; docs/datasheet plots it |
 | controller_bench, failures (0) / controller_reset, unknown outputs (0) | 0 / 0; 212 failures with the planted MASK fault; 769 with the controller before its wait after reset (F3, G2), 16 to 768 with wrong fixes of it (scratch copies, docs/failures.md) | `python3 benches/ctrl.py`, 15:10 |
@@ -264,7 +264,7 @@ load, so a comparison is made side by side.
   bitcell_point five conditions at a time, a clean clone of commit 1b0ad9b (2026-12-26 01:13) ran 115 min
   11 s here: the spec 5876 s (its benches 41,800 s of CPU against 58,400, the ten flips runs 60 to 75
   minutes), the planted faults 783 s; SIGNOFF FAIL on model_agreement alone (5.105 pp at tt sample 2 with
-  the new draws; now pending). With chgtol 1e-13 in the macro decks and pytest beside the sign-off, a clean
+  the new draws; docs/failures.md). With chgtol 1e-13 in the macro decks and pytest beside the sign-off, a clean
   clone of commit 767a8c1 (2026-12-26 07:33) ran 111 min 40 s: the spec 5545 s (its benches 39,300 s of
   CPU; the ten flips runs 60 to 71 minutes), the planted faults 710 s, SIGNOFF OPEN. The reads took 15 to 18%
   less CPU than in the run of 1b0ad9b and readtime needed no retry, but the machine was slower for the same

@@ -649,3 +649,31 @@ work that morning). Left as found: at sf, sample 2, the 1.98 V, 0 C read latched
 (limit 1, met) and the stretch row flip_zero missed. The same deck at chgtol 1e-14, and at reltol 1e-3 with
 1e-14 (scratch runs 09:27 to 09:37), read it as 0, with bitline 12 at 0.022 V at STB: the 1 is the 1e-13
 deck's latch decision, not the cell's, so that flip is the tolerance's (pending chgtol-false-flip).
+
+## model_agreement missed at tt sample 2: the array's own draws, not SK's stray
+Seen: since the macro decks left out the tied dummies' FETs, which gives every kept device another mismatch
+draw, the model bench at tt sample 2 gave 5.105 pp against 5. The model's mean of 64 drawn arrays was
+16.77 % weak at +-5 mV, the transistor scan 21.875 % (56 of 256). That was in the CI runs on clean clones
+of 1b0ad9b and 767a8c1, and again in signoff sim of the model bench, 2026-12-26 11:56. The pending row
+blamed SK's 0.2 to 1.7 mV off its tap at the strobes. Measured on that scan's logs (scratch analysis,
+12:00 to 12:10):
+1. The scan reads what the settled dividers hold. Each cell's VX at the end of the wait before each pass,
+   against the mismatch-free read's flip level (0.9048 V), gives 56 weak cells, the same as MASK in 254
+   of 256. The other two lie within 0.2 mV of +-5 mV. SK's 0.669 mV at the strobes moves no bit: VX
+   follows SK over tens of milliseconds, and a strobe's stray reaches VX only through M4's gate
+   capacitance.
+2. The array holds more cells near its point than the model's mean. Each cell's M1-M4 delvto, the kit's
+   draws in the scan deck (ngspice prints them without an analysis), go through the law that the Monte
+   Carlo's 208 cells follow: offset = -0.210 mV - 0.998 dVT3 + 0.997 dVT4, residual 0.042 mV rms. On the
+   138 cells whose VX lies in its linear range, that predicts the array's points within 0.065 mV rms. It
+   puts 57 cells inside +-5 mV, 22.3 %, where a normal distribution of the array's own mean and sigma
+   (-1.1 and 22.8 mV) holds 17.4 %. The Monte Carlo's own cells hold 16.35 %. So sample 2's array is a
+   draw 2.1 binomial standard deviations above its mean: R10's case, which a model mean cannot follow.
+Fix: the model bench compares the model's array of the same seed, the kit's draws of the scan deck through
+the offset law fitted on this run's Monte Carlo (benches/model.py, macro_bench.cell_draws, the model's
++draws). The mean of 64 drawn arrays is still run and printed, and the datasheet's sweep is still from it.
+Not tried: SK's stray into the model, or SK held at its tap through the scan, since the stray moves no bit
+of the scan. Result (make model-check-8, 12:18 to 12:32): 0.00 to 1.17 pp
+over 8 seeds. Samples 1 and 2 gave 0.00 and 0.40 pp; the mean of 64 arrays gave 2.50 and 5.11 pp there,
+and 5.05 pp at sample 8. The masks differ in 1 to 4 cells a sample, each within 0.3 mV of +-5 mV but one at
++5.61 mV, as many masked outside as unmasked inside (docs/model_check.md).

@@ -3,7 +3,7 @@
 The design review of the plan found fourteen faults, R1 to R14 (the review record in the shared project
 documents). Each has a test or run here, named with its status today. "tt" means the run was made at the
 typical corner only; the status names the run whose figure it quotes (figures: README's table and
-signoff/pending). R10 belongs to the model, a later issue.
+signoff/pending).
 
 | finding | answered by | status |
 |---|---|---|
@@ -16,7 +16,7 @@ signoff/pending). R10 belongs to the model, a later issue.
 | R7 state could carry from one read to the next | read header discharges VDDR (benches/header.sp, header.vddr_off_mv); benches/bitcell_repeat.py: a switched row of 16 mismatch-free cells on a 2 mV ladder about the switched point, read twice 3 us apart, then at +8 and -8 mV (an ideal skew in series with each SK, 3 x t_settle after each step), rows repeat_read and skew_pass_moves | met at tt: 0 bits differ, the 8 cells inside +-8 mV move and the 8 outside stay (signoff sim 2026-12-24 03:30, 17 s of CPU) |
 | R8 the DAC could move while cells decide | TAP/DEN change only with no row selected (rtl/fm_ctrl.sv); benches/flips.py measures SK as each row is selected (2 ns before SEL) and at each STB of the scan and fails beyond 0.1 mV (the excursion caused by the row's own power-up, 0.33 mV between SEL and STB at tt, is printed apart); benches/dac.sp: settle_us, and an open reference fails dac_step_min | done; the planted open reference as a [[fault]] is pending |
 | R9 the simulation budget had no count | every reading bench prints cpu_s and each deck's CPU; README, Simulation cost | unmet: a read at tt costs 221 s or more (pending read-cost) |
-| R10 the model row's sampling noise | benches/model.py: the model's weak fraction is its mean over 64 model arrays, the transistors' the scan of the sample's seed (model_agreement); `make model-check-8` runs 8 seeds (docs/model_check.md) | met: 0.16 to 4.81 pp over 8 seeds at tt (signoff sim 2026-12-24 03:29 to 04:04); the model 1.2 pp below the scans on average, 1.4 standard errors |
+| R10 the model row's sampling noise | benches/model.py: the model's array of the scan deck's own seed (the kit's delvto draws through the Monte Carlo's offset law) against the transistor scan (model_agreement); `make model-check-8` (docs/model_check.md) | met: 0.00 to 1.17 pp over 8 seeds at tt (make model-check-8, 2026-12-26 12:18); the 64-array mean it replaced missed sample 2 by 5.11 pp, a 2.1-sigma array (docs/failures.md) |
 | R11 header droop against leakage | benches/header.sp: droop_mv at every corner (ss_cold the worst), off_na at ff_hot | bench done; met in the header helper runs (droop 23.6 mV at ss_cold, off 0.030 nA at ff_hot) |
 | R12 the idle bench had no power-down state | benches/idle.py: one read, EN low, two windows within 5% once the rows' core rails have discharged (10 to 20 ms after EN falls), fails on a core rail still up, a mid-rail Q or bitline or a transient operating point | bench done; gear integration since 2026-12-24 (docs/failures.md); the fault that skips the first read is not built (signoff/pending r12-skip-read-fault) |
 | R13 ngspice defaults exceed the cell current | gmin = abstol = 1e-19 in signoff/fleckmap.toml; benches/bitcell_mc.py prints gmin_shift_pct (both 10x lower, 6 rows) | met: 0.0045 and 0.0022 % at tt |
