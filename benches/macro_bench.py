@@ -348,6 +348,22 @@ def divider_devices(netlist):
     return found
 
 
+def run_plain(text, name):
+    """ngspice on a deck with no co-simulation, in $SIGNOFF_DIR: (exit code, log text, log path); its CPU in
+    CPU[name]."""
+    work = Path(env("SIGNOFF_DIR"))
+    deck_path, log = work / f"{name}.sp", work / f"{name}.log"
+    deck_path.write_text(text)
+    write_spiceinit(work)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        res = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=work, env=NGSPICE_ENV, stdout=handle,
+                             stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return res.returncode, log.read_text(errors="replace"), log
+
+
 def cell_draws(deck_text, name):
     """The kit's mismatch draws of a whole-macro deck: {(row, column): {"m1".."m4": delvto in mV}} of every
     cell's divider devices. ngspice reads the deck's circuit, which draws every device's mismatch in netlist
@@ -361,17 +377,10 @@ def cell_draws(deck_text, name):
             inst, model = devs[dev]
             keys.append((r, c, dev))
             lines.append(f"print @m.xm.xa.{inst}.msky130_fd_pr__{model}[delvto]")
-    deck_path, log = work / f"{name}.sp", work / f"{name}.log"
-    deck_path.write_text(circuit + "\n.control\nset num_threads=1\n" + "\n".join(lines) + "\nquit\n.endc\n.end\n")
-    write_spiceinit(work)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        res = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=work, env=NGSPICE_ENV, stdout=handle,
-                             stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    vals = re.findall(r"^@m\.xm\.xa\.\S+\[delvto\] = ([-+0-9.eE]+)$", log.read_text(errors="replace"), re.M)
-    if res.returncode != 0 or len(vals) != len(keys):
+    code, out, log = run_plain(circuit + "\n.control\nset num_threads=1\n" + "\n".join(lines)
+                               + "\nquit\n.endc\n.end\n", name)
+    vals = re.findall(r"^@m\.xm\.xa\.\S+\[delvto\] = ([-+0-9.eE]+)$", out, re.M)
+    if code != 0 or len(vals) != len(keys):
         fail(f"{name}: {len(vals)} of {len(keys)} delvto draws printed (log {log})")
     draws = {}
     for (r, c, dev), v in zip(keys, vals):
@@ -786,21 +795,10 @@ def cell_settle(vdd, temp, name, need_gain=True):
         "echo one_tau_ms = $&tau_ms", "echo one_tsettle_ms = $&tsettle_ms",
         "echo one_gain_mv = $&gain_mv",
         "quit", ".endc", ".end"]) + "\n"
-    work = Path(env("SIGNOFF_DIR"))
-    deck_path = work / f"{name}.sp"
-    deck_path.write_text(text)
-    write_spiceinit(work)
-    log = work / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        res = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=work, env=NGSPICE_ENV, stdout=handle,
-                             stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    out = log.read_text(errors="replace")
+    code, out, log = run_plain(text, name)
     found = {m.group(1): float(m.group(2)) for m in
              re.finditer(r"^(one_\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
-    if res.returncode != 0 or len(found) != 3 or "failed" in out or "Error" in out:
+    if code != 0 or len(found) != 3 or "failed" in out or "Error" in out:
         fail(f"one-cell settle at {vdd} V {temp} C did not run or measure (log {log})")
     tau, tset, gain = found["one_tau_ms"] * 1e-3, found["one_tsettle_ms"] * 1e-3, found["one_gain_mv"]
     if not (tau > 0 and tset > tau and (abs(gain) > 1 or not need_gain)):
