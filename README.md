@@ -271,6 +271,11 @@ load, so a comparison is made side by side.
   iterations that morning (the scans took 11% more CPU for 17% fewer iterations). One unmasked flip in that
   run (sf sample 2, 1.98 V, 0 C, cell 2,12; flip_rate 0.49% against 1) is the 1e-13 deck's latch decision:
   at 1e-14 and at reltol 1e-3 the cell reads 0 with its bitline at 0.022 V at STB (pending chgtol-false-flip).
+  A clean clone of commit 5ef69a0 (the model's array of the scan's own seed; 2026-12-26 12:35) ran 63 min
+  23 s: the spec 3200 s (its benches 21,538 s of CPU, the ten flips runs 16,442 s), the planted faults
+  339 s, SIGNOFF OPEN, every figure of the run of 767a8c1 but model_agreement the same; the machine ran the
+  same decks in about half the CPU time that day (the tt scans 671 and 709 s of CPU against about
+  1350 in the run of 767a8c1).
 - Older records: a cold start was Newton-bound, not time-bound (optran at most 0.5 s a step: 2501 against
   25157 iterations at ss_cold, 1.62 V, 0 C); XSPICE lowers trtol to 1 in a deck with A devices, and
   `set xtrtol=7` halved a read (docs/failures.md).

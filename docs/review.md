@@ -63,4 +63,4 @@ signoff/pending).
 | G5 the extracted macro is flat; the benches expect its hierarchy | a flat fm_macro drops the 4 x 256 + 2 x 16 junctions or is shadowed by the hand-written level; LVS does not compare resistor bodies | fm_header, fm_column, fm_dac and fm_macro each in a configuration of its own with its layout (the leaves' benches on their extractions; the macro's DRC, LVS, LEF and SK's couplings); macro_bench.array_netlist fails on a second fm_macro definition; layout/resistors.py holds each drawn resistor body's W and L to the schematic (in `make layout`), and the planted fault of a segment drawn 0.8 um long is caught by dac_step_max (signoff/fm_dac.toml) | open: two tries at the reading benches on drawn periphery stopped CI runs (the flat extraction: fs sample 1's scan in optran past 39 minutes, run of 06:23; the extracted leaves under the hand-written level: fs sample 2's scan wait check 1.364 mV, run of 07:14), so they run on the leaves' schematics (pending reading-rows-flat, docs/failures.md) |
 | G1 a capacitance threshold deletes SK's couplings; a DC guard cannot see it | 16 crossings of 0.02 to 0.05 fF a bitline on SK lumped away by a 0.1 fF threshold | no threshold (ext2spice cthresh 0); the only lumping lever (850 capacitors between nets that carry no signal) measured and not kept; abstol not changed; the guard included a scan deck's sk_stray_mv and SEL/STB glitch | done: the guard's figures in README, Simulation cost |
 | issue 21 waits, power_down | fs 1.62 V 0 C fails 7.8 s after EN; t_settle alone leaves a cell unsettled; power_down taken before VDDC discharged | datasheet words; idle windows 10-20 ms after EN | done: 4.74 nA (signoff sim 2026-12-25 18:53) |
-| CI past 120 minutes (stop 22) | a slower machine: eight decks side by side each 1.5 times one alone; then chgtol's floor holding a read's steps after each controller edge | huge pages; tied dummy FETs out; equal decks shared across benches; uniq, bitcell_point in parallel; chgtol 1e-13 in the macro decks (idle, current and retries at 1e-14), measured against 1e-14, 3e-13, 1e-12 and reltol 1e-3 on the CI run's decks | open: 111 min 40 s (clean clone of 767a8c1, 2026-12-26 07:33) against 115 min 11 s (1b0ad9b); model_agreement missed on the new draws, pending; one false flip at 1e-13 (sf sample 2), pending chgtol-false-flip |
+| CI past 120 minutes (stop 22) | a slower machine: eight decks side by side each 1.5 times one alone; then chgtol's floor holding a read's steps after each controller edge | huge pages; tied dummy FETs out; equal decks shared across benches; uniq, bitcell_point in parallel; chgtol 1e-13 in the macro decks (idle, current and retries at 1e-14), measured against 1e-14, 3e-13, 1e-12 and reltol 1e-3 on the CI run's decks | open: 111 min 40 s (clean clone of 767a8c1, 2026-12-26 07:33) against 115 min 11 s (1b0ad9b); 63 min 23 s (clean clone of 5ef69a0, 12:35, the same decks at about half the CPU time); one false flip at 1e-13 (sf sample 2), pending chgtol-false-flip |
